@@ -1,0 +1,152 @@
+# ---------------------------------------------------------------------------
+# lib.tcl    deck writing, ngspice runs and trims for benches
+# ---------------------------------------------------------------------------
+
+set root    [pwd]
+set header  $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set dir     $env(SIGNOFF_DIR)
+set vdd     $env(SIGNOFF_VDD)
+
+proc write_deck {path title body} {
+    global header netlist root
+    set file [open $path w]
+    puts $file $title
+    puts $file ".include $header"
+    puts $file ".include $netlist"
+    puts $file ".include $root/cells/coil.sp"
+    puts $file ".include $root/cells/amatone.sp"
+    puts $file $body
+    puts $file ".end"
+    close $file
+}
+
+proc ngspice {deck log} {
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        if {![file exists $log]} { error "ngspice did not run: $message" }
+    }
+    set file [open $log]
+    set text [read $file]
+    close $file
+    if {[regexp -line {^(Error|ERROR).*$|simulation\(s\) aborted|Timestep too small} $text found]} {
+        error "ngspice failed in $deck: $found"
+    }
+    return $text
+}
+
+proc value {text name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> number]} {
+        error "no value of $name"
+    }
+    return $number
+}
+
+# Secant search of a control voltage for a target frequency. measure is a
+# command prefix that takes the voltage and returns the frequency first.
+# Returns the voltage, the frequency and the rest of the last measurement.
+proc trim {measure target tolerance low high {slope 250e6}} {
+    set v [expr {0.5 * ($low + $high)}]
+    set result [{*}$measure $v]
+    set f [lindex $result 0]
+    set v_prev $v
+    set f_prev $f
+    set best [list $v {*}$result]
+    set v [expr {$v + ($target - $f) / $slope}]
+    for {set step 0} {$step < 7 && abs($f - $target) > $tolerance} {incr step} {
+        set v [expr {min($high, max($low, $v))}]
+        set result [{*}$measure $v]
+        set f [lindex $result 0]
+        if {abs($f - $target) < abs([lindex $best 1] - $target)} {
+            set best [list $v {*}$result]
+        }
+        if {abs($f - $f_prev) > 1e3} {
+            set next [expr {$v + ($target - $f) * ($v - $v_prev) / ($f - $f_prev)}]
+        } else {
+            set next [expr {$v + ($target - $f) / $slope}]
+        }
+        set v_prev $v
+        set f_prev $f
+        set v $next
+    }
+    return $best
+}
+
+# Bench pins of the top level, driven as the architecture gives them
+proc top_pins {vtune1 preset_source} {
+    global vdd
+    return [string map [list @VDD@ $vdd @VT@ $vtune1 @PRESET@ $preset_source] {
+* supply through the package
+vsup   vpin 0 @VDD@
+lsup   vpin vl 1n
+rsup   vl vdd 0.5
+vgnd   vss 0 0
+
+* reference, 10 MHz through 50 ohm
+vref   refs 0 pulse(0 @VDD@ 0.3n 1n 1n 49n 100n)
+rref   refs ref 50
+
+* bias current with its source impedance
+iib    vpin ibias 100u
+rib    ibias vpin 1meg
+cib    ibias vpin 1p
+
+* fixed tone control and preset
+vvt    vts 0 @VT@
+rvt    vts vtune1 10k
+vpre   pres 0 @PRESET@
+rpre   pres preset 1k
+
+* load
+rload  rfout 0 50
+rvalid valid 0 1meg
+
+xdut   vdd vss ibias ref vtune1 preset rfout valid amatone
+}]
+}
+
+# Both tanks as loaded in the top level, without the loop. VCO1 is driven
+# through 10 kohm as at the pin, VCO2's control straight from a source.
+proc tank_fixture {vtune1 vctrl_source} {
+    global vdd
+    return [string map [list @VDD@ $vdd @V1@ $vtune1 @V2@ $vctrl_source] {
+vsup  vpin 0 @VDD@
+lsup  vpin vl 1n
+rsup  vl vdd 0.5
+iib   vpin ibias 100u
+rib   ibias vpin 1meg
+cib   ibias vpin 1p
+xbias vdd 0 ibias ib_vco1 ib_vco2 ib_mixer ib_limiter ib_pump ib_combiner bias
+vt1   vt1s 0 @V1@
+rt1   vt1s vt1 10k
+xc1   t1p t1n vdd coil
+xv1   vdd 0 ib_vco1 vt1 t1p t1n vco
+vctl  vctrl 0 @V2@
+xc2   t2p t2n vdd coil
+xv2   vdd 0 ib_vco2 vctrl t2p t2n vco
+xmix  vdd 0 ib_mixer t1p t1n t2p ifp ifn mixer
+xlim  vdd 0 ib_limiter ifp ifn fb limiter
+cfb   fb 0 10f
+xcomb vdd 0 ib_combiner t1p t1n t2p t2n rfout combiner
+rload rfout 0 50
+}]
+}
+
+# Frequencies of both tanks over 40 cycles from a start time. VCO1's control
+# settles through the 10 kohm pin resistance on about 5 pF of varactors
+# (55 ns), so a trim of vtune1 must start well after 300 ns.
+proc tank_frequencies {start {stop 0} {saved ""}} {
+    set stop [expr {max($stop, $start + 50e-9)}]
+    return [string map [list @T@ $start @STOP@ $stop @SAVE@ $saved] {
+save t1p t1n t2p t2n @SAVE@
+tran 10p @STOP@ 0 10p
+let d1 = v(t1p) - v(t1n)
+let d2 = v(t2p) - v(t2n)
+meas tran a1 when d1=0 rise=1 td=@T@
+meas tran b1 when d1=0 rise=41 td=@T@
+meas tran a2 when d2=0 rise=1 td=@T@
+meas tran b2 when d2=0 rise=41 td=@T@
+let f1 = 40 / (b1 - a1)
+let f2 = 40 / (b2 - a2)
+print f1 f2
+}]
+}

@@ -1,0 +1,69 @@
+# ---------------------------------------------------------------------------
+# pll.tcl    whole stimulus on transistors at one corner
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] lib.tcl]
+
+set f1_target   0.99e9
+set release     0.2e-6
+set stop        3.7e-6
+set record_from [expr {$release + 2.5e-6}]
+set record_to   [expr {$release + 3.5e-6}]
+
+# 10 ps in CI; the make target pll5ps reruns at 5 ps to check the spurs
+set step [expr {[info exists env(AMATONE_STEP)] ? $env(AMATONE_STEP) : "10p"}]
+
+# ---------------------------------------------------------------------------
+# Trim of vtune1
+# ---------------------------------------------------------------------------
+# VCO2 held at vdd, as by the preset during acquisition
+
+proc tank1_frequency {vtune1} {
+    global dir vdd
+    set body [tank_fixture $vtune1 $vdd]
+    append body "\n.control\nset num_threads=1\n[tank_frequencies 400e-9]\n.endc\n"
+    write_deck $dir/trim.sp "trim of vtune1" $body
+    return [value [ngspice $dir/trim.sp $dir/trim.log] f1]
+}
+
+lassign [trim tank1_frequency $f1_target 0.5e6 0.25 [expr {$vdd - 0.25}]] vtune1 f1
+if {abs($f1 - $f1_target) > 1e6} {
+    error "vtune1 trim ended at $f1 Hz, outside 1 MHz of $f1_target Hz"
+}
+puts "vtune1_v = [format %.4f $vtune1]"
+puts "f1_trim_ghz = [format %.6f [expr {$f1 / 1e9}]]"
+
+# ---------------------------------------------------------------------------
+# Whole circuit
+# ---------------------------------------------------------------------------
+
+set body [top_pins $vtune1 "pwl(0 $vdd $release $vdd [expr {$release + 1e-9}] 0)"]
+append body [string map [list @STEP@ $step @VDD@ $vdd @STOP@ $stop @FROM@ $record_from @TO@ $record_to @DIR@ $dir] {
+.control
+set num_threads=1
+save xdut.tank1p xdut.tank1n xdut.tank2p xdut.tank2n rfout xdut.vctrl xdut.aid xdut.acq vsup#branch
+tran @STEP@ @STOP@ 0 @STEP@
+let d1 = v(xdut.tank1p) - v(xdut.tank1n)
+let d2 = v(xdut.tank2p) - v(xdut.tank2n)
+wrdata @DIR@/tanks.txt d1 d2
+wrdata @DIR@/rfout.txt rfout
+wrdata @DIR@/loop.txt xdut.vctrl xdut.aid xdut.acq
+let power = -@VDD@ * i(vsup)
+meas tran supply_w avg power from=@FROM@ to=@TO@
+print supply_w
+rusage totaltime
+.endc
+}]
+write_deck $dir/pll.sp "whole stimulus" $body
+set text [ngspice $dir/pll.sp $dir/pll.log]
+puts "supply_mw = [format %.3f [expr {1e3 * [value $text supply_w]}]]"
+if {[regexp {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
+    puts "sim_cpu_min = [format %.2f [expr {$seconds / 60.0}]]"
+}
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+puts [exec python3 $root/meas/spacing.py $dir/tanks.txt --release $release --start $record_from --stop $record_to]
+puts [exec python3 $root/meas/spectrum.py $dir/rfout.txt --f1 0.99e9 --f2 1.00e9 --start $record_from --stop $record_to]

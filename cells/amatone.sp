@@ -1,0 +1,39 @@
+* ---------------------------------------------------------------------------
+* amatone.sp    two-tone offset-PLL stimulus, top level
+* ---------------------------------------------------------------------------
+
+.subckt amatone vdd vss ibias ref vtune1 preset rfout valid
+
+* bias
+xbias vdd vss ibias ib_vco1 ib_vco2 ib_mixer ib_limiter ib_pump ib_combiner bias
+
+* fixed tone
+xcoil1 tank1p tank1n vdd coil
+xvco1  vdd vss ib_vco1 vtune1 tank1p tank1n vco
+
+* in-loop tone
+xcoil2 tank2p tank2n vdd coil
+xvco2  vdd vss ib_vco2 vctrl tank2p tank2n vco
+
+* beat path
+xmix   vdd vss ib_mixer tank1p tank1n tank2p ifp ifn mixer
+xlim   vdd vss ib_limiter ifp ifn fb limiter
+
+* loop
+xpfd   vdd vss ref fb up upb dn dnb slipup slipdn miss pfd
+xcp    vdd vss ib_pump up upb dn dnb slipup slipdn vctrl aid acq chargepump
+xlf    vdd vss preset vctrl aid acq loopfilter
+
+* output
+xcomb  vdd vss ib_combiner tank1p tank1n tank2p tank2n rfout combiner
+
+* The lock detector is not built yet. valid is held low and miss sees the
+* detector's estimated input.
+xrv    valid vss vss rppd w=0.5u l=50u b=0
+cw_miss miss vss 5f
+
+* supply decoupling, 200 pF
+xdec1  vdd vss cap_cmim w=258u l=258u
+xdec2  vdd vss cap_cmim w=258u l=258u
+
+.ends amatone

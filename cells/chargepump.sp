@@ -1,0 +1,81 @@
+* ---------------------------------------------------------------------------
+* chargepump.sp    steered main pump, slip-gated aid pump, gear timer
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Gates
+* ---------------------------------------------------------------------------
+
+.subckt cp_inv vdd vss a y
+xp y a vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends cp_inv
+
+.subckt cp_nor2 vdd vss a b y
+xpa m a vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xpb y b m   vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends cp_nor2
+
+* ---------------------------------------------------------------------------
+* Charge pump
+* ---------------------------------------------------------------------------
+* Main pump 5 uA, 30 uA while acq is high. The current is steered between
+* out and a dump node, never stopped, so the cascodes stay in saturation.
+
+.subckt chargepump vdd vss ibias up upb dn dnb slipup slipdn out aid acq
+
+* nmos references from the 25 uA input
+xnd   ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=5       ; 25 uA diode, five 5 uA fingers
+xnp   pd    ibias vss vss sg13_lv_nmos w=4u l=1u ng=5       ; 25 uA into the pmos diode
+xppd  pd    pd    vdd vdd sg13_lv_pmos w=8u l=1u ng=5       ; five 5 uA fingers
+
+* cascode gate voltages from 5 uA stacks
+xnc0  nc    ibias vss vss sg13_lv_nmos w=0.8u l=1u ng=1     ; one finger, 5 uA
+xpcd  nc    nc    vdd vdd sg13_lv_pmos w=0.4u l=2u ng=1     ; low pmos cascode gate
+xpc0  pc    pd    vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1     ; one finger, 5 uA
+xncd  pc    pc    vss vss sg13_lv_nmos w=0.4u l=2u ng=1     ; high nmos cascode gate
+
+* sink, 5 uA always and 25 uA more in acquisition
+xnm   ns    ibias vss vss sg13_lv_nmos w=0.8u l=1u ng=1     ; one finger
+xna1  na    ibias vss vss sg13_lv_nmos w=4u   l=1u ng=5     ; five fingers
+xnae  ns    acq   na  vss sg13_lv_nmos w=2u    l=0.13u ng=1
+xnca  nsc   pc    ns  vss sg13_lv_nmos w=4u    l=0.5u ng=1
+xndo  out   dn    nsc vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xndd  dump  dnb   nsc vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* source, matched to the sink
+xpm   ps    pd    vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1
+xpa1  pa    pd    vdd vdd sg13_lv_pmos w=8u   l=1u ng=5
+xpae  ps    acqb  pa  vdd sg13_lv_pmos w=4u    l=0.13u ng=1
+xpca  psc   nc    ps  vdd sg13_lv_pmos w=8u    l=0.5u ng=1
+xpuo  out   upb   psc vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xpud  dump  up    psc vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+
+* dump node held near mid-rail by two diodes
+xdmp  dump  dump  vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xdmn  dump  dump  vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+
+* aid pump, 480 uA for each 17 ns slip flag, about 8 pC into C1
+xnaid nai   ibias vss vss sg13_lv_nmos w=76.8u l=1u ng=96   ; 96 fingers, 480 uA
+xnaw  aid   slipdn nai vss sg13_lv_nmos w=10u l=0.13u ng=2
+xpaid pai   pd    vdd vdd sg13_lv_pmos w=153.6u l=1u ng=96
+xpaw  aid   slipupb pai vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xisu  vdd vss slipup slipupb cp_inv
+
+* gear timer: any slip charges hold, 1 uA bleeds it, acq falls about
+* 1.5 us after the last slip
+xslp  vdd vss slipup slipdn anyb cp_nor2
+xph   hold  anyb  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xnh   hold  ibias vss vss sg13_lv_nmos w=0.3u l=2u ng=1     ; about 1 uA
+xch   hold  vss   cap_cmim w=47u l=47u                       ; 3.3 pF
+xia   vdd vss hold  acqb0 cp_inv
+xib   vdd vss acqb0 acq   cp_inv
+xic   vdd vss acq   acqb  cp_inv
+
+* wiring, 100 um to the filter
+cw_out out vss 10f
+cw_aid aid vss 10f
+
+.ends chargepump

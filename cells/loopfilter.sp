@@ -1,0 +1,38 @@
+* ---------------------------------------------------------------------------
+* loopfilter.sp    R-C1-C2 loop filter with gear switch and preset
+* ---------------------------------------------------------------------------
+
+.subckt loopfilter vdd vss preset vctrl aid acq
+
+* R = 4 kohm, about 1.2 kohm while acq is high
+xr1   vctrl  rmid vss rppd w=1u l=3.55u b=0                 ; 1.0 kohm
+xr2   rmid   aid  vss rppd w=1u l=11.3u b=0                 ; 3.0 kohm
+xtgn  rmid   acqs  aid  vss sg13_lv_nmos w=12u l=0.13u ng=4 ; about 200 ohm with the pmos at mid-rail
+xtgp  rmid   acqsb aid  vdd sg13_lv_pmos w=12u l=0.13u ng=4 ; equal to the nmos, so gate feedthrough cancels
+
+* The gear switch turns off over about 20 ns, so the charge of its channel
+* leaves through C1 rather than kicking vctrl.
+xia   vdd    vss  acq     acqb  lf_inv
+xsa   vdd    vss  acqb    acqs  lf_slow
+xsb   vdd    vss  acqs    acqsb lf_slow
+
+* C1 = 250 pF, C2 = 10 pF less the varactors of VCO2
+xc1   aid    vss  cap_cmim w=408u l=408u
+xc2   vctrl  vss  cap_cmim w=55u  l=55u                     ; 4.5 pF, VCO2 adds about 5.5 pF (bench loop)
+
+* preset holds both nodes at vdd
+xip   vdd    vss  preset  presetb lf_inv
+xps1  vctrl  presetb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xps2  aid    presetb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; carries the aid pump while held
+
+.ends loopfilter
+
+.subckt lf_slow vdd vss a y
+xp y a vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1
+xn y a vss vss sg13_lv_nmos w=0.15u l=4u ng=1
+.ends lf_slow
+
+.subckt lf_inv vdd vss a y
+xp y a vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends lf_inv

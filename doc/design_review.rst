@@ -1,0 +1,123 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    findings of the plan's review and their cover
+.. ---------------------------------------------------------------------------
+
+=======================
+amatone design review
+=======================
+
+1. Findings
+===========
+
+The plan was reviewed before design by reviewers who had no part in it. Each
+finding below was shown with a failing case. The table gives the case, its
+severity, the fix carried by the design and the bench or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Icp 5 uA, R 6 kohm, C1 100 pF, C2 8 pF and Kvco 200 MHz/V put the
+       crossover at 0.89 MHz with 43.4 degrees of margin once the half-period
+       sampling delay is counted, and 31.7 degrees at slow_hot.
+     - serious
+     - Crossover near 0.8 MHz, zero at a fifth and C2 pole at five times the
+       crossover. The loop bench takes Kvco and the pump currents from
+       simulation at each corner.
+     - Row phase_margin (bench loop, every corner).
+   * - R2
+     - The varactors of VCO2 hang 4 to 11 pF on vctrl beside C2, pulling the
+       C2 pole from 3.6 to 2.0 MHz and the margin to 35 degrees.
+     - serious
+     - The loop bench measures the capacitance that VCO2 puts on vctrl at the
+       lock point (a 20 mV ramp of the oscillating VCO) and adds it to C2.
+       The drawn C2 is the budget less that capacitance.
+     - Bench loop (cvar_pf), row phase_margin.
+   * - R3
+     - A 50 uA pulse-width aid into C1 alone has no zero, rings at about
+       1.5 MHz with up to 9 MHz of overshoot, and slews only 80 MHz/us.
+     - serious
+     - The aid acts on cycle slips only. The PFD flags each slip with a
+       one-shot, and the aid pump puts a fixed charge into C1 for each flag.
+       It falls silent once slips stop.
+     - Rows lock_time and stimulus_locks (bench pll).
+   * - R4
+     - The single-balanced mixer carries f1 at twice the beat or more. After
+       the ladder the residual is steeper than the beat at its crossing, so
+       each beat cycle gives several fb edges.
+     - serious
+     - The first limiter stage has hysteresis above the residual and well
+       below the beat.
+     - Design bench beatpath (fb edges per beat cycle at 2, 10 and 120 MHz).
+   * - R5
+     - The pulling sideband of a tank 10 MHz from the other is
+       eta f0 / (4 Q delta f), 2.5 eta, so 64 dB of isolation gives -56 dBc
+       and the worst-phase sum fails -50 dBc.
+     - serious
+     - Isolation between the tanks of at least 72 dB through cascoded
+       combiner pairs and attenuating mixer taps, and ripple held to -60 dBc.
+     - Design bench pulling, rows spur_2f2_f1 and spur_2f1_f2.
+   * - R6
+     - A 1 us moving average has its first null at 1 MHz, so a loop ringing
+       at 1 MHz reads as locked.
+     - serious
+     - lock_time is judged on 200 ns windows sliding by 100 ns, each within
+       20 kHz to the end of the run.
+     - Row lock_time, meas/spacing.py and its tests.
+   * - R7
+     - A 3.8 us run at 5 ps with 200 devices and the lock detector's cells
+       overruns CI.
+     - serious
+     - The CI run uses a 10 ps maximum step with the preset released at
+       0.2 us.
+     - CPU time of the pll bench in the README.
+
+2. Second review
+================
+
+A second reading of the plan raised the cases below. Each was checked against
+the design with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the crossover at 0.8 MHz and the zero at 0.16 MHz the slow
+       closed-loop pole sits near 1.4 rad/us. A residual of 4 MHz after the
+       last slip is still about 350 kHz off 1.3 us later, so aided slew plus
+       linear capture overrun 2.5 us.
+     - serious
+     - Held on a phase-domain calculation and on the transistor PFD, pump and
+       filter around a behavioural beat (failure 1.1). An acquisition gear was
+       added: while any slip has come within the last 1.5 us the pump runs
+       30 uA and R drops to about 1.2 kohm (crossover 1.3 MHz, 38.6 degrees
+       at typ), then the quiet loop returns. The timer sits in the charge
+       pump, the gear switch in the loop filter.
+     - Rows lock_time and stimulus_locks (bench pll); acq_phase_margin_deg
+       and phase_margin_deg printed by bench loop.
+   * - S2
+     - miss was not defined between the PFD and the lock detector. Sampled on
+       reference edges, a beat stuck at 9 MHz shows miss in one cycle of ten
+       and valid asserts. Caught on edges, a dead beat raises miss once and
+       valid asserts eight cycles later.
+     - serious
+     - The PFD gives miss as a level, high from about 4 ns after up or dn
+       rises until that pulse ends, so a dead beat holds miss high. The lock
+       detector is to clear its count and valid asynchronously while miss is
+       high, and pll.locked is to require valid. The lock detector is not
+       built yet.
+     - PFD transient at typ (miss rises 3.5 ns into a 6 ns up pulse and falls
+       with it). The 9 MHz and dead-beat cases with the real PFD are listed
+       in signoff/pending under lockdet.

@@ -1,0 +1,85 @@
+# ---------------------------------------------------------------------------
+# test_spacing.py    tone spacing and lock time on synthetic tanks
+# ---------------------------------------------------------------------------
+
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "meas"))
+import spacing  # noqa: E402
+
+SET = json.loads((ROOT / "tests/cases/spacing.json").read_text())
+RELEASE = SET["release"]
+START, STOP = SET["record"]
+
+
+def tanks(case, swap=False):
+    """Two sines whose spacing is offset + kick exp(-(t - release) / tau) after release."""
+    time = np.arange(0, STOP + 20e-9, SET["step"])
+    after = np.clip(time - RELEASE, 0, None)
+    extra = case["kick"] * case["tau"] * (1 - np.exp(-after / case["tau"])) if case["tau"] else 0 * time
+    if case["tau"]:
+        extra = extra + case["kick"] * np.minimum(time, RELEASE)
+    phase1 = case["f1"] * time
+    phase2 = (case["f1"] + case["offset"]) * time + extra
+    first, second = 0.4 * np.sin(2 * math.pi * phase1 + 0.3), 0.4 * np.sin(2 * math.pi * phase2 + 1.1)
+    return (time, second, first) if swap else (time, first, second)
+
+
+@pytest.mark.parametrize("case", SET["cases"], ids=[case["name"] for case in SET["cases"]])
+def test_figures(case):
+    result = spacing.figures(*tanks(case), RELEASE, START, STOP)
+    assert result["spacing_error_khz"] == pytest.approx(case["spacing_error_khz"], abs=0.5)
+    assert result["upper_side"] == case["upper_side"]
+    assert result["locked"] == case["locked"]
+    if case["lock_time_us"] is None:
+        assert "lock_time_us" not in result
+    else:
+        assert result["lock_time_us"] == pytest.approx(case["lock_time_us"], abs=1e-6)
+
+
+def test_settling_lock_time_is_first_good_window():
+    # the 200 ns mean of the kick is within 20 kHz from the window starting
+    # at 1.3 us after release, and not from the one before
+    case = next(case for case in SET["cases"] if case["name"] == "settling")
+    tau, kick = case["tau"], case["kick"]
+    mean = lambda start: kick * tau / 200e-9 * (math.exp(-start / tau) - math.exp(-(start + 200e-9) / tau))
+    assert mean(1.3e-6) <= 20e3 < mean(1.2e-6)
+
+
+def test_swapped_tanks_read_lower_side():
+    case = SET["cases"][0]
+    result = spacing.figures(*tanks(case, swap=True), RELEASE, START, STOP)
+    assert result["upper_side"] == 0
+    assert result["locked"] == 0
+
+
+def test_record_outside_run_fails():
+    case = SET["cases"][0]
+    time, first, second = tanks(case)
+    keep = time < 3.0e-6
+    with pytest.raises(spacing.RecordError, match="outside"):
+        spacing.figures(time[keep], first[keep], second[keep], RELEASE, START, STOP)
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    with pytest.raises(spacing.RecordError, match="empty|cannot read"):
+        spacing.read_record(path)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(spacing.RecordError, match="cannot read"):
+        spacing.read_record(ROOT / "tests/cases/garbled_record.txt")
+
+
+def test_command_line_fails_on_garbled_input(capsys):
+    assert spacing.main([str(ROOT / "tests/cases/garbled_record.txt"), "--release", "0", "--start", "0", "--stop", "1e-6"]) == 1
+    assert "error" in capsys.readouterr().err
