@@ -7,8 +7,8 @@
 * R = 4 kohm, about 1.2 kohm while acq is high
 xr1   vctrl  rmid vss rppd w=1u l=3.55u b=0                 ; 1.0 kohm
 xr2   rmid   aid  vss rppd w=1u l=11.3u b=0                 ; 3.0 kohm
-xtgn  rmid   acqs  aid  vss sg13_lv_nmos w=12u l=0.13u ng=4 ; about 200 ohm with the pmos at mid-rail
-xtgp  rmid   acqsb aid  vdd sg13_lv_pmos w=12u l=0.13u ng=4 ; equal to the nmos, so gate feedthrough cancels
+xtgn  rmid   acqs  aid  vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 200 ohm at slow_cold and 0.45 V, where the pmos is off
+xtgp  rmid   acqsb aid  vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; equal to the nmos, so gate feedthrough cancels
 
 * The gear switch turns off over about 20 ns, so the charge of its channel
 * leaves through C1 rather than kicking vctrl.

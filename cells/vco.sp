@@ -9,8 +9,8 @@
 *
 * The fixed capacitance is part MIM and part inverted NMOS. The two move in
 * opposite directions between the slow and fast corners, so the top of the
-* tuning curve holds still (bench vco, f_vdd_ghz 1.084 to 1.088 over typ,
-* slow_hot, slow_cold and fast_cold).
+* tuning curve holds still (bench vco with the real loads, f_vdd_ghz 1.080 to
+* 1.085 over typ, slow_hot, slow_cold and fast_cold).
 
 .subckt vco vdd vss ibias vtune tankp tankn
 

@@ -58,3 +58,98 @@ every point. Replacing the rppd devices with ideal resistors in a copy saved
 a quarter of the time, which the kit's resistors do not allow in the product.
 Fix: the PFD's delay cells were cut from eight to four devices each and its
 buffers thinned, 91 to about 70 devices.
+
+3. Trim of vtune1
+=================
+
+Symptom: the first whole-circuit run at typ trimmed f1 to 990.4 MHz, but the
+tones in the record sat at 988.76 and 998.76 MHz, 1.24 MHz off 0.99 GHz (bench
+pll, typ, first run).
+Cause: the trim counted 40 cycles from 150 ns, while VCO1's control still
+settled through the 10 kohm pin resistance on about 5 pF of varactors
+(55 ns) after the varactor channels released their charge at start-up. In the
+whole circuit f1 fell by 2 MHz between 0.1 and 0.3 us and then held.
+Fix: the trim counts from 400 ns.
+
+4. VCO
+======
+
+4.1 Varactor gates on the tank
+------------------------------
+Symptom: with the gates straight on the tank, the NMOS C-V step fell at the
+top of the tuning window, and the frequency at vtune = vdd came out about 10%
+above the window's top, far beyond 1.11 GHz (hand estimate and a development
+deck).
+Fix: the gates are AC coupled through MIMs and biased in three banks at vdd,
+0.83 vdd and 0.63 vdd, so the curve is nearly linear in the window and flat
+above it.
+
+4.2 MIM-only fixed capacitance
+------------------------------
+Symptom: 1.153 GHz at vtune = vdd at fast_cold, and a top of the tuning curve
+that moved by 3.5% over the corners (development deck with ideal bias).
+Cause: the MIM moves by 10% between its wcs and bcs corners.
+Fix: each side carries 1.5 pF of MIM and 2.7 pF of inverted NMOS, which moves
+the other way. The frequency at vdd then holds 1.084 to 1.088 GHz.
+
+4.3 vtune held high after start-up
+----------------------------------
+Symptom: the vco bench at typ read Kvco of -215 and then -81 MHz/V, and the
+sweep read several MHz high (bench vco, typ).
+Cause: the varactor channels release about 0.1 pC when oscillation starts, and
+a 20 uA bias ladder behind the 10 kohm source held vtune 20 to 25 mV high for
+about 200 ns.
+Fix: ladder current raised to 100 uA, the varactor series resistor cut from 5
+to 2.5 kohm, later measurement windows, and the sweep driven through 10 ohm.
+
+4.4 Start-up gain at slow_hot
+-----------------------------
+Symptom: a loop gain of 1.6 at slow_hot with a 20 um cross-coupled pair
+(development deck).
+Fix: a 120 um pair gives 2.55 with its output conductance counted.
+
+5. Beat path
+============
+
+5.1 Limiter hysteresis almost zero
+----------------------------------
+Symptom: 0.49 mV of hysteresis at typ with the feedback pair's gates on the
+second-stage outputs (development deck of the limiter alone).
+Cause: the loop gain of that feedback was about one.
+Fix: the feedback pair takes its gates from fb and its complement and switches
+its whole 25 uA, which gives 20.3 mV (bench beatpath, typ).
+
+5.2 Sum at 2 GHz too high
+-------------------------
+Symptom: the sum was only 37.9 dB below the beat with two plain ladder
+sections (AC at typ).
+Fix: a load capacitor adds a third pole, 44.3 dB.
+
+5.3 Beat at 120 MHz too low
+---------------------------
+Symptom: 44.3 mV at 120 MHz at typ with an RF tap of 0.13, partly because the
+limiter input adds about 40 fF (bench beatpath, typ).
+Fix: RF tap raised to 0.22, 76.2 mV.
+
+5.4 Residual measurement read kickback
+--------------------------------------
+Symptom: the LO residual read 8.6 mV peak to peak at fast_cold, against 3.5 mV
+without the limiter's kickback through its input pair (bench beatpath).
+Fix: the measurement window ends at the beat's crossing. The kickback of about
+5 mV stays below the hysteresis.
+
+6. Combiner
+===========
+
+6.1 Tone level 3.6 dB low
+-------------------------
+Symptom: -33.56 dBm at typ with a 40 fF input tap (bench combiner, typ).
+Fix: the tap capacitor was raised from 5.2 to 6.8 um a side, -30.04 dBm. The
+corner spread was already within 0.6 dB, so the gain was raised at the tap
+rather than in the load, which would have cost headroom.
+
+6.2 Supply current above budget
+-------------------------------
+Symptom: 7.3 mA at typ against about 6.5 mA (bench combiner, typ).
+Cause: the follower's sink used 4 um fingers against the reference's 2 um.
+Fix: 232 fingers of 2 um, 6.50 mA.
