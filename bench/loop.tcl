@@ -16,8 +16,10 @@ set t_ref  100e-9
 proc vco2_point {vctrl} {
     global dir vdd
     set ramp [expr {$vctrl + 0.02}]
-    set body [tank_fixture 0.6 "pwl(0 $vctrl 150n $vctrl 250n $ramp)"]
-    # the ramp runs from 150 to 250 ns, after the 40 cycles that give f2
+    # VCO1 sits at the bottom of its window, about 60 MHz away, so that the
+    # tanks do not pull each other while f2 is counted. The ramp runs from 150
+    # to 250 ns, after the 40 cycles that give f2.
+    set body [tank_fixture 0.25 "pwl(0 $vctrl 150n $vctrl 250n $ramp)"]
     append body "\n.control\nset num_threads=1\n[tank_frequencies 100e-9 250e-9 vctl#branch]"
     append body {
 meas tran ibase avg vctl#branch from=100n to=150n

@@ -51,7 +51,7 @@ wrdata @DIR@/loop.txt xdut.vctrl xdut.aid xdut.acq
 let power = -@VDD@ * i(vsup)
 meas tran supply_w avg power from=@FROM@ to=@TO@
 print supply_w
-rusage totaltime
+rusage everything
 .endc
 }]
 write_deck $dir/pll.sp "whole stimulus" $body

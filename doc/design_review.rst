@@ -30,7 +30,8 @@ severity, the fix carried by the design and the bench or row that covers it.
      - Crossover near 0.8 MHz, zero at a fifth and C2 pole at five times the
        crossover. The loop bench takes Kvco and the pump currents from
        simulation at each corner.
-     - Row phase_margin (bench loop, every corner).
+     - Row phase_margin (bench loop, every corner): 52.6 to 55.0 degrees,
+       with Kvco 222 to 293 MHz/V.
    * - R2
      - The varactors of VCO2 hang 4 to 11 pF on vctrl beside C2, pulling the
        C2 pole from 3.6 to 2.0 MHz and the margin to 35 degrees.
@@ -38,7 +39,8 @@ severity, the fix carried by the design and the bench or row that covers it.
      - The loop bench measures the capacitance that VCO2 puts on vctrl at the
        lock point (a 20 mV ramp of the oscillating VCO) and adds it to C2.
        The drawn C2 is the budget less that capacitance.
-     - Bench loop (cvar_pf), row phase_margin.
+     - Bench loop (cvar_pf 4.9 to 5.1 pF over the four corners), row
+       phase_margin.
    * - R3
      - A 50 uA pulse-width aid into C1 alone has no zero, rings at about
        1.5 MHz with up to 9 MHz of overshoot, and slews only 80 MHz/us.
@@ -54,7 +56,9 @@ severity, the fix carried by the design and the bench or row that covers it.
      - serious
      - The first limiter stage has hysteresis above the residual and well
        below the beat.
-     - Design bench beatpath (fb edges per beat cycle at 2, 10 and 120 MHz).
+     - Design bench beatpath: no extra fb edge at 2, 10 or 120 MHz at typ,
+       slow_hot, slow_cold and fast_cold, with 20 mV of hysteresis against a
+       residual of 2.2 mV peak to peak at typ.
    * - R5
      - The pulling sideband of a tank 10 MHz from the other is
        eta f0 / (4 Q delta f), 2.5 eta, so 64 dB of isolation gives -56 dBc
@@ -62,7 +66,9 @@ severity, the fix carried by the design and the bench or row that covers it.
      - serious
      - Isolation between the tanks of at least 72 dB through cascoded
        combiner pairs and attenuating mixer taps, and ripple held to -60 dBc.
-     - Design bench pulling, rows spur_2f2_f1 and spur_2f1_f2.
+     - Design bench pulling at typ, open loop: -65.4 dBc at 2f2-f1 and
+       -73.1 dBc at 2f1-f2 on rfout. Rows spur_2f2_f1 and spur_2f1_f2. The
+       pulling bench is not run at fast_cold yet.
    * - R6
      - A 1 us moving average has its first null at 1 MHz, so a loop ringing
        at 1 MHz reads as locked.
@@ -76,7 +82,8 @@ severity, the fix carried by the design and the bench or row that covers it.
      - serious
      - The CI run uses a 10 ps maximum step with the preset released at
        0.2 us.
-     - CPU time of the pll bench in the README.
+     - CPU time of the pll bench in the README: 47.5 minutes at typ, over
+       the 30 minute target and listed in signoff/pending.
 
 2. Second review
 ================

@@ -1,0 +1,111 @@
+# amatone
+
+amatone is a two-tone RF stimulus for the built-in IIP3 test of a sub-GHz LNA, on IHP SG13G2 with sg13_lv devices at 1.08 to 1.32 V and -40 to 85 C. It delivers two tones of -30 dBm into 50 ohm, 10 MHz apart near 1 GHz, whose own intermodulation stays at least 50 dB below each tone.
+
+The tones come from an offset PLL. VCO1 runs open loop at the pin voltage vtune1, trimmed by the bench to 0.99 GHz. VCO2 is locked so that its beat with VCO1 equals the 10 MHz reference, so the tones are held apart and cannot pull into one frequency. A single-balanced mixer and a two-section RC ladder form the beat, a limiter with hysteresis squares it, and a tri-state PFD with a cascoded pump and an R-C1-C2 filter close the loop. The reference spur of VCO2 falls exactly on 2f2-f1, so pump, filter and combiner share one spur budget. A small pump cannot slew from the preset to lock in time, so cycle slips fire an aid pump that acts on frequency alone, and an acquisition gear widens the loop until 1.5 us after the last slip.
+
+## 1. Block diagram
+
+```
+ vtune1 --> [VCO1]--tank1--+-------------------------> [combiner] --> rfout (50 ohm)
+               ^ coil      |                              ^
+               |           +--> LO [mixer + ladder] --> [limiter] --fb--> [PFD] <-- ref (10 MHz)
+ vctrl  --> [VCO2]--tank2--+--> RF      |                                  | up dn slips miss
+               ^ coil      +------------|---------------> [combiner]       v
+               |                                                     [charge pump] -- acq
+               +---------------- vctrl <-- [loop filter + preset] <------+   (main, aid, gear timer)
+ ibias --> [bias] --> every block                 preset --^
+```
+
+## 2. Results
+
+The table gives every row of the specification with its worst figure over the corners run, the corner where it is worst, and the run that made it. Every figure is from the transistor schematic in ngspice; no block is drawn or extracted yet. Rows marked pending stand in signoff/pending with their reason.
+
+| Row | Limit | Worst figure | Corner | Run | Status |
+|---|---|---|---|---|---|
+| stimulus_locks_typ | locked | 1 (spacing error 2.1 kHz) | typ | bench pll | met |
+| stimulus_locks | locked at every corner | 1 | all four | bench pll | met |
+| lock_time | at most 2.5 us | 2.5 us | slow_hot, slow_cold | bench pll | met, no margin |
+| tone_spacing | at most 20 kHz | 3.55 kHz | fast_cold | bench pll | met |
+| upper_side | 1 | 1 | all four | bench pll | met |
+| spur_2f2_f1 | at most -50 dBc | -51.6 dBc | typ | bench pll | met |
+| spur_2f1_f2 | at most -50 dBc | -60.2 dBc | slow_cold | bench pll | met |
+| tone1_power | -32 to -28 dBm | -30.80 dBm (low), -28.24 dBm (high) | slow_hot, fast_cold | bench pll | met |
+| tone2_power | -32 to -28 dBm | -30.55 dBm (low), -28.01 dBm (high) | slow_hot, fast_cold | bench pll | met, 0.01 dB inside |
+| supply_power | at most 30 mW at typ | 16.8 mW | typ | bench pll | met |
+| spur_2f2_f1_stretch | at most -60 dBc | -51.6 dBc | typ | bench pll | stretch, unmet |
+| spur_2f1_f2_stretch | at most -60 dBc | -60.2 dBc | slow_cold | bench pll | stretch, met |
+| combiner_im3 | at most -65 dBc | -78.8 dBc | slow_cold | bench combiner | met |
+| combiner_im3_mismatch | at most -65 dBc, 10 samples | -76.6 dBc | slow_cold | bench combiner | met |
+| vco_fmin | at most 0.97 GHz | 0.9515 GHz | slow_cold | bench vco | met |
+| vco_fmax | at least 1.03 GHz | 1.0612 GHz | fast_cold | bench vco | met |
+| vco_startup | at most 200 ns | 48.9 ns | slow_hot | bench vco | met |
+| phase_margin | at least 45 degrees | 52.6 degrees | slow_cold | bench loop | met |
+| model_lock_time | at most 20% | none | | | pending, no model yet |
+| lockdet_bench, lockdet_reset | 0 | none | | | pending, no lock detector yet |
+| lockdet_route, lockdet_slack_slow, lockdet_slack_fast | 0, 0 ns, 0 ns | none | | | pending, no flow yet |
+
+The pll figures per corner are given in the following table (bench pll, one run at each corner).
+
+| Figure | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 |
+| lock_time_us | 2.2 | 2.5 | 2.5 | 1.9 |
+| spacing_error_khz | 2.14 | 2.30 | 2.30 | 3.55 |
+| tone1_dbm | -29.60 | -30.80 | -30.30 | -28.24 |
+| tone2_dbm | -29.35 | -30.55 | -30.04 | -28.01 |
+| spur_2f2_f1_dbc | -51.6 | -54.5 | -51.7 | -54.5 |
+| spur_2f1_f2_dbc | -62.2 | -62.5 | -60.2 | -86.1 |
+| supply_mw | 16.79 | 13.19 | 12.57 | 21.15 |
+
+Lock time is read on a 100 ns grid of 200 ns windows, so 2.5 us at slow_hot and slow_cold meets its limit with no margin left. The acquisition at typ is plotted in doc/lock_typ.png and the output spectrum in doc/spectrum_typ.png.
+
+## 3. Commands
+
+The stimulus at typical, with all its figures (about 48 minutes of CPU, see section 6):
+
+    make stimulus
+
+The tests and the sign-off, as CI runs them:
+
+    make test
+
+The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, tclsh 8.6, python3 with numpy and pytest. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the pending list. One bench runs at one corner with `make bench BENCH=vco CORNER=slow_hot`. The design benches without a locked row are `make beatpath` and `make pulling`, and `make pll5ps` reruns the whole circuit at a 5 ps step.
+
+## 4. Blocks
+
+Each block is one hand-written subcircuit in cells/, on sg13_lv devices with the kit's rppd and cap_cmim. All bias currents come from the pin ibias, which takes 100 uA and is split into six 25 uA outputs. The blocks are listed in the following table.
+
+| Block | File | Ports | Current at typ |
+|---|---|---|---|
+| vco | cells/vco.sp | vdd vss ibias vtune tankp tankn | 2.9 mA each |
+| mixer | cells/mixer.sp | vdd vss ibias lop lon rf ifp ifn | 0.52 mA |
+| limiter | cells/limiter.sp | vdd vss ibias inp inn fb | 0.54 mA |
+| pfd | cells/pfd.sp | vdd vss ref fb up upb dn dnb slipup slipdn miss | switching only |
+| chargepump | cells/chargepump.sp | vdd vss ibias up upb dn dnb slipup slipdn out aid acq | 0.1 mA, 0.5 mA in slips |
+| loopfilter | cells/loopfilter.sp | vdd vss preset vctrl aid acq | none |
+| combiner | cells/combiner.sp | vdd vss ibias in1p in1n in2p in2n out | 6.5 mA |
+| bias | cells/bias.sp | vdd vss ibias ib_vco1 ib_vco2 ib_mixer ib_limiter ib_pump ib_combiner | 0.3 mA |
+| coil | cells/coil.sp | p n ct | two 4 nH halves, Q of 10 |
+| amatone | cells/amatone.sp | vdd vss ibias ref vtune1 preset rfout valid | top level |
+
+The loop runs at 5 uA with R = 4 kohm, C1 = 250 pF and C2 = 4.5 pF beside about 5 pF of VCO2's varactors, which puts the crossover near 0.75 MHz with 54 degrees of margin counting the half-period sampling delay. Each cycle slip fires a 17 ns flag and the aid pump puts 8.2 pC into C1, about 8 MHz of f2. While a slip has come within the last 1.5 us the pump runs 30 uA and a transmission gate drops R to about 1.2 kohm. The acq port between pump and filter is an addition to the plan's port list, made for that gear. The lock detector is not built yet, so valid is held low.
+
+## 5. Verification
+
+The benches of the locked rows are listed in the following table. Each is run by `signoff` at typ, slow_hot, slow_cold and fast_cold.
+
+| Bench | Form | What it does |
+|---|---|---|
+| pll | bench/pll.tcl | trims vtune1 to 0.99 GHz within 1 MHz, runs the whole circuit for 3.7 us at a 10 ps maximum step with the preset released at 0.2 us, and measures lock, spacing, tones, spurs and supply power |
+| vco | bench/vco.sp | sweeps vtune over 0.25 V to vdd - 0.25 V with both loadings (real mixer, limiter and combiner), start-up from a supply ramp |
+| combiner | bench/combiner.sp | drives both inputs through 50 ohm, trims to -30 dBm a tone, IM3 from meas/spectrum.py, ten mismatch samples a corner |
+| loop | bench/loop.tcl | Kvco and varactor capacitance of VCO2 at 1.00 GHz, pump currents and the filter's impedance at the corner, phase margin with the half-period delay, in both gears |
+
+Spacing and lock time come from meas/spacing.py (interpolated zero crossings, 200 ns windows sliding by 100 ns), tones and spurs from meas/spectrum.py (cubic resampling and a Blackman-Harris window). Both have pytest suites on synthetic cases in tests/cases/. The design benches beatpath (fb edges a beat cycle at 2, 10 and 120 MHz) and pulling (both VCOs open loop 10 MHz apart) carry no locked row. Their results are given in doc/design_review.rst.
+
+The plots doc/lock_typ.png and doc/spectrum_typ.png are generated by doc/plots.py from the folder of a pll run (it needs matplotlib).
+
+## 6. Run time
+
+The whole-circuit run of bench pll at typ took 47.5 minutes on one thread (381,939 time points at a 10 ps maximum step, about 7 ms a point for 211 MOS and 50 rppd devices), timed from the files of that run while four corners ran side by side on eight cores. That misses the target of 30 minutes of CPU, and it stands in signoff/pending. Three Newton iterations are spent on each point, and a tighter or looser reltol did not change the count much. The rppd devices take about a quarter of the time. The bench now prints sim_cpu_min from ngspice's own count.
