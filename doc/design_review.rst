@@ -112,8 +112,10 @@ the design with the shortest run that shows it.
        30 uA and R drops to about 1.2 kohm (crossover 1.3 MHz, 38.6 degrees
        at typ), then the quiet loop returns. The timer sits in the charge
        pump, the gear switch in the loop filter.
-     - Rows lock_time and stimulus_locks (bench pll); acq_phase_margin_deg
-       and phase_margin_deg printed by bench loop.
+     - Rows lock_time and stimulus_locks (bench pll): locked at all four
+       corners, lock time 2.2 us at typ, 2.5 us at slow_hot and slow_cold
+       and 1.9 us at fast_cold. Bench loop prints the gear's margin, 32.6 to
+       40.9 degrees.
    * - S2
      - miss was not defined between the PFD and the lock detector. Sampled on
        reference edges, a beat stuck at 9 MHz shows miss in one cycle of ten

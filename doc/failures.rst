@@ -47,6 +47,17 @@ Cause: the one-shot cannot retrigger while its flag is high.
 Fix: the calculation now drops such slips, and the aid charge was sized on
 it (8.4 pC for each flag, 480 uA for 17 ns).
 
+1.4 Gear near instability at slow_cold
+--------------------------------------
+Symptom: the loop bench gave 0.3 degrees of margin in the acquisition gear at
+slow_cold, with the crossover at 3.0 MHz against 1.3 MHz at typ (bench loop,
+slow_cold).
+Cause: at 1.08 V and -40 C with vctrl near 0.46 V the pmos of the 12 um gate
+is off and the nmos barely on, 1.05 kohm, so R stayed near 2.8 kohm while the
+pump ran 25 uA.
+Fix: 40 um devices, 200 ohm at that point. The gear then holds 32.6 to 40.9
+degrees over the four corners (bench loop).
+
 2. Whole-circuit run time
 =========================
 
@@ -59,8 +70,11 @@ a quarter of the time, which the kit's resistors do not allow in the product.
 Fix: the PFD's delay cells were cut from eight to four devices each and its
 buffers thinned, 91 to about 70 devices.
 
-3. Trim of vtune1
-=================
+3. Benches
+==========
+
+3.1 Trim of vtune1
+------------------
 
 Symptom: the first whole-circuit run at typ trimmed f1 to 990.4 MHz, but the
 tones in the record sat at 988.76 and 998.76 MHz, 1.24 MHz off 0.99 GHz (bench
@@ -69,7 +83,18 @@ Cause: the trim counted 40 cycles from 150 ns, while VCO1's control still
 settled through the 10 kohm pin resistance on about 5 pF of varactors
 (55 ns) after the varactor channels released their charge at start-up. In the
 whole circuit f1 fell by 2 MHz between 0.1 and 0.3 us and then held.
-Fix: the trim counts from 400 ns.
+Fix: the trim counts from 400 ns. The next runs trimmed f1 to within 0.23 MHz
+of 0.99 GHz, and the record read 0.98972 to 0.99010 GHz at the four corners.
+
+3.2 Kvco read through pulling
+-----------------------------
+Symptom: the loop bench at typ read Kvco as 40,114 MHz/V and a margin of -396
+degrees (bench loop, typ).
+Cause: the bench held VCO1 at 0.6 V, about 1.00 GHz, so VCO2's count near
+1.00 GHz ran with the other tank a few MHz away and its crossings were
+corrupted.
+Fix: VCO1 is held at the bottom of its window, about 60 MHz away. Kvco then
+read 222 to 293 MHz/V over the corners.
 
 4. VCO
 ======

@@ -19,7 +19,7 @@ The tones come from an offset PLL. VCO1 runs open loop at the pin voltage vtune1
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the corners run, the corner where it is worst, and the run that made it. Every figure is from the transistor schematic in ngspice; no block is drawn or extracted yet. Rows marked pending stand in signoff/pending with their reason.
+The table gives every row of the specification with its worst figure over the corners run, the corner where it is worst, and the run that made it. Every figure is from the transistor schematic in ngspice. No block is drawn or extracted yet. Rows marked pending stand in signoff/pending with their reason.
 
 | Row | Limit | Worst figure | Corner | Run | Status |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The project needs `signoff`, the sign-off command installed on the machine, besi
 
 ## 4. Blocks
 
-Each block is one hand-written subcircuit in cells/, on sg13_lv devices with the kit's rppd and cap_cmim. All bias currents come from the pin ibias, which takes 100 uA and is split into six 25 uA outputs. The blocks are listed in the following table.
+Each block is one hand-written subcircuit in cells/, on sg13_lv devices with the kit's rppd and cap_cmim. All bias currents come from the pin ibias, which takes 100 uA and is split into six 25 uA outputs. The blocks are listed in the following table, with currents from the block benches at typ (vco, beatpath, combiner) and, for the pump and the bias, from their sizes.
 
 | Block | File | Ports | Current at typ |
 |---|---|---|---|
