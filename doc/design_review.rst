@@ -82,7 +82,7 @@ severity, the fix carried by the design and the bench or row that covers it.
      - serious
      - The CI run uses a 10 ps maximum step with the preset released at
        0.2 us.
-     - CPU time of the pll bench in the README: 47.5 minutes at typ, over
+     - CPU time of the pll bench in the README: 42.8 minutes at typ, over
        the 30 minute target and listed in signoff/pending.
 
 2. Second review
