@@ -44,6 +44,13 @@ rs2n    src2n   in2n   50
 xdut    vdd 0 ibias in1p in1n in2p in2n out combiner
 rload   out     0      50
 
+* tank lines, 200 um each, and the route to the rfout pad, 300 um, at 0.1 fF/um
+cwin1p  in1p    0      20f
+cwin1n  in1n    0      20f
+cwin2p  in2p    0      20f
+cwin2n  in2n    0      20f
+cwout   out     0      30f
+
 .control
 set num_threads=1
 

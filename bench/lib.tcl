@@ -8,6 +8,13 @@ set netlist $env(SIGNOFF_NETLIST)
 set dir     $env(SIGNOFF_DIR)
 set vdd     $env(SIGNOFF_VDD)
 
+# Integration accuracy of every run with oscillating tanks. At reltol 1e-4
+# and a 10 ps step the varactor channels rectify their own truncation error
+# into about 80 nA out of vctrl (typ), which the pump then replaces in one
+# pulse a period. At 3e-5 that falls to about 17 nA. The physical current is
+# a few nA of gate tunnelling.
+set reltol [expr {[info exists env(AMATONE_RELTOL)] ? $env(AMATONE_RELTOL) : "3e-5"}]
+
 proc write_deck {path title body} {
     global header netlist root
     set file [open $path w]
@@ -105,10 +112,24 @@ xdut   vdd vss ibias ref vtune1 preset rfout valid amatone
 }
 
 # Both tanks as loaded in the top level, without the loop. VCO1 is driven
-# through 10 kohm as at the pin, VCO2's control straight from a source.
-proc tank_fixture {vtune1 vctrl_source} {
+# through 10 kohm as at the pin. VCO2's control comes straight from a source,
+# or with filtered set, through the idle pump and the loop filter, whose C1
+# is held by the source through 100 kohm.
+proc tank_fixture {vtune1 vctrl_source {filtered 0}} {
     global vdd
-    return [string map [list @VDD@ $vdd @V1@ $vtune1 @V2@ $vctrl_source] {
+    if {$filtered} {
+        set control [string map [list @VDD@ $vdd @V2@ $vctrl_source] {
+vctl  vhold 0 @V2@
+rctl  vhold aid 100k
+vpre  preset 0 0
+vidle idle 0 0
+vidlb idleb 0 @VDD@
+xcp   vdd 0 ib_pump idle idleb idle idleb idle idle vctrl aid acq gear chargepump
+xlf   vdd 0 preset vctrl aid acq gear loopfilter}]
+    } else {
+        set control "vctl  vctrl 0 $vctrl_source"
+    }
+    return [string map [list @VDD@ $vdd @V1@ $vtune1 @V2@ $vctrl_source @CONTROL@ $control] {
 vsup  vpin 0 @VDD@
 lsup  vpin vl 1n
 rsup  vl vdd 0.5
@@ -120,13 +141,18 @@ vt1   vt1s 0 @V1@
 rt1   vt1s vt1 10k
 xc1   t1p t1n vdd coil
 xv1   vdd 0 ib_vco1 vt1 t1p t1n vco
-vctl  vctrl 0 @V2@
+@CONTROL@
 xc2   t2p t2n vdd coil
 xv2   vdd 0 ib_vco2 vctrl t2p t2n vco
 xmix  vdd 0 ib_mixer t1p t1n t2p ifp ifn mixer
 xlim  vdd 0 ib_limiter ifp ifn fb limiter
 cfb   fb 0 10f
 xcomb vdd 0 ib_combiner t1p t1n t2p t2n rfout combiner
+cwt1p t1p 0 20f
+cwt1n t1n 0 20f
+cwt2p t2p 0 20f
+cwt2n t2n 0 20f
+cwout rfout 0 30f
 rload rfout 0 50
 }]
 }
@@ -135,9 +161,11 @@ rload rfout 0 50
 # settles through the 10 kohm pin resistance on about 5 pF of varactors
 # (55 ns), so a trim of vtune1 must start well after 300 ns.
 proc tank_frequencies {start {stop 0} {saved ""}} {
+    global reltol
     set stop [expr {max($stop, $start + 50e-9)}]
-    return [string map [list @T@ $start @STOP@ $stop @SAVE@ $saved] {
+    return [string map [list @T@ $start @STOP@ $stop @SAVE@ $saved @RELTOL@ $reltol] {
 save t1p t1n t2p t2n @SAVE@
+option reltol=@RELTOL@
 tran 10p @STOP@ 0 10p
 let d1 = v(t1p) - v(t1n)
 let d2 = v(t2p) - v(t2n)

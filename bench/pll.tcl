@@ -5,12 +5,12 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 set f1_target   0.99e9
-set release     0.2e-6
-set stop        3.7e-6
+set release     [expr {[info exists env(AMATONE_RELEASE)] ? $env(AMATONE_RELEASE) : 0.2e-6}]
+set stop        [expr {$release + 3.5e-6}]
 set record_from [expr {$release + 2.5e-6}]
 set record_to   [expr {$release + 3.5e-6}]
 
-# 10 ps in CI; the make target pll5ps reruns at 5 ps to check the spurs
+# 10 ps in CI; make targets rerun other steps and release phases
 set step [expr {[info exists env(AMATONE_STEP)] ? $env(AMATONE_STEP) : "10p"}]
 
 # ---------------------------------------------------------------------------
@@ -38,10 +38,11 @@ puts "f1_trim_ghz = [format %.6f [expr {$f1 / 1e9}]]"
 # ---------------------------------------------------------------------------
 
 set body [top_pins $vtune1 "pwl(0 $vdd $release $vdd [expr {$release + 1e-9}] 0)"]
-append body [string map [list @STEP@ $step @VDD@ $vdd @STOP@ $stop @FROM@ $record_from @TO@ $record_to @DIR@ $dir] {
+append body [string map [list @RELTOL@ $reltol @STEP@ $step @VDD@ $vdd @STOP@ $stop @FROM@ $record_from @TO@ $record_to @DIR@ $dir] {
 .control
 set num_threads=1
 save xdut.tank1p xdut.tank1n xdut.tank2p xdut.tank2n rfout xdut.vctrl xdut.aid xdut.acq vsup#branch
+option reltol=@RELTOL@
 tran @STEP@ @STOP@ 0 @STEP@
 let d1 = v(xdut.tank1p) - v(xdut.tank1n)
 let d2 = v(xdut.tank2p) - v(xdut.tank2n)

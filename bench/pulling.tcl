@@ -12,7 +12,7 @@ set stop      1.3e-6
 # Both tanks from one short run
 proc tanks {v1 v2} {
     global dir
-    set body [tank_fixture $v1 $v2]
+    set body [tank_fixture $v1 $v2 1]
     append body "\n.control\nset num_threads=1\n[tank_frequencies 400e-9]\n.endc\n"
     write_deck $dir/trim.sp "pulling trim" $body
     set text [ngspice $dir/trim.sp $dir/trim.log]
@@ -46,11 +46,12 @@ puts "f2_ghz = [format %.6f [expr {$f2 / 1e9}]]"
 # Spectrum of rfout
 # ---------------------------------------------------------------------------
 
-set body [tank_fixture $v1 $v2]
-append body [string map [list @DIR@ $dir @STOP@ $stop] {
+set body [tank_fixture $v1 $v2 1]
+append body [string map [list @DIR@ $dir @STOP@ $stop @RELTOL@ $reltol] {
 .control
 set num_threads=1
 save rfout
+option reltol=@RELTOL@
 tran 5p @STOP@ 0 5p
 wrdata @DIR@/rfout.txt rfout
 .endc

@@ -21,11 +21,19 @@ xlim   vdd vss ib_limiter ifp ifn fb limiter
 
 * loop
 xpfd   vdd vss ref fb up upb dn dnb slipup slipdn miss pfd
-xcp    vdd vss ib_pump up upb dn dnb slipup slipdn vctrl aid acq chargepump
-xlf    vdd vss preset vctrl aid acq loopfilter
+xcp    vdd vss ib_pump up upb dn dnb slipup slipdn vctrl aid acq gear chargepump
+xlf    vdd vss preset vctrl aid acq gear loopfilter
 
 * output
 xcomb  vdd vss ib_combiner tank1p tank1n tank2p tank2n rfout combiner
+
+* tank lines to the combiner, 200 um each, and the route to the rfout pad,
+* 300 um, at 0.1 fF/um
+cw_t1p tank1p vss 20f
+cw_t1n tank1n vss 20f
+cw_t2p tank2p vss 20f
+cw_t2n tank2n vss 20f
+cw_out rfout  vss 30f
 
 * The lock detector is not built yet. valid is held low and miss sees the
 * detector's estimated input.

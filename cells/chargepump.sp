@@ -11,6 +11,12 @@ xp y a vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends cp_inv
 
+* high threshold, near vdd less the pmos threshold
+.subckt cp_high vdd vss a y
+xp y a vdd vdd sg13_lv_pmos w=2u    l=0.13u ng=1
+xn y a vss vss sg13_lv_nmos w=0.15u l=1u    ng=1
+.ends cp_high
+
 .subckt cp_nor2 vdd vss a b y
 xpa m a vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
 xpb y b m   vdd sg13_lv_pmos w=2u   l=0.13u ng=1
@@ -21,10 +27,14 @@ xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * ---------------------------------------------------------------------------
 * Charge pump
 * ---------------------------------------------------------------------------
-* Main pump 5 uA, 30 uA while acq is high. The current is steered between
-* out and a dump node, never stopped, so the cascodes stay in saturation.
+* Main pump 5 uA, 40 uA in the gear. The current is steered between out and
+* a dump node, never stopped, so the cascodes stay in saturation.
+*
+* The pump gears up only once the filter's switch gate (gear) has risen, and
+* gears down as soon as acq falls, before that gate starts its slow fall. It
+* runs 30 uA only while the filter's resistor is low.
 
-.subckt chargepump vdd vss ibias up upb dn dnb slipup slipdn out aid acq
+.subckt chargepump vdd vss ibias up upb dn dnb slipup slipdn out aid acq gear
 
 * nmos references from the 25 uA input
 xnd   ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=5       ; 25 uA diode, five 5 uA fingers
@@ -37,18 +47,18 @@ xpcd  nc    nc    vdd vdd sg13_lv_pmos w=0.4u l=2u ng=1     ; low pmos cascode g
 xpc0  pc    pd    vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1     ; one finger, 5 uA
 xncd  pc    pc    vss vss sg13_lv_nmos w=0.4u l=2u ng=1     ; high nmos cascode gate
 
-* sink, 5 uA always and 25 uA more in acquisition
+* sink, 5 uA always and 35 uA more in the gear
 xnm   ns    ibias vss vss sg13_lv_nmos w=0.8u l=1u ng=1     ; one finger
-xna1  na    ibias vss vss sg13_lv_nmos w=4u   l=1u ng=5     ; five fingers
-xnae  ns    acq   na  vss sg13_lv_nmos w=2u    l=0.13u ng=1
+xna1  na    ibias vss vss sg13_lv_nmos w=5.6u l=1u ng=7     ; seven fingers
+xnae  ns    gearon na  vss sg13_lv_nmos w=2u    l=0.13u ng=1
 xnca  nsc   pc    ns  vss sg13_lv_nmos w=4u    l=0.5u ng=1
 xndo  out   dn    nsc vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 xndd  dump  dnb   nsc vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * source, matched to the sink
 xpm   ps    pd    vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1
-xpa1  pa    pd    vdd vdd sg13_lv_pmos w=8u   l=1u ng=5
-xpae  ps    acqb  pa  vdd sg13_lv_pmos w=4u    l=0.13u ng=1
+xpa1  pa    pd    vdd vdd sg13_lv_pmos w=11.2u l=1u ng=7
+xpae  ps    gearoff pa vdd sg13_lv_pmos w=4u    l=0.13u ng=1
 xpca  psc   nc    ps  vdd sg13_lv_pmos w=8u    l=0.5u ng=1
 xpuo  out   upb   psc vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 xpud  dump  up    psc vdd sg13_lv_pmos w=1u    l=0.13u ng=1
@@ -72,7 +82,12 @@ xnh   hold  ibias vss vss sg13_lv_nmos w=0.3u l=2u ng=1     ; about 1 uA
 xch   hold  vss   cap_cmim w=47u l=47u                       ; 3.3 pF
 xia   vdd vss hold  acqb0 cp_inv
 xib   vdd vss acqb0 acq   cp_inv
-xic   vdd vss acq   acqb  cp_inv
+
+* gear enable: acq and the filter's switch gate both high
+xgi   vdd vss acq     acqn    cp_inv
+xgt   vdd vss gear    gearlow cp_high
+xgn   vdd vss acqn    gearlow gearon cp_nor2
+xgu   vdd vss gearon  gearoff cp_inv
 
 * wiring, 100 um to the filter
 cw_out out vss 10f

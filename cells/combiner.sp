@@ -56,12 +56,6 @@ xccas   vcas   vss  cap_cmim w=25u l=25u
 * pair sees about 0.22 V differential peak, and each tank side carries 50 fF.
 * The 20 kohm bias feeds keep the divider's high-pass corner near 30 MHz.
 
-* tank lines, 200 um each at 0.1 fF/um
-cwin1p  in1p   vss  20f
-cwin1n  in1n   vss  20f
-cwin2p  in2p   vss  20f
-cwin2n  in2n   vss  20f
-
 xcs1p   in1p   g1p  cap_cmim w={tapside} l={tapside}
 xcs1n   in1n   g1n  cap_cmim w={tapside} l={tapside}
 xcs2p   in2p   g2p  cap_cmim w={tapside} l={tapside}
@@ -104,9 +98,6 @@ xmc2n   vdd    vcas   d2n    vss  sg13_lv_nmos w=24u  l=0.13u ng=6
 * load, 400 ohm
 xrload  vdd    sum    vss  rppd w=2u l=2.8u b=0
 
-* summing node to the follower gate, 100 um at 0.1 fF/um
-cwsum   sum    vss  10f
-
 * follower drain filter
 * Feed the follower drain through 30 ohm onto a local 20 pF, so its RF
 * current circulates on chip rather than in the shared supply line.
@@ -118,8 +109,5 @@ xmfol   vddf   sum    outs   vss  sg13_lv_nmos w=320u l=0.13u ng=64
 
 * output coupling, 10 pF
 xcout   outs   out  cap_cmim w=82u l=82u
-
-* output to the rfout pad, 300 um at 0.1 fF/um
-cwout   out    vss  30f
 
 .ends combiner

@@ -2,19 +2,21 @@
 * loopfilter.sp    R-C1-C2 loop filter with gear switch and preset
 * ---------------------------------------------------------------------------
 
-.subckt loopfilter vdd vss preset vctrl aid acq
+.subckt loopfilter vdd vss preset vctrl aid acq gear
 
 * R = 4 kohm, about 1.2 kohm while acq is high
 xr1   vctrl  rmid vss rppd w=1u l=3.55u b=0                 ; 1.0 kohm
 xr2   rmid   aid  vss rppd w=1u l=11.3u b=0                 ; 3.0 kohm
-xtgn  rmid   acqs  aid  vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 200 ohm at slow_cold and 0.45 V, where the pmos is off
-xtgp  rmid   acqsb aid  vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; equal to the nmos, so gate feedthrough cancels
+xtgn  rmid   gear  aid  vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 200 ohm at slow_cold and 0.45 V, where the pmos is off
+xtgp  rmid   gearb aid  vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; equal to the nmos, so gate feedthrough cancels
 
-* The gear switch turns off over about 20 ns, so the charge of its channel
-* leaves through C1 rather than kicking vctrl.
+* gear gate drive
+* The switch turns on within a nanosecond, ahead of the pump, and off over
+* about 50 ns, so the charge of its channel leaves through C1 rather than
+* kicking vctrl. The pump takes gear as its own enable.
 xia   vdd    vss  acq     acqb  lf_inv
-xsa   vdd    vss  acqb    acqs  lf_slow
-xsb   vdd    vss  acqs    acqsb lf_slow
+xsa   vdd    vss  acqb    gear  lf_rise
+xsb   vdd    vss  gear    gearb lf_fall
 
 * C1 = 250 pF, C2 = 10 pF less the varactors of VCO2
 xc1   aid    vss  cap_cmim w=408u l=408u
@@ -27,10 +29,17 @@ xps2  aid    presetb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; carries the aid p
 
 .ends loopfilter
 
-.subckt lf_slow vdd vss a y
-xp y a vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1
-xn y a vss vss sg13_lv_nmos w=0.15u l=4u ng=1
-.ends lf_slow
+* fast rising, slow falling output
+.subckt lf_rise vdd vss a y
+xp y a vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xn y a vss vss sg13_lv_nmos w=0.15u l=4u    ng=1
+.ends lf_rise
+
+* fast falling, slow rising output
+.subckt lf_fall vdd vss a y
+xp y a vdd vdd sg13_lv_pmos w=0.3u l=4u    ng=1
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends lf_fall
 
 .subckt lf_inv vdd vss a y
 xp y a vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1

@@ -58,6 +58,47 @@ pump ran 25 uA.
 Fix: 40 um devices, 200 ohm at that point. The gear then holds 32.6 to 40.9
 degrees over the four corners (bench loop).
 
+1.5 Reference spur from an integration error
+--------------------------------------------
+Symptom: spur_2f2_f1 at -51.6 dBc and spur_2f1_f2 at -62.2 dBc at typ, with
+vctrl stepping up at each compared edge and falling at about 3.7 uV/ns in
+between, as if VCO2's pin sank about 80 nA (bench pll, typ, reltol 1e-4).
+Cause: the varactor channels swing several picocoulombs at 1 GHz, and at
+reltol 1e-4 with a 10 ps step ngspice's truncation error in that charge
+rectifies into a DC current on the varactor node. With vctrl held at the lock
+point in the tank fixture, the mean pin current over 650 cycles read 82.6 nA
+at reltol 1e-4, 29.2 nA at 4e-5, 16.9 nA at 3e-5, 4.3 nA at 1e-5 and -2.5 nA
+at 3e-6 (development deck, typ). VCO2 alone converged the same way, to a few
+nA out of the pin, which is the gate tunnelling that the kit's model gives
+for the bank gates above the channel. Backward Euler at reltol 1e-4 also gave
+-9.5 nA, but it damps a 1 GHz tank at 100 points a cycle, and higher gear
+orders changed nothing.
+Fix: every run with oscillating tanks (benches pll, loop and pulling) sets
+reltol 3e-5. Bench pll at typ then gave -71.8 and -64.0 dBc, and the bump
+at gear-off halved. The cost is 1.9 times the CPU time (39.4 against 20.8
+minutes at typ), from 500,000 accepted and 168,000 rejected time points
+against 382,000 and 26,000. Bench loop prints the pin current at both
+tolerances (vctrl_pin_na, vctrl_pin_coarse_na).
+
+1.6 Pump geared before the filter
+---------------------------------
+Symptom: with acq taken straight into the pump, a slip flag at slow_cold put
+30 uA into the loop about 37 ns before the filter's switch gate reached
+vdd - 80 mV (short run of pump and filter at slow_cold made at the review
+of the first whole circuit, F7 in doc/design_review.rst).
+Cause: the filter's gate was driven through a 0.3/4 um pmos to keep the
+switch's channel charge out of vctrl on the way out, which slowed the way in
+as well.
+Fix: the filter's gate now rises through a fast device and falls through a
+weak one, and the pump takes its gear from that gate. A high-threshold
+inverter on the gate alone let the pump keep 30 uA for 6.3 ns after the gate
+had started to fall, and gating it with the timer's inverted hold node still
+left 2.8 ns (bench gear, slow_cold), because that node moves slowly. The
+pump's enable is now acq and the gate both high, with acq taken after its
+own inverter. The pump follows the gate within 0.1 ns on the way in and
+leaves the gear 0.9 to 1.7 ns before the gate starts to fall (bench gear,
+typ, slow_cold and fast_cold).
+
 2. Whole-circuit run time
 =========================
 
