@@ -1,14 +1,24 @@
 # ---------------------------------------------------------------------------
-# Makefile    benches, design benches and the test command
+# Makefile    layout, benches, design benches and the test command
 # ---------------------------------------------------------------------------
 
-CONFIG ?= signoff/amatone.toml
-BENCH  ?= vco
-CORNER ?= typ
-OUT    ?= build/sim/$(BENCH)-$(CORNER)
-JOBS   ?= 2
+CONFIG     ?= signoff/amatone.toml
+BENCH      ?= vco
+CORNER     ?= typ
+OUT        ?= build/sim/$(BENCH)-$(CORNER)
+JOBS       ?= 2
+PYTHON_EXE ?= python3
+MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: stimulus pll5ps bench beatpath pulling unit signoff test clean
+.PHONY: layout stimulus pll5ps bench beatpath pulling unit signoff test clean
+
+# combiner layout from its Magic script, then the resistors' EXTBlock
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/combiner_magic.gds build/layout/combiner.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/combiner.tcl </dev/null >build/layout/magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py build/layout/combiner_magic.gds build/layout/combiner.gds
 
 # whole stimulus at typical, with its figures
 stimulus:
@@ -33,8 +43,9 @@ pulling:
 unit:
 	python3 -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration in signoff/, all run even after a failure
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
 
