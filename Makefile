@@ -13,12 +13,15 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: layout stimulus pll5ps bench beatpath pulling unit signoff test clean
 
-# combiner layout from its Magic script, then the resistors' EXTBlock
+# combiner layout from its Magic script, the resistors' EXTBlock, and its
+# extraction with the parallel fingers merged
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/combiner_magic.gds build/layout/combiner.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/combiner.tcl </dev/null >build/layout/magic.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py build/layout/combiner_magic.gds build/layout/combiner.gds
+	signoff extract layout/extract.toml combiner
+	python3 layout/merge.py build/extracted/combiner.spice build/layout/combiner.spice
 
 # whole stimulus at typical, with its figures
 stimulus:
