@@ -67,6 +67,14 @@ xmix    vdd3   0      ib_mixer    tank1p tank1n tank2p ifp    ifn    mixer
 xlim    vdd3   0      ib_limiter  ifp    ifn    fb                   limiter
 xcomb   vdd3   0      ib_combiner tank1p tank1n tank2p tank2n rfout  combiner
 
+* tank lines to the combiner, 200 um each, and the route to the rfout pad,
+* 300 um, at 0.1 fF/um
+cwt1p   tank1p 0      20f
+cwt1n   tank1n 0      20f
+cwt2p   tank2p 0      20f
+cwt2n   tank2n 0      20f
+cwout   rfout  0      30f
+
 * PFD input, estimated
 cfb     fb     0      10f
 
@@ -85,6 +93,9 @@ ckick2  kick   tank2p 1f
 .control
 set num_threads=1
 save tank1p tank1n tank2p tank2n vstep2#branch vsup2#branch
+save xvco1.tail xvco1.vfix xvco1.vvar xvco2.tail xvco2.vfix xvco2.vvar
+save xvco1.g1p xvco1.g1n xvco1.g2p xvco1.g2n xvco1.g3p xvco1.g3n xvco1.g4p xvco1.g4n
+save xvco2.g1p xvco2.g1n xvco2.g2p xvco2.g2n xvco2.g3p xvco2.g3n xvco2.g4p xvco2.g4n
 
 * ---------------------------------------------------------------------------
 * Tuning sweep
@@ -111,8 +122,11 @@ let vstep = (vdd - 0.5) / 8
 * figures of the later runs, kept in the constant plot
 let kvco_mhz_v = 0
 let swing_vpk = 0
+let swing1_vpk = 0
 let cvtune_pf = 0
 let idd_ma = 0
+let oxide1_v = 0
+let oxide2_v = 0
 
 let k = 0
 while k < npoint
@@ -186,15 +200,25 @@ end
 * ---------------------------------------------------------------------------
 * Lock point
 * ---------------------------------------------------------------------------
-* vtune of VCO2 at 1.00 GHz, interpolated on the sweep. Where 1.00 GHz lies
-* outside the window the nearer end is taken.
+* vtune of each oscillator at its tone in the loop, VCO1 at 0.99 GHz and VCO2
+* at 1.00 GHz, interpolated on the sweep. Where the tone lies outside the
+* window the nearer end is taken.
 
+let vlock1 = 0.25
 let vlock = 0.25
+if fsweep1[npoint - 2] < 0.99
+  let vlock1 = vsweep[npoint - 2]
+end
 if fsweep2[npoint - 2] < 1
   let vlock = vsweep[npoint - 2]
 end
 let k = 0
 while k < npoint - 2
+  if fsweep1[k] <= 0.99
+    if fsweep1[k + 1] > 0.99
+      let vlock1 = vsweep[k] + (0.99 - fsweep1[k]) * vstep / (fsweep1[k + 1] - fsweep1[k])
+    end
+  end
   if fsweep2[k] <= 1
     if fsweep2[k + 1] > 1
       let vlock = vsweep[k] + (1 - fsweep2[k]) * vstep / (fsweep2[k + 1] - fsweep2[k])
@@ -202,37 +226,46 @@ while k < npoint - 2
   end
   let k = k + 1
 end
-echo "lock point vtune $&vlock V"
+let lock_v = vlock
+echo "lock point vtune1 $&vlock1 V  vtune2 $&vlock V"
 
 * ---------------------------------------------------------------------------
 * Lock-point run
 * ---------------------------------------------------------------------------
-* Both oscillators at the lock point, from the operating point. VCO2 gets the
-* 20 mV step at 200 ns.
+* Both oscillators at their lock points, 10 MHz apart as in the loop, from
+* the operating point. VCO2 gets the 20 mV step at 200 ns. Each frequency is
+* counted over 100 cycles, one period of the beat, so that the pulling
+* between the tanks averages out of Kvco.
 
-alter vtune1 dc = vlock
+alter vtune1 dc = vlock1
 alter vtune2 dc = vlock
 tran 10p 400n 0 10p
 
+let vd1 = v(tank1p) - v(tank1n)
 let vd2 = v(tank2p) - v(tank2n)
 
 let top = 0
 let bottom = 0
-meas tran top max vd2 from=150n to=190n
-meas tran bottom min vd2 from=150n to=190n
+meas tran top max vd2 from=100n to=195n
+meas tran bottom min vd2 from=100n to=195n
 let swing_vpk[0] = (top - bottom) / 2
+let top = 0
+let bottom = 0
+meas tran top max vd1 from=100n to=195n
+meas tran bottom min vd1 from=100n to=195n
+let swing1_vpk[0] = (top - bottom) / 2
 
 * Kvco from the frequency before and after the step
 let ta = 0
 let tb = 0
-meas tran ta when vd2=0 rise=1 td=150n
-meas tran tb when vd2=0 rise=41 td=150n
-let fbefore = 40 / (tb - ta)
+meas tran ta when vd2=0 rise=1 td=95n
+meas tran tb when vd2=0 rise=101 td=95n
+let fbefore = 100 / (tb - ta)
 let ta = 0
 let tb = 0
-meas tran ta when vd2=0 rise=1 td=350n
-meas tran tb when vd2=0 rise=41 td=350n
-let fafter = 40 / (tb - ta)
+meas tran ta when vd2=0 rise=1 td=290n
+meas tran tb when vd2=0 rise=101 td=290n
+let fafter = 100 / (tb - ta)
 let kvco_mhz_v[0] = (fafter - fbefore) / 0.02 / 1e6
 
 * charge into the vtune pin of VCO2 over the step
@@ -242,8 +275,50 @@ let cvtune_pf[0] = abs(charge) / 0.02 * 1e12
 
 * supply current of VCO2
 let isupply = 0
-meas tran isupply avg i(vsup2) from=150n to=190n
+meas tran isupply avg i(vsup2) from=100n to=195n
 let idd_ma[0] = abs(isupply) * 1e3
+
+* gate oxide
+* The SG13G2 Process Specification (Rev. 1.2), sections 2.1 and 2.2, rates
+* the sg13_lv devices for VGS of at most 1.65 V. Each figure is the largest
+* gate-to-source or gate-to-drain voltage of the cross-coupled pair, the fixed
+* capacitors and the varactors of one oscillator over the settled run.
+
+foreach k 1 2
+  set tankp = tank{$k}p
+  set tankn = tank{$k}n
+
+  let dv = abs(v($tankp) - v($tankn))
+  let peak = 0
+  meas tran peak max dv from=100n to=400n
+  let worst = peak
+
+  foreach side $tankp $tankn
+    foreach node tail vfix
+      let dv = abs(v($side) - v(xvco{$k}.$node))
+      let peak = 0
+      meas tran peak max dv from=100n to=400n
+      if peak > worst
+        let worst = peak
+      end
+    end
+  end
+
+  foreach gate g1p g1n g2p g2n g3p g3n g4p g4n
+    let dv = abs(v(xvco{$k}.$gate) - v(xvco{$k}.vvar))
+    let peak = 0
+    meas tran peak max dv from=100n to=400n
+    if peak > worst
+      let worst = peak
+    end
+  end
+
+  if $k = 1
+    let oxide1_v[0] = worst
+  else
+    let oxide2_v[0] = worst
+  end
+end
 
 * ---------------------------------------------------------------------------
 * Start-up run
@@ -290,7 +365,11 @@ echo "f_vdd_ghz = $&f_vdd_ghz"
 echo "startup_ns = $&startup_ns"
 echo "kvco_mhz_v = $&kvco_mhz_v"
 echo "swing_vpk = $&swing_vpk"
+echo "swing1_vpk = $&swing1_vpk"
+echo "lock_v = $&lock_v"
 echo "cvtune_pf = $&cvtune_pf"
 echo "idd_ma = $&idd_ma"
+echo "oxide1_v = $&oxide1_v"
+echo "oxide2_v = $&oxide2_v"
 .endc
 .end

@@ -1,34 +1,49 @@
 * ---------------------------------------------------------------------------
 * vco.sp    cross-coupled NMOS LC oscillator with staggered varactor banks
 * ---------------------------------------------------------------------------
-* The varactor gates are AC coupled to the tank and biased below vdd, in three
-* banks spaced 0.2 to 0.25 V apart. Each bank's C-V step then falls at its own
-* vtune, so the tuning curve is close to linear across the window and flat
-* above it. With the gates straight on the tank the step would sit at the top
-* of the window and VCO2 would run far above f1 at vctrl = vdd.
+* The tank sits at vdd and swings about 0.4 V either side, so its peak is
+* near 1.75 V at 1.32 V. No gate on the tank may see that against vss,
+* because the SG13G2 Process Specification (Rev. 1.2, sections 2.1 and 2.2)
+* rates the sg13_lv devices for VGS of at most 1.65 V. The fixed capacitors
+* therefore return to vfix, two NMOS diode drops below vdd, and the varactor
+* gates are AC coupled and biased at or below vdd.
 *
-* The fixed capacitance is part MIM and part inverted NMOS. The two move in
-* opposite directions between the slow and fast corners, so the top of the
-* tuning curve holds still (bench vco with the real loads, f_vdd_ghz 1.080 to
-* 1.085 over typ, slow_hot, slow_cold and fast_cold).
+* The banks are biased at fixed offsets below vdd from a 25 uA ladder, so the
+* tuning curve follows vdd - vtune and Kvco does not scale with the supply.
+* All of the fixed capacitance is inverted NMOS, because MIM and gate oxide
+* move the same way at the crossings of process and passives. The vfix drop
+* tracks twice the NMOS threshold, so at ff the fixed capacitors dip toward
+* depletion at the trough of the swing, which cancels part of their thinner
+* oxide.
 
 .subckt vco vdd vss ibias vtune tankp tankn
 
 * ---------------------------------------------------------------------------
 * Tail
 * ---------------------------------------------------------------------------
+* Cascoded mirror with the reference drain held at the tail's own Vds. The
+* tail then stays within 1% of 104 times the input over the corners, and the
+* swing follows the input current alone. Short devices keep the gate charge
+* small, because the 25 uA input must charge it at power-up.
 
-* 25 uA reference, 104 units to the tail for 2.6 mA
-xmref   ibias  ibias  vss    vss  sg13_lv_nmos w=2u   l=1u    ng=2
-xmtail  tail   ibias  vss    vss  sg13_lv_nmos w=208u l=1u    ng=208
+xmrc    ibias  vcasc  ref    vss  sg13_lv_nmos w=4u    l=0.13u ng=1
+xmref   ref    ibias  vss    vss  sg13_lv_nmos w=2u    l=0.5u  ng=2
+xmtail  tailc  ibias  vss    vss  sg13_lv_nmos w=208u  l=0.5u  ng=208
+xmcasc  tail   vcasc  tailc  vss  sg13_lv_nmos w=416u  l=0.13u ng=40
+
+* cascode gate, 0.82 to 0.94 V at 10 uA
+xrcb    vdd    vcasc  vss    rppd w=0.5u l=60u b=0
+xmcb    vcasc  vcasc  vss    vss  sg13_lv_nmos w=0.5u  l=4u    ng=1
+xccb    vcasc  vss    cap_cmim w=20u l=20u
 
 * ---------------------------------------------------------------------------
 * Cross-coupled pair
 * ---------------------------------------------------------------------------
 
-* wide for a start-up loop gain of 2.5 at slow_hot with gds counted
-xm1     tankp  tankn  tail   vss  sg13_lv_nmos w=120u l=0.13u ng=60
-xm2     tankn  tankp  tail   vss  sg13_lv_nmos w=120u l=0.13u ng=60
+* wide for a start-up loop gain of 2.5 at slow_hot with gds and the
+* varactor bias losses counted
+xm1     tankp  tankn  tail   vss  sg13_lv_nmos w=132u  l=0.13u ng=60
+xm2     tankn  tankp  tail   vss  sg13_lv_nmos w=132u  l=0.13u ng=60
 
 * tank routes to the coil pads, 300 um each
 cwtankp tankp  vss    30f
@@ -37,25 +52,31 @@ cwtankn tankn  vss    30f
 * ---------------------------------------------------------------------------
 * Fixed capacitance
 * ---------------------------------------------------------------------------
+* vfix is a virtual ground for the tank and carries only the second
+* harmonic of the capacitors' charge.
 
-* MIM, 1.5 pF a side
-xcfp    tankp  vss    cap_cmim w=32u l=32u
-xcfn    tankn  vss    cap_cmim w=32u l=32u
+* vfix 0.82 to 1.05 V below vdd, 75 uA
+xmfd1   vdd    vdd    nfd    vss  sg13_lv_nmos w=15.9u l=0.5u  ng=3
+xmfd2   nfd    nfd    vfix   vss  sg13_lv_nmos w=15.9u l=0.5u  ng=3
+xmfs    vfix   ibias  vss    vss  sg13_lv_nmos w=6u    l=0.5u  ng=6
+xcfix   vfix   vss    cap_cmim w=36u l=36u
 
-* inverted NMOS, 2.7 pF a side
-xmcp    vss    tankp  vss    vss  sg13_lv_nmos w=420u l=0.5u  ng=84
-xmcn    vss    tankn  vss    vss  sg13_lv_nmos w=420u l=0.5u  ng=84
+* inverted NMOS, about 4.2 pF a side
+xmcp    vfix   tankp  vfix   vss  sg13_lv_nmos w=675u  l=0.5u  ng=135
+xmcn    vfix   tankn  vfix   vss  sg13_lv_nmos w=675u  l=0.5u  ng=135
 
 * ---------------------------------------------------------------------------
 * Varactor gate bias
 * ---------------------------------------------------------------------------
-* Ladder taps at 0.83 and 0.63 of vdd, 100 uA. Bank 1 returns to vdd itself.
+* Taps 0.2, 0.39 and 0.61 V below vdd at 25 uA. Bank 1 returns to vdd.
 
-xrla    vdd    vbias2 vss    rppd w=0.5u l=3.85u b=0
-xrlb    vbias2 vbias3 vss    rppd w=0.5u l=4.8u  b=0
-xrlc    vbias3 vss    vss    rppd w=0.5u l=14.4u b=0
+xrla    vdd    vbias2 vss    rppd w=0.5u l=15.4u b=0
+xrlb    vbias2 vbias3 vss    rppd w=0.5u l=14.8u b=0
+xrlc    vbias3 vbias4 vss    rppd w=0.5u l=16.4u b=0
+xmlad   vbias4 ibias  vss    vss  sg13_lv_nmos w=2u    l=0.5u  ng=2
 xcb2    vbias2 vss    cap_cmim w=36u l=36u
 xcb3    vbias3 vss    cap_cmim w=36u l=36u
+xcb4    vbias4 vss    cap_cmim w=36u l=36u
 
 * ---------------------------------------------------------------------------
 * Varactor banks
@@ -66,27 +87,35 @@ xcb3    vbias3 vss    cap_cmim w=36u l=36u
 xriso   vtune  vvar   vss    rppd w=0.5u l=4.8u b=0
 
 * bank 1, gates at vdd
-xcc1p   tankp  g1p    cap_cmim w=42u l=42u
-xcc1n   tankn  g1n    cap_cmim w=42u l=42u
+xcc1p   tankp  g1p    cap_cmim w=50u l=50u
+xcc1n   tankn  g1n    cap_cmim w=50u l=50u
 xrg1p   g1p    vdd    vss    rppd w=0.5u l=10u b=0
 xrg1n   g1n    vdd    vss    rppd w=0.5u l=10u b=0
-xmv1p   vvar   g1p    vvar   vss  sg13_lv_nmos w=220u l=0.5u  ng=44
-xmv1n   vvar   g1n    vvar   vss  sg13_lv_nmos w=220u l=0.5u  ng=44
+xmv1p   vvar   g1p    vvar   vss  sg13_lv_nmos w=200u  l=0.5u  ng=40
+xmv1n   vvar   g1n    vvar   vss  sg13_lv_nmos w=200u  l=0.5u  ng=40
 
 * bank 2, gates 0.2 V below vdd
-xcc2p   tankp  g2p    cap_cmim w=42u l=42u
-xcc2n   tankn  g2n    cap_cmim w=42u l=42u
+xcc2p   tankp  g2p    cap_cmim w=50u l=50u
+xcc2n   tankn  g2n    cap_cmim w=50u l=50u
 xrg2p   g2p    vbias2 vss    rppd w=0.5u l=10u b=0
 xrg2n   g2n    vbias2 vss    rppd w=0.5u l=10u b=0
-xmv2p   vvar   g2p    vvar   vss  sg13_lv_nmos w=220u l=0.5u  ng=44
-xmv2n   vvar   g2n    vvar   vss  sg13_lv_nmos w=220u l=0.5u  ng=44
+xmv2p   vvar   g2p    vvar   vss  sg13_lv_nmos w=195u  l=0.5u  ng=39
+xmv2n   vvar   g2n    vvar   vss  sg13_lv_nmos w=195u  l=0.5u  ng=39
 
-* bank 3, gates 0.45 V below vdd
-xcc3p   tankp  g3p    cap_cmim w=42u l=42u
-xcc3n   tankn  g3n    cap_cmim w=42u l=42u
+* bank 3, gates 0.39 V below vdd
+xcc3p   tankp  g3p    cap_cmim w=50u l=50u
+xcc3n   tankn  g3n    cap_cmim w=50u l=50u
 xrg3p   g3p    vbias3 vss    rppd w=0.5u l=10u b=0
 xrg3n   g3n    vbias3 vss    rppd w=0.5u l=10u b=0
-xmv3p   vvar   g3p    vvar   vss  sg13_lv_nmos w=220u l=0.5u  ng=44
-xmv3n   vvar   g3n    vvar   vss  sg13_lv_nmos w=220u l=0.5u  ng=44
+xmv3p   vvar   g3p    vvar   vss  sg13_lv_nmos w=175u  l=0.5u  ng=35
+xmv3n   vvar   g3n    vvar   vss  sg13_lv_nmos w=175u  l=0.5u  ng=35
+
+* bank 4, gates 0.61 V below vdd
+xcc4p   tankp  g4p    cap_cmim w=50u l=50u
+xcc4n   tankn  g4n    cap_cmim w=50u l=50u
+xrg4p   g4p    vbias4 vss    rppd w=0.5u l=10u b=0
+xrg4n   g4n    vbias4 vss    rppd w=0.5u l=10u b=0
+xmv4p   vvar   g4p    vvar   vss  sg13_lv_nmos w=220u  l=0.5u  ng=44
+xmv4n   vvar   g4n    vvar   vss  sg13_lv_nmos w=220u  l=0.5u  ng=44
 
 .ends vco
