@@ -118,7 +118,7 @@ racq  acqs acq 100
 @RISO@
 cvar  vvar  0 @C@
 vhold hold 0 @V@
-rhold hold vctrl @R@
+@HOLD@
 iac   0 vctrl dc 0 ac 1
 .control
 set num_threads=1
@@ -128,11 +128,13 @@ set num_threads=1
 }
 
 # acq is overdriven through 100 ohm, since the gear timer holds it low when
-# no slip comes. vctrl is held at the lock point for the pump currents.
+# no slip comes. vctrl is held at the lock point, through 1 ohm for the pump
+# currents and through 10 kH for the loop gain, so that the gear switch sits
+# at its lock-point resistance and not where leakage would float vctrl.
 proc pump_currents {acq v} {
     global dir vdd
     set deck $dir/pump_$acq.sp
-    write_deck $deck "pump currents" [string map {@R@ 1} [filter_deck $acq [string map [list @VDD@ $vdd] {
+    write_deck $deck "pump currents" [string map {@HOLD@ {rhold hold vctrl 1}} [filter_deck $acq [string map [list @VDD@ $vdd] {
 alter vup dc=@VDD@
 alter vupb dc=0
 op
@@ -157,7 +159,7 @@ proc loop_run {acq} {
 
     # open loop: pump gain icp / 2pi, filter, VCO 2pi kvco / s, half-period delay
     set deck $dir/gain_$acq.sp
-    write_deck $deck "loop gain" [string map {@R@ 1e12} [filter_deck $acq [string map [list @I@ $icp @K@ $kvco @T@ $t_ref] {
+    write_deck $deck "loop gain" [string map {@HOLD@ {lhold hold vctrl 1e4}} [filter_deck $acq [string map [list @I@ $icp @K@ $kvco @T@ $t_ref] {
 ac dec 100 1e4 1e8
 let w = 2 * pi * frequency
 let g = @I@ * @K@ * v(vctrl) / j(w) * (cos(w * @T@ / 2) - j(sin(w * @T@ / 2)))

@@ -48,17 +48,20 @@ xpc0  pc    pd    vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1     ; one finger, 5 uA
 xncd  pc    pc    vss vss sg13_lv_nmos w=0.4u l=2u ng=1     ; high nmos cascode gate
 
 * sink, 5 uA always and 35 uA more in the gear
+* The gear current joins below the cascode. Through the 5 uA cascode it
+* pushed both mirrors into triode and gave 31 uA at slow_cold, and its output
+* resistance matters only in the quiet gear.
 xnm   ns    ibias vss vss sg13_lv_nmos w=0.8u l=1u ng=1     ; one finger
-xna1  na    ibias vss vss sg13_lv_nmos w=5.6u l=1u ng=7     ; seven fingers
-xnae  ns    gearon na  vss sg13_lv_nmos w=2u    l=0.13u ng=1
+xna1  na    ibias vss vss sg13_lv_nmos w=6.4u l=1u ng=8     ; eight fingers, 38 uA at slow_cold
+xnae  nsc   gearon na  vss sg13_lv_nmos w=2u    l=0.13u ng=1
 xnca  nsc   pc    ns  vss sg13_lv_nmos w=4u    l=0.5u ng=1
 xndo  out   dn    nsc vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 xndd  dump  dnb   nsc vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * source, matched to the sink
 xpm   ps    pd    vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1
-xpa1  pa    pd    vdd vdd sg13_lv_pmos w=11.2u l=1u ng=7
-xpae  ps    gearoff pa vdd sg13_lv_pmos w=4u    l=0.13u ng=1
+xpa1  pa    pd    vdd vdd sg13_lv_pmos w=12.8u l=1u ng=8
+xpae  psc   gearoff pa vdd sg13_lv_pmos w=4u    l=0.13u ng=1
 xpca  psc   nc    ps  vdd sg13_lv_pmos w=8u    l=0.5u ng=1
 xpuo  out   upb   psc vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 xpud  dump  up    psc vdd sg13_lv_pmos w=1u    l=0.13u ng=1
@@ -75,11 +78,11 @@ xpaw  aid   slipupb pai vdd sg13_lv_pmos w=20u l=0.13u ng=4
 xisu  vdd vss slipup slipupb cp_inv
 
 * gear timer: any slip charges hold, 1 uA bleeds it, acq falls about
-* 1.5 us after the last slip
+* 1.3 us after the last slip
 xslp  vdd vss slipup slipdn anyb cp_nor2
 xph   hold  anyb  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
 xnh   hold  ibias vss vss sg13_lv_nmos w=0.3u l=2u ng=1     ; about 1 uA
-xch   hold  vss   cap_cmim w=47u l=47u                       ; 3.3 pF
+xch   hold  vss   cap_cmim w=43u l=43u                       ; 2.8 pF
 xia   vdd vss hold  acqb0 cp_inv
 xib   vdd vss acqb0 acq   cp_inv
 
