@@ -99,6 +99,42 @@ own inverter. The pump follows the gate within 0.1 ns on the way in and
 leaves the gear 0.9 to 1.7 ns before the gate starts to fall (bench gear,
 typ, slow_cold and fast_cold).
 
+1.7 Gear current short at slow_cold
+-----------------------------------
+Symptom: with seven 5 uA fingers meant for 35 uA more in the gear, bench
+loop read 32.0 uA up and 29.4 uA down in the gear at slow_cold.
+Cause: the extra current ran through the 5 uA cascodes, whose gates are set
+for the quiet pump, so the cascode sources fell to 0.11 V and 0.15 V from
+the rails and both mirrors left saturation.
+Fix: the gear current joins below the cascodes, where output resistance does
+not matter, and eight fingers make up the rest. 38.4 uA up and 37.0 uA down
+at slow_cold (operating point of the pump and filter at the lock point).
+
+1.8 Gear's operating point floated in the loop bench
+----------------------------------------------------
+Symptom: bench loop gave the gear a crossover of 2.16 MHz and 30.4 degrees at
+slow_cold, which the whole circuit did not show.
+Cause: the loop-gain deck held vctrl through 1 Tohm, so its operating point
+sat where leakage put it (0.513 V instead of 0.428 V), and the gear switch
+was far weaker there.
+Fix: vctrl is held through 10 kH, which is open at the loop's frequencies.
+
+1.9 Bump at gear-off
+--------------------
+Symptom: the spacing was within 11 kHz before acq fell and 29 to 58 kHz off
+for about 0.4 us after it, which set lock_time at 2.2 us (bench pll, typ,
+reltol 1e-4).
+Cause: two parts. The pump replaces the current that the simulator lets
+VCO2's pin draw with a static up pulse of width I T / Icp, so the phase
+offset steps by about 1.3 ns when the pump drops from 28 to 5 uA. At
+reltol 3e-5 the pin current falls to about 20 nA and the bump to 27 kHz
+(bench pll, typ). The rest is the channel charge of the gear switch, which
+bench gear gives as 6.6 mV ns of excursion and a 0.04 mV step on vctrl at
+typ. Driving the pmos gate straight from acq, so that both gates move
+together, made the excursion larger (9.2 mV ns) and was not kept.
+Fix: a stronger gear settles within about 0.6 us of the last slip at typ, so
+the hold could be shortened from 3.3 to 2.8 pF and the bump moved earlier.
+
 2. Whole-circuit run time
 =========================
 
@@ -174,6 +210,30 @@ Symptom: a loop gain of 1.6 at slow_hot with a 20 um cross-coupled pair
 (development deck).
 Fix: a 120 um pair gives 2.55 with its output conductance counted.
 
+4.5 Gate oxide above its rating
+-------------------------------
+Symptom: the gates of the inverted-NMOS fixed capacitors, on the tank with
+their channel at vss, peaked near 1.62 V at typ and 1.78 V at fast_cold, and
+the bank-1 varactor gates near 1.6 V, against the 1.65 V that the SG13G2
+Process Specification (Rev. 1.2, sections 2.1 and 2.2) allows the sg13_lv
+devices (short run of VCO2 alone at fast_cold at the review of the first
+whole circuit).
+Cause: the tank is centred on vdd and swings about 0.4 V a side.
+Fix: the fixed capacitors return to vfix, two NMOS diode drops below vdd,
+and all the fixed capacitance is inverted NMOS. The largest gate-to-channel
+voltage in either VCO is now 1.22 to 1.31 V over the four corners (bench
+vco, oxide1_v and oxide2_v).
+
+4.6 Tuning range at a crossing
+------------------------------
+Symptom: fmax_ghz 1.027 at ff, 1.08 V, 85 C with wcs passives (bench vco at
+that crossing).
+Cause: the top of the window left too little range at low supply with the
+wcs passives, where the MIM part of the fixed capacitance is at its largest.
+Fix: bank biases at fixed offsets below vdd from a 25 uA ladder, a fourth
+bank, and no MIM in the fixed capacitance. fmax_ghz 1.0407 at that crossing
+and 1.0336 at ff, 1.32 V, -40 C with wcs passives.
+
 5. Beat path
 ============
 
@@ -219,3 +279,35 @@ rather than in the load, which would have cost headroom.
 Symptom: 7.3 mA at typ against about 6.5 mA (bench combiner, typ).
 Cause: the follower's sink used 4 um fingers against the reference's 2 um.
 Fix: 232 fingers of 2 um, 6.50 mA.
+
+6.3 Gain and linearity lost on the first extraction
+---------------------------------------------------
+Symptom: IM3 -74.6 dBc against -82.7 dBc on the schematic, and -31.34 dBm
+against -29.94 dBm at the nominal drive (bench combiner, typ, first
+extraction).
+Cause: about 19 fF of wiring on each source node from a shared degeneration
+array on the axis, 3.2 fF between the two source columns, and gate tracks
+of the two sides run side by side.
+Fix: a degeneration resistor, tails and gate track beside each pair, and
+the follower's gate contacted on one side. IM3 -80.1 dBc at typ.
+
+6.4 Tone level 1 dB low after extraction
+----------------------------------------
+Symptom: -30.96 dBm at typ at the nominal drive against -29.94 dBm on the
+schematic (bench combiner, typ, extracted), so the tones of the whole
+circuit would have fallen to about -31.8 dBm at slow_hot.
+Cause: the drawn gate, summing and output nodes carry about 0.3, 0.3 and
+0.2 dB of loss, the devices the rest.
+Fix: tap capacitors of 7.35 um a side in place of 6.8 um, -30.04 dBm.
+
+6.5 Extracted fingers slowed the whole circuit
+----------------------------------------------
+Symptom: the trim of bench pll at slow_cold took over 20 minutes before the
+whole-circuit run started.
+Cause: Magic extracts each finger as a device of its own, 444 MOS devices
+for the combiner against 40 in its schematic.
+Fix: layout/merge.py writes parallel fingers with equal sizes as one
+instance with m, 32 instances, which gives exactly the tone and IM3 of the
+444 (bench combiner, typ). Merging them into one device of summed width with
+ng fingers gave 1.5 dB more gain, because the kit's model then scales the
+finger geometry, and was not kept.
