@@ -11,15 +11,17 @@ PYTHON_EXE ?= python3
 MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: layout stimulus pll5ps pll20ps phases phase225 phase250 phase275 bench beatpath gear pulling unit signoff test clean
+.PHONY: crossings mismatch gds layout stimulus pll5ps pll20ps phases phase225 phase250 phase275 bench beatpath gear pulling unit signoff test clean
 
-# combiner layout from its Magic script, the resistors' EXTBlock, and its
-# extraction with the parallel fingers merged
-layout:
+# combiner layout from its Magic script and the resistors' EXTBlock (gds),
+# then its extraction with the parallel fingers merged (layout)
+gds:
 	mkdir -p build/layout
 	rm -f build/layout/combiner_magic.gds build/layout/combiner.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/combiner.tcl </dev/null >build/layout/magic.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py build/layout/combiner_magic.gds build/layout/combiner.gds
+
+layout: gds
 	signoff extract layout/extract.toml combiner
 	python3 layout/merge.py build/extracted/combiner.spice build/layout/combiner.spice
 
@@ -47,6 +49,24 @@ beatpath gear:
 
 pulling: layout
 	signoff sim $(CONFIG) pulling --corner $(CORNER) -j 1 --out build/sim/pulling-$(CORNER)
+
+# each block's shortest bench at the crossings of bench/crossings.toml, and
+# ten fixed-seed mismatch samples of the beat path and the pump at typ and
+# slow_cold (bench/mismatch.toml); make -j 2 crossings mismatch
+CROSS_CORNERS := fast_hot_low fast_cold_wcs slow_cold_bcs slow_hot_bcs
+CROSS_BENCHES := vco combiner beatpath gear loop
+CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),cross-$(b)-$(c)))
+MATCH_RUNS    := $(foreach b,beatpath pumpmatch,$(foreach c,typ slow_cold,match-$(b)-$(c)))
+
+crossings: $(CROSS_RUNS)
+$(CROSS_RUNS): cross-%: layout
+	b=$$(echo $* | cut -d- -f1); c=$$(echo $* | cut -d- -f2-); \
+	signoff sim bench/crossings.toml $$b --corner $$c -j 1 --out build/sim/crossings/$*
+
+mismatch: $(MATCH_RUNS)
+$(MATCH_RUNS): match-%:
+	b=$$(echo $* | cut -d- -f1); c=$$(echo $* | cut -d- -f2-); \
+	signoff sim bench/mismatch.toml $$b --corner $$c --samples 10 -j 1 --out build/sim/mismatch/$*
 
 # tests and sign-off
 unit:

@@ -112,10 +112,11 @@ xdut   vdd vss ibias ref vtune1 preset rfout valid amatone
 }
 
 # Both tanks as loaded in the top level, without the loop. VCO1 is driven
-# through 10 kohm as at the pin. VCO2's control comes straight from a source,
-# or with filtered set, through the idle pump and the loop filter, whose C1
-# is held by the source through 100 kohm.
-proc tank_fixture {vtune1 vctrl_source {filtered 0}} {
+# through 10 kohm as at the pin, or through rtune1 where a run must settle
+# fast. VCO2's control comes straight from a source, or with filtered set,
+# through the idle pump and the loop filter, whose C1 is held by the source
+# through 100 kohm.
+proc tank_fixture {vtune1 vctrl_source {filtered 0} {rtune1 10k}} {
     global vdd
     if {$filtered} {
         set control [string map [list @VDD@ $vdd @V2@ $vctrl_source] {
@@ -129,7 +130,7 @@ xlf   vdd 0 preset vctrl aid acq gear loopfilter}]
     } else {
         set control "vctl  vctrl 0 $vctrl_source"
     }
-    return [string map [list @VDD@ $vdd @V1@ $vtune1 @V2@ $vctrl_source @CONTROL@ $control] {
+    return [string map [list @VDD@ $vdd @V1@ $vtune1 @V2@ $vctrl_source @RT1@ $rtune1 @CONTROL@ $control] {
 vsup  vpin 0 @VDD@
 lsup  vpin vl 1n
 rsup  vl vdd 0.5
@@ -138,7 +139,7 @@ rib   ibias vpin 1meg
 cib   ibias vpin 1p
 xbias vdd 0 ibias ib_vco1 ib_vco2 ib_mixer ib_limiter ib_pump ib_combiner bias
 vt1   vt1s 0 @V1@
-rt1   vt1s vt1 10k
+rt1   vt1s vt1 @RT1@
 xc1   t1p t1n vdd coil
 xv1   vdd 0 ib_vco1 vt1 t1p t1n vco
 @CONTROL@

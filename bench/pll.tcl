@@ -13,15 +13,27 @@ set record_to   [expr {$release + 3.5e-6}]
 # 10 ps in CI; make targets rerun other steps and release phases
 set step [expr {[info exists env(AMATONE_STEP)] ? $env(AMATONE_STEP) : "10p"}]
 
+# The whole circuit runs at reltol 1e-4, at half the CPU time of 3e-5. Its
+# spurs then carry two integration artefacts: VCO2's pin current of some
+# 50 nA (bench loop, vctrl_pin_coarse_na) and a frequency modulation of both
+# tanks by the step pattern at the reference and beat edges (doc/failures.rst,
+# 1.10). Both add to the spurs, so the figures are pessimistic.
+if {![info exists env(AMATONE_RELTOL)]} { set reltol 1e-4 }
+
 # ---------------------------------------------------------------------------
 # Trim of vtune1
 # ---------------------------------------------------------------------------
-# VCO2 held at vdd, as by the preset during acquisition
+# VCO2 held at vdd, as by the preset during acquisition. vtune1 is driven
+# through 10 ohm so that the count can start at 100 ns, once the tank has
+# started and its amplitude settled (bench vco reads its sweep from 110 ns).
+# In the locked record f1 then sits about 1.3 MHz below the trim at typ, from
+# the pin's 10 kohm and the pull of VCO2 10 MHz away. Spacing, tones and
+# spurs are read about the tones found, so they do not depend on it.
 
 proc tank1_frequency {vtune1} {
     global dir vdd
-    set body [tank_fixture $vtune1 $vdd]
-    append body "\n.control\nset num_threads=1\n[tank_frequencies 400e-9]\n.endc\n"
+    set body [tank_fixture $vtune1 $vdd 0 10]
+    append body "\n.control\nset num_threads=1\n[tank_frequencies 100e-9]\n.endc\n"
     write_deck $dir/trim.sp "trim of vtune1" $body
     return [value [ngspice $dir/trim.sp $dir/trim.log] f1]
 }
@@ -37,18 +49,24 @@ puts "f1_trim_ghz = [format %.6f [expr {$f1 / 1e9}]]"
 # Whole circuit
 # ---------------------------------------------------------------------------
 
+# The operating point of the whole circuit at slow_cold and fast_cold stopped
+# singular at nodes between series rppd segments of the extracted combiner,
+# and with it the transient's own operating point. A 10 Gohm shunt at each
+# node, 0.1 nA a volt, lets gmin stepping complete at every corner and is far
+# below the currents that the loop and the bias carry.
 set body [top_pins $vtune1 "pwl(0 $vdd $release $vdd [expr {$release + 1e-9}] 0)"]
 append body [string map [list @RELTOL@ $reltol @STEP@ $step @VDD@ $vdd @STOP@ $stop @FROM@ $record_from @TO@ $record_to @DIR@ $dir] {
 .control
 set num_threads=1
-save xdut.tank1p xdut.tank1n xdut.tank2p xdut.tank2n rfout xdut.vctrl xdut.aid xdut.acq vsup#branch
-option reltol=@RELTOL@
+save xdut.tank1p xdut.tank1n xdut.tank2p xdut.tank2n rfout xdut.vctrl xdut.aid xdut.acq vdd vsup#branch
+option reltol=@RELTOL@ rshunt=1e10
 tran @STEP@ @STOP@ 0 @STEP@
 let d1 = v(xdut.tank1p) - v(xdut.tank1n)
 let d2 = v(xdut.tank2p) - v(xdut.tank2n)
 wrdata @DIR@/tanks.txt d1 d2
 wrdata @DIR@/rfout.txt rfout
 wrdata @DIR@/loop.txt xdut.vctrl xdut.aid xdut.acq
+wrdata @DIR@/supply.txt vdd
 let power = -@VDD@ * i(vsup)
 meas tran supply_w avg power from=@FROM@ to=@TO@
 print supply_w

@@ -130,3 +130,118 @@ the design with the shortest run that shows it.
      - PFD transient at typ (miss rises 3.5 ns into a 6 ns up pulse and falls
        with it). The 9 MHz and dead-beat cases with the real PFD are listed
        in signoff/pending under lockdet.
+
+3. Review of the first whole circuit
+====================================
+
+The records of a clean-clone CI run of the first whole circuit were analysed
+apart from meas/, and the netlists were read at the mode changes. The table
+gives each finding with its failing case, severity, fix or reason for none,
+and the run that covers it. Runs named build/sim/... were made with `signoff
+sim` and are not committed; the failure numbers point into
+doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - VCO2's control pin sank 77 to 90 nA while oscillating at the lock
+       point, which the pump replaced with a static up pulse each period;
+       vctrl carried 0.33 mV at 10 MHz and spur_2f2_f1 read -51.6 dBc at
+       typ.
+     - serious
+     - Not a circuit current: the pin current follows the integration
+       tolerance, 48 nA at reltol 1e-4 and 7.7 nA at 3e-5 with the gear
+       method, 79 and 41 nA with the trapezoidal method (development decks,
+       typ), and converges to the few nA of gate tunnelling (failure 1.5).
+       Bench loop prints it at both tolerances. Bench pll runs at 1e-4 for
+       its CPU time and carries the artefact (failure 2).
+     - Bench loop, vctrl_pin_na and vctrl_pin_coarse_na: 9.3 and 50.5 nA at
+       typ (build/sim/loop-typ), -7.7 to 14.9 and 33.2 to 50.6 nA at the
+       crossings (doc/corners.rst); every corner in the CI run.
+   * - F2
+     - Lock time was set by a 29 to 50 kHz bump after gear-off, not by
+       capture: 2.2 to 2.5 us.
+     - serious
+     - Both causes were confirmed on transistors: the static up pulse of F1,
+       which steps the phase offset when the pump drops from the gear to
+       5 uA, and the channel charge of the gear switch (bench gear:
+       6.6 mV ns at typ). The gear was made stronger and its hold shorter,
+       and the switch turns off slowly through its own gate (failures 1.6 to
+       1.9).
+     - Row lock_time, bench pll: @LOCK@. Bench gear: step_off_mv -0.02 to
+       0.11 mV at the crossings.
+   * - F3
+     - tone2 read -28.008 dBm at fast_cold and tone1 -30.81 dBm at slow_hot,
+       with no margin against -32 to -28 dBm.
+     - moderate
+     - The combiner was redrawn and extracted (failures 6.3 and 6.4), and
+       the VCO swing follows its cascoded tail current (failure 4.6).
+     - Rows tone1_power and tone2_power, bench pll: @TONES@. Bench combiner
+       at the crossings: -29.47 to -30.57 dBm at nominal drive.
+   * - F4
+     - Bench loop put VCO2's capacitance straight on vctrl and left out the
+       pole of xriso, about 3 degrees at the quiet crossover and 5 or more
+       in the gear.
+     - moderate
+     - Bench loop reads the series rppd of VCO2's pin from the netlist and
+       puts the measured varactor capacitance behind it, in both gears.
+     - Row phase_margin: 55.1 degrees at typ, 53.6 to 58.2 at the
+       crossings; the gear 31.4 to 37.9 degrees at the crossings.
+   * - F5
+     - Bench pulling held vctrl from a source, shorting any 10 MHz current of
+       the varactors, and ran at typ alone.
+     - moderate
+     - Bench pulling drives vctrl through the idle pump and the loop filter
+       as in the top level (tank_fixture with its filtered option).
+     - Bench pulling, not run in this revision at typ, slow_cold or
+       fast_cold (listed in signoff/pending as pulling-corners).
+   * - F6
+     - At ff, 1.08 V, 85 C with wcs passives bench vco gave fmax_ghz 1.027.
+     - serious
+     - Bank biases at fixed offsets below vdd, a fourth bank, no MIM in the
+       fixed capacitance (failure 4.6).
+     - Bench vco at the four crossings: fmax_ghz 1.0320 to 1.0840, fmin_ghz
+       0.8848 to 0.9503 (doc/corners.rst).
+   * - F7
+     - The pump geared up about 80 to 200 ns before the filter, running
+       30 uA into 4 kohm with a negative margin.
+     - serious
+     - The filter's gate rises fast and falls slowly, and the pump takes its
+       gear from that gate and acq together (failure 1.6).
+     - Bench gear: the pump follows the switch within -0.16 to 0.00 ns on
+       the way in and leaves it 0.95 to 2.31 ns early on the way out at the
+       crossings (doc/corners.rst), with vctrl and the gate saved.
+   * - F8
+     - lock_time rested on one release phase of the preset.
+     - moderate
+     - Make target phases releases the preset 25, 50 and 75 ns later in the
+       reference period.
+     - Not run in this revision at slow_cold; listed in signoff/pending as
+       phases.
+   * - F9
+     - The gates of the fixed capacitors and of bank 1 peaked near 1.6 to
+       1.78 V against vss.
+     - serious
+     - The fixed capacitors return to vfix, two NMOS drops below vdd, and
+       the varactor gates are AC coupled (failure 4.5). The rating is the
+       1.65 V of the SG13G2 Process Specification, Rev. 1.2, sections 2.1
+       and 2.2.
+     - Bench vco, oxide1_v and oxide2_v: 1.10 to 1.30 V at the crossings,
+       every corner in the CI run.
+   * - F10
+     - The miss window of about 2.8 ns at fast_cold came close to the static
+       up pulse, and bench loop printed only the mean pump current.
+     - moderate
+     - Bench loop prints the up and down currents at five points across the
+       tuning window and the miss window against the static up pulse that
+       the pin current asks for.
+     - Bench loop: miss_margin_ns 3.02 to 3.97 at the crossings; up and down
+       currents differ by 7.3 to 18.5 percent (pump_mismatch_pct), with the
+       up current the larger.

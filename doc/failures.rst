@@ -135,6 +135,64 @@ together, made the excursion larger (9.2 mV ns) and was not kept.
 Fix: a stronger gear settles within about 0.6 us of the last slip at typ, so
 the hold could be shortened from 3.3 to 2.8 pF and the bump moved earlier.
 
+1.10 Reference spur after the VCO and gear changes
+--------------------------------------------------
+Symptom: with the VCO of failures 4.5 and 4.6, the gear of 1.6 to 1.9 and
+the extracted combiner, spur_2f2_f1 read -51.8 dBc and spur_2f1_f2 -65.2 dBc
+at typ (bench pll, typ, reltol 1e-4, run build/sim/pll-typ-r1e4), against
+-71.8 and -64.0 dBc for the earlier design at reltol 3e-5. A transform of the
+saved tanks over the record (development script) gave tank1, which runs open
+loop, sidebands of -52.9 dBc at +20 MHz and -55.4 dBc at -20 MHz, and tank2
+-51.7 and -52.1 dBc at +-10 MHz and -54 to -56 dBc at +-20 MHz. tank1's
++20 MHz line lies on 2f2-f1 beside tank2's +10 MHz line. vctrl carried
+0.27 mV at 10 MHz and 0.20 mV at 20 MHz; vdd carried 7 uV and 4 uV.
+Attempts, each a whole-circuit run at typ and reltol 1e-4:
+
+1. C1, C2 and a 15 pF capacitor on vtune1 returned to vdd, so that the
+   varactors would not see supply ripple: -51.8 and -64.1 dBc, sidebands
+   unchanged (run pll-typ-vddref in a work tree). Not kept: the supply
+   carries too little ripple to matter.
+2. A 20 kohm and 3.7 pF low-pass on the gate line of each VCO's tail, vfix
+   and bank-bias mirrors, against kicks through the shared bias: -50.9 and
+   -61.3 dBc, sidebands unchanged (run pll-typ-biasf in a work tree). Not
+   kept.
+3. A 20 ps maximum step at reltol 3e-5: -48.7 and -54.4 dBc. vctrl's 10 MHz
+   line halved to 0.16 mV, with it tank2's +-10 MHz lines fell to -56.5 dBc,
+   but the +-20 MHz lines of both tanks rose by 4 dB to -49 to -50 dBc (run
+   build/sim/pll-typ-20p).
+
+Cause: the +-20 MHz lines follow the integration step, not a circuit path.
+A free tank beside an uncoupled 20 MHz edge source, which only shapes the
+step pattern, took lines of -94 and -97 dBc at +-20 MHz and -83 dBc at
++-40 MHz, against -108 to -120 dBc without it, and 7 dB less with the
+trapezoidal method (development decks, typ, 1 us). The trapezoidal and
+gear methods also put the same free tank 0.9 MHz apart. In the whole
+circuit the reference, beat and pump edges hold the step far below 10 ps
+for nanoseconds at each edge, so the simulated frequency of both tanks
+steps at twice the reference rate. The +-10 MHz lines of tank2 follow the
+pin current of failure 1.5, which is 50 nA at reltol 1e-4 and 9 nA at 3e-5
+(bench loop, typ).
+Fix: none in the circuit. The aims of -56 dBc for both spurs stand in
+signoff/pending with the best figure. @5PS@
+
+1.11 Operating point at slow_cold and fast_cold
+-----------------------------------------------
+Symptom: the whole circuit stopped at its start with 'Transient op failed,
+timestep too small' at slow_cold, in the CI run of the committed design and
+again with vtune1 at 0.3945 V (bench pll, slow_cold, run
+build/sim/pll-slow_cold-b0). With vtune1 at 0.45 or 0.6 V the operating point
+passed only through the transient operating point. With a 1 Tohm shunt at
+each node slow_cold passed, and fast_cold then failed in the same way with
+vtune1 at 0.8055 V (run build/sim/pll-fast_cold, first start).
+Cause: gmin and source stepping fail at ss and ff. With gmin raised ngspice
+reports a singular matrix at nodes between series rppd segments of the
+extracted combiner (its gate and bias resistors are drawn in two bodies),
+and every node then turns to NaN.
+Fix: bench pll sets rshunt to 10 Gohm, 0.1 nA a volt at each node. Dynamic
+gmin stepping then completes at all four corners with the trimmed vtune1 of
+each (development decks cut to 2 ns). Options itl1 1000, gminsteps and
+srcsteps 50, gmin 1e-11 and the trapezoidal method did not help.
+
 2. Whole-circuit run time
 =========================
 
@@ -146,6 +204,15 @@ every point. Replacing the rppd devices with ideal resistors in a copy saved
 a quarter of the time, which the kit's resistors do not allow in the product.
 Fix: the PFD's delay cells were cut from eight to four devices each and its
 buffers thinned, 91 to about 70 devices.
+
+A second time, CI did not finish within its 7200 s: bench pll ran at reltol
+3e-5 (failure 1.5) and took 59.8 minutes of CPU at typ with the VCO of
+failure 4.6 and the extracted combiner, and its trim of vtune1 took 6.7
+minutes a step at slow_cold, each step a 450 ns run of both tanks.
+Fix: the trim drives vtune1 through 10 ohm and counts from 100 ns, a 150 ns
+run, and the whole circuit runs at reltol 1e-4 again. 3e-5 no longer lowers
+the spur (failure 1.10), and its pin current stays a figure of bench loop.
+@CPU@
 
 3. Benches
 ==========

@@ -1,0 +1,213 @@
+.. ---------------------------------------------------------------------------
+.. corners.rst    crossings of the operating ranges and mismatch runs
+.. ---------------------------------------------------------------------------
+
+=====================================
+amatone crossings and mismatch runs
+=====================================
+
+1. Crossings
+============
+
+The four corners of the locked rows pair the process with its own passives
+and supply. The crossings below pair them the other way, as bench/crossings.toml
+defines them:
+
+- fast_hot_low: ff devices, 1.08 V, 85 C, wcs passives;
+- fast_cold_wcs: ff devices, 1.32 V, -40 C, wcs passives;
+- slow_cold_bcs: ss devices, 1.08 V, -40 C, bcs passives;
+- slow_hot_bcs: ss devices, 1.08 V, 85 C, bcs passives.
+
+Each block's shortest bench ran once at each crossing with `make -j 2
+crossings` (runs build/sim/crossings/BENCH-CROSSING, one thread each). The
+combiner is its extraction, the other blocks their schematics. The
+whole-circuit bench pll was not run at the crossings.
+
+The following table gives the figures that the locked rows and the design
+aims judge, with the limit or aim beside each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure (bench)
+     - Limit or aim
+     - fast_hot_low
+     - fast_cold_wcs
+     - slow_cold_bcs
+     - slow_hot_bcs
+   * - fmin_ghz (vco)
+     - at most 0.97
+     - 0.9160
+     - 0.8848
+     - 0.9503
+     - 0.9499
+   * - fmax_ghz (vco)
+     - at least 1.03
+     - 1.0390
+     - 1.0320
+     - 1.0760
+     - 1.0840
+   * - startup_ns (vco)
+     - at most 200
+     - 30.6
+     - 26.3
+     - 32.2
+     - 33.0
+   * - kvco_mhz_v (vco)
+     -
+     - 212.9
+     - 178.2
+     - 255.9
+     - 240.8
+   * - swing_vpk, VCO2 (vco)
+     -
+     - 0.787
+     - 0.856
+     - 0.718
+     - 0.725
+   * - oxide1_v, oxide2_v (vco)
+     - at most 1.65
+     - 1.103, 1.113
+     - 1.276, 1.285
+     - 1.293, 1.302
+     - 1.215, 1.224
+   * - im3_dbc (combiner)
+     - at most -65
+     - -80.8
+     - -80.1
+     - -74.5
+     - -75.7
+   * - tone at nominal drive, dBm (combiner)
+     - -32 to -28
+     - -30.25, -30.29
+     - -29.47, -29.51
+     - -29.86, -29.88
+     - -30.54, -30.57
+   * - isolation_db (combiner)
+     -
+     - 99.9
+     - 102.1
+     - 104.6
+     - 102.1
+   * - extra fb edges at 2, 10, 120 MHz (beatpath)
+     - 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - hysteresis_mv against lo_residual_mvpp (beatpath)
+     - residual well below hysteresis
+     - 22.5, 1.43
+     - 20.0, 2.30
+     - 18.8, 3.35
+     - 20.3, 1.96
+   * - lead_in_ns, pump after filter switch (gear)
+     - near zero
+     - -0.16
+     - -0.07
+     - -0.09
+     - 0.00
+   * - lead_out_ns, pump leaves first (gear)
+     - positive
+     - 1.39
+     - 0.95
+     - 1.65
+     - 2.31
+   * - step_off_mv on vctrl at gear-off (gear)
+     -
+     - 0.106
+     - -0.058
+     - -0.022
+     - -0.020
+   * - phase_margin_deg (loop)
+     - at least 45
+     - 55.2
+     - 58.2
+     - 53.8
+     - 53.6
+   * - acq_phase_margin_deg, gear (loop)
+     -
+     - 34.2
+     - 37.9
+     - 31.4
+     - 32.2
+   * - kvco_mhz_v at the lock point (loop)
+     -
+     - 236.4
+     - 188.7
+     - 280.4
+     - 269.0
+   * - vctrl_pin_na at reltol 3e-5 and 1e-4 (loop)
+     -
+     - 1.6, 44.0
+     - -7.7, 47.3
+     - 14.9, 50.6
+     - 10.6, 33.2
+   * - iup_ua, idn_ua, quiet pump (loop)
+     -
+     - 5.24, 4.80
+     - 5.47, 4.65
+     - 4.70, 4.44
+     - 4.81, 4.71
+   * - miss_margin_ns, miss window less static up pulse (loop)
+     - positive
+     - 3.97
+     - 3.60
+     - 3.17
+     - 3.02
+
+No block stops working and no row is missed at the crossings, so none of
+them is a row of signoff/amatone.toml. The tightest figure is fmax_ghz of
+1.0320 at fast_cold_wcs, 2 MHz above its limit. fmax_ghz at fast_hot_low,
+1.0270 before failure 4.6, is now 1.0390, so both VCOs cover 0.97 to 1.03 GHz
+at every crossing. The combiner's tone at nominal
+drive moves by 1.1 dB over the crossings, less than over the corners.
+
+2. Mismatch
+===========
+
+Ten fixed-seed mismatch samples of the beat path and of the pump ran at typ
+and at slow_cold with `make -j 2 mismatch` (bench/mismatch.toml, runs
+build/sim/mismatch/BENCH-CORNER). The bounds are design bounds of that
+file, not locked rows. The following table gives the worst sample and the
+spread of the ten.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 22 22
+
+   * - Figure (bench)
+     - Bound
+     - typ: worst (spread)
+     - slow_cold: worst (spread)
+   * - extra fb edges at 2, 10 and 120 MHz (beatpath)
+     - 0
+     - 0
+     - 0
+   * - LO residual at the limiter input, mV peak to peak (beatpath)
+     - at most 5
+     - 2.43 (1.87 to 2.43)
+     - 2.45 (1.91 to 2.45)
+   * - f1 against the beat at the limiter input, dB (beatpath)
+     - at most -30
+     - -43.7 (-48.0 to -43.7)
+     - -43.5 (-46.5 to -43.5)
+   * - first-stage hysteresis, mV (beatpath)
+     - at least 10
+     - 20.2 (20.2 to 22.6)
+     - 13.8 (13.8 to 21.1)
+   * - trip_up, mV (beatpath)
+     - 0 to 25
+     - 2.96 (2.96 to 14.8)
+     - 3.49 (3.49 to 15.6)
+   * - trip_down, mV (beatpath)
+     - -25 to 0
+     - -19.0 (-19.0 to -7.1)
+     - -3.21 (-16.4 to -3.21)
+@PUMP@
+
+Every sample stays inside its bound. The limiter's offset moves its trip
+points by up to 12 mV, but zero input stays inside the hysteresis band in
+every sample, and the LO residual stays below a fifth of the smallest
+hysteresis.
