@@ -13,11 +13,12 @@ set record_to   [expr {$release + 3.5e-6}]
 # 10 ps in CI; make targets rerun other steps and release phases
 set step [expr {[info exists env(AMATONE_STEP)] ? $env(AMATONE_STEP) : "10p"}]
 
-# The whole circuit runs at reltol 1e-4, at half the CPU time of 3e-5. Its
-# spurs then carry two integration artefacts: VCO2's pin current of some
-# 50 nA (bench loop, vctrl_pin_coarse_na) and a frequency modulation of both
-# tanks by the step pattern at the reference and beat edges (doc/failures.rst,
-# 1.10). Both add to the spurs, so the figures are pessimistic.
+# The whole circuit runs at reltol 1e-4, at about half the CPU time of 3e-5.
+# VCO2's pin then draws an integration artefact of some 50 nA (bench loop,
+# vctrl_pin_coarse_na), which raises tank2's +-10 MHz lines. The spur at
+# 2f2-f1 is set as much by +-20 MHz lines on both tanks, which do not move
+# between 10 and 5 ps (doc/failures.rst, 1.10); the 5 ps run reads it 1 dB
+# higher than this one.
 if {![info exists env(AMATONE_RELTOL)]} { set reltol 1e-4 }
 
 # ---------------------------------------------------------------------------

@@ -1,10 +1,10 @@
 .. ---------------------------------------------------------------------------
-.. corners.rst    crossings of the operating ranges and mismatch runs
+.. corners.rst    crossings, mismatch runs and the step size of bench pll
 .. ---------------------------------------------------------------------------
 
-=====================================
-amatone crossings and mismatch runs
-=====================================
+==================================================
+amatone crossings, mismatch runs and step size
+==================================================
 
 1. Crossings
 ============
@@ -205,9 +205,82 @@ spread of the ten.
      - -25 to 0
      - -19.0 (-19.0 to -7.1)
      - -3.21 (-16.4 to -3.21)
-@PUMP@
+   * - up less down current against their mean, quiet 5 uA, % (pumpmatch)
+     - -20 to 20
+     - 14.2 (0.8 to 14.2)
+     - 11.3 (-4.8 to 11.3)
+   * - the same in the 40 uA gear, % (pumpmatch)
+     - -20 to 20
+     - 10.2 (2.9 to 10.2)
+     - 6.6 (-2.1 to 6.6)
+   * - static phase offset left over the reset pulse, quiet, ns (pumpmatch)
+     - -0.1 to 0.1
+     - 0.037 (0.002 to 0.037)
+     - 0.048 (-0.020 to 0.048)
+   * - the same in the gear, ns (pumpmatch)
+     - -0.1 to 0.1
+     - 0.026 (0.007 to 0.026)
+     - 0.028 (-0.008 to 0.028)
 
 Every sample stays inside its bound. The limiter's offset moves its trip
 points by up to 12 mV, but zero input stays inside the hysteresis band in
 every sample, and the LO residual stays below a fifth of the smallest
-hysteresis.
+hysteresis. The pump's up current runs above its down current in most
+samples, as it does without mismatch (bench loop: 5.15 against 4.71 uA at
+typ), so the mismatch adds to a systematic offset of the up side. Its
+static phase offset stays below 0.05 ns, small against the 3 ns margin of
+the miss window.
+
+3. Step size of the whole circuit
+=================================
+
+Bench pll ran at typ at 5, 10 and 20 ps maximum step, each at reltol 1e-4
+with the gear method as in CI (runs build/sim/pll5ps-typ, build/sim/pll-typ
+and build/sim/pll20ps-typ, made with the commands of `make pll5ps` and
+`make pll20ps` and with the bench as CI runs it, one thread each, with eight to twelve ngspice runs
+sharing the eight cores). The following table sets their figures side by
+side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - 5 ps
+     - 10 ps (CI)
+     - 20 ps
+   * - lock_time_us
+     - 2.0
+     - 2.0
+     - 2.0
+   * - spacing_error_khz
+     - 6.93
+     - 7.72
+     - 7.73
+   * - tone1_dbm, tone2_dbm
+     - -30.224, -30.050
+     - -30.242, -30.056
+     - -30.237, -30.053
+   * - spur_2f2_f1_dbc
+     - -50.56
+     - -51.56
+     - -46.61
+   * - spur_2f1_f2_dbc
+     - -63.34
+     - -63.75
+     - -48.67
+   * - accepted and rejected time points
+     - 740,458 and 0
+     - 380,305 and 21,634
+     - 343,374 and 151,596
+   * - sim_cpu_min (under the load above)
+     - 59.99
+     - 30.95
+     - 43.57
+
+At 20 ps the spurs move by 4 and 15 dB from the 5 ps run, far beyond 1 dB,
+and the rejected points make the run dearer than at 10 ps, so CI keeps
+10 ps. The 10 ps run reads spur_2f2_f1 1.0 dB below the 5 ps run and
+spur_2f1_f2 0.4 dB below it; lock time agrees and the tones agree within 0.02 dB. A
+run at 3e-5 and 20 ps gave -48.70 and -54.42 dBc in 54.53 minutes (run
+build/sim/pll-typ-20p).

@@ -161,19 +161,23 @@ Attempts, each a whole-circuit run at typ and reltol 1e-4:
    but the +-20 MHz lines of both tanks rose by 4 dB to -49 to -50 dBc (run
    build/sim/pll-typ-20p).
 
-Cause: the +-20 MHz lines follow the integration step, not a circuit path.
-A free tank beside an uncoupled 20 MHz edge source, which only shapes the
-step pattern, took lines of -94 and -97 dBc at +-20 MHz and -83 dBc at
-+-40 MHz, against -108 to -120 dBc without it, and 7 dB less with the
-trapezoidal method (development decks, typ, 1 us). The trapezoidal and
-gear methods also put the same free tank 0.9 MHz apart. In the whole
-circuit the reference, beat and pump edges hold the step far below 10 ps
-for nanoseconds at each edge, so the simulated frequency of both tanks
-steps at twice the reference rate. The +-10 MHz lines of tank2 follow the
-pin current of failure 1.5, which is 50 nA at reltol 1e-4 and 9 nA at 3e-5
-(bench loop, typ).
-Fix: none in the circuit. The aims of -56 dBc for both spurs stand in
-signoff/pending with the best figure. @5PS@
+Cause, as far as it was run: tank2's +-10 MHz lines follow vctrl's 10 MHz
+line, that is the pin current of failure 1.5, 50 nA at reltol 1e-4 and 9 nA
+at 3e-5 (bench loop, typ). The +-20 MHz lines of both tanks are not an
+integration artefact of the step: at a 5 ps maximum step they read -52.2 and
+-54.6 dBc on tank1, as at 10 ps, while vctrl's 10 MHz line halved and
+tank2's +-10 MHz lines fell to -57.8 dBc (run build/sim/pll5ps-typ); only
+at 20 ps do they grow, to -46 dBc (run build/sim/pll20ps-typ). A free tank
+beside an uncoupled 20 MHz edge source took lines of only -94 and -97 dBc
+(development decks, typ, 1 us). With neither the supply, the bias lines nor
+vtune1 carrying them, the likeliest path is the loads that both tanks share,
+whose drive moves with the beat envelope at twice the beat: the mixer's LO
+and RF taps and the combiner's input pairs. That path has not been located
+on transistors yet; bench pulling, open loop, measures the same spur
+without the loop (doc/design_review.rst, F5).
+Fix: none yet. The aims of -56 dBc for both spurs stand in signoff/pending
+with the best figures, and the 5 ps run reads spur_2f2_f1 at -50.6 dBc at
+typ, 1.0 dB above the 10 ps run of CI.
 
 1.11 Operating point at slow_cold and fast_cold
 -----------------------------------------------

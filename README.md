@@ -62,7 +62,7 @@ Lock time is read on a 100 ns grid of 200 ns windows, so 2.5 us at slow_hot and 
 
 ## 3. Commands
 
-The stimulus at typical, with all its figures (about 43 minutes of CPU, see section 6):
+The stimulus at typical, with all its figures (about half an hour of CPU, see section 6):
 
     make stimulus
 
@@ -70,7 +70,19 @@ The tests and the sign-off, as CI runs them:
 
     make test
 
-The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, tclsh 8.6, python3 with numpy and pytest. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the pending list. One bench runs at one corner with `make bench BENCH=vco CORNER=slow_hot`. The design benches without a locked row are `make beatpath` and `make pulling`, and `make pll5ps` reruns the whole circuit at a 5 ps step.
+The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every check that failed is on the pending list, signoff/pending. Besides it the project needs ngspice 45, tclsh 8.6, python3 with numpy and pytest, Magic with the kit's set-up under PDK_ROOT, and KLayout's Python module in `$PYTHON_EXE` (python3 by default) for the combiner's layout. `make test` runs the unit tests and then `signoff run` on every configuration in signoff/, and ends with each verdict.
+
+Other targets, each writing its runs under build/sim/:
+
+| Target | What it runs |
+|---|---|
+| `make layout` | draws the combiner (layout/combiner.tcl), adds the resistors' EXTBlock and extracts it; `make gds` stops before the extraction |
+| `make bench BENCH=vco CORNER=slow_hot` | one bench at one corner |
+| `make beatpath`, `make gear`, `make pulling` | the design benches without a locked row, at `CORNER` |
+| `make pll5ps`, `make pll20ps` | the whole circuit at a 5 or 20 ps maximum step, at `CORNER` |
+| `make -j 3 phases CORNER=slow_cold` | the whole circuit with the preset released 25, 50 and 75 ns later in the reference period |
+| `make -j 2 crossings` | each block's shortest bench at the four crossings of bench/crossings.toml |
+| `make -j 2 mismatch` | ten fixed-seed mismatch samples of the beat path and the pump at typ and slow_cold |
 
 ## 4. Blocks
 
@@ -93,19 +105,21 @@ The loop runs at 5 uA with R = 4 kohm, C1 = 250 pF and C2 = 4.5 pF beside about 
 
 ## 5. Verification
 
-The benches of the locked rows are listed in the following table. Each is run by `signoff` at typ, slow_hot, slow_cold and fast_cold.
+The benches of the locked rows are listed in the following table. Each is run by `signoff` at typ, slow_hot, slow_cold and fast_cold. Benches pll and combiner simulate the extracted combiner, the other blocks their schematics.
 
 | Bench | Form | What it does |
 |---|---|---|
-| pll | bench/pll.tcl | trims vtune1 to 0.99 GHz within 1 MHz, runs the whole circuit for 3.7 us at a 10 ps maximum step with the preset released at 0.2 us, and measures lock, spacing, tones, spurs and supply power |
-| vco | bench/vco.sp | sweeps vtune over 0.25 V to vdd - 0.25 V with both loadings (real mixer, limiter and combiner), start-up from a supply ramp |
+| pll | bench/pll.tcl | trims vtune1 to 0.99 GHz within 1 MHz, runs the whole circuit for 3.7 us at a 10 ps maximum step and reltol 1e-4 with the preset released at 0.2 us, and measures lock, spacing, tones, spurs and supply power |
+| vco | bench/vco.sp | sweeps vtune over 0.25 V to vdd - 0.25 V with both loadings (real mixer, limiter and combiner), start-up from a supply ramp, and the largest gate-oxide voltage in each VCO at the lock point |
 | combiner | bench/combiner.sp | drives both inputs through 50 ohm, trims to -30 dBm a tone, IM3 from meas/spectrum.py, ten mismatch samples a corner |
-| loop | bench/loop.tcl | Kvco and varactor capacitance of VCO2 at 1.00 GHz, pump currents and the filter's impedance at the corner, phase margin with the half-period delay, in both gears |
+| loop | bench/loop.tcl | Kvco and varactor capacitance of VCO2 at 1.00 GHz, VCO2's pin current while it oscillates, pump up and down currents across the tuning window, the filter's impedance with VCO2's pin resistor, phase margin with the half-period delay in both gears, and the PFD's miss window against the static up pulse |
 
-Spacing and lock time come from meas/spacing.py (interpolated zero crossings, 200 ns windows sliding by 100 ns), tones and spurs from meas/spectrum.py (cubic resampling and a Blackman-Harris window). Both have pytest suites on synthetic cases in tests/cases/. The design benches beatpath (fb edges a beat cycle at 2, 10 and 120 MHz) and pulling (both VCOs open loop 10 MHz apart) carry no locked row. Their results are given in doc/design_review.rst.
+signoff/combiner.toml judges the drawn combiner alone: DRC, LVS against cells/combiner.sp, and its IM3 row on the extraction. Three planted faults are patches in tests/faults/ that signoff applies to a copy: a wrong pump mirror ratio (caught by phase_margin), swapped fixed capacitors in the VCO (caught by vco_fmin), and a missing via in the combiner's layout (caught by LVS).
 
-The plots doc/lock_typ.png and doc/spectrum_typ.png are generated by doc/plots.py from the folder of a pll run (it needs matplotlib).
+Spacing and lock time come from meas/spacing.py (interpolated zero crossings, 200 ns windows sliding by 100 ns), tones and spurs from meas/spectrum.py (cubic resampling and a Blackman-Harris window). Both have pytest suites on synthetic cases in tests/cases/. The design benches beatpath (fb edges a beat cycle at 2, 10 and 120 MHz), gear (pump and filter around one slip) and pulling (both VCOs open loop 10 MHz apart, vctrl through the loop filter) carry no locked row. The crossings and mismatch runs are given in doc/corners.rst, the review's findings in doc/design_review.rst and the failures met on the way in doc/failures.rst.
+
+The plots doc/lock_typ.png and doc/spectrum_typ.png are generated by doc/plots.py from the folder of a pll run (it needs matplotlib), and doc/combiner_layout.png by doc/layout_png.py from the drawn GDS.
 
 ## 6. Run time
 
-The whole-circuit run of bench pll took 42.8 minutes of ngspice analysis time at typ, 39.4 at slow_hot, 44.0 at slow_cold and 54.3 at fast_cold (sim_cpu_min, printed by the bench in the clean-clone CI run, with the four corners side by side on eight cores). The typ run has 381,939 time points at the 10 ps maximum step, about 7 ms a point for 211 MOS and 50 rppd devices. That misses the target of 30 minutes of CPU, and it stands in signoff/pending. Three Newton iterations are spent on each point, and a tighter or looser reltol did not change the count much. The rppd devices take about a quarter of the time.
+@RUNTIME@
