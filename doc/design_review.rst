@@ -164,7 +164,8 @@ doc/failures.rst.
        its CPU time and carries the artefact (failure 2).
      - Bench loop, vctrl_pin_na and vctrl_pin_coarse_na: 9.3 and 50.5 nA at
        typ (build/sim/loop-typ), -7.7 to 14.9 and 33.2 to 50.6 nA at the
-       crossings (doc/corners.rst); every corner in the CI run.
+       crossings (doc/corners.rst); -4.1 to 13.9 and 27.2 to 50.5 nA at the
+       four corners (clean-clone CI run).
    * - F2
      - Lock time was set by a 29 to 50 kHz bump after gear-off, not by
        capture: 2.2 to 2.5 us.
@@ -175,7 +176,7 @@ doc/failures.rst.
        6.6 mV ns at typ). The gear was made stronger and its hold shorter,
        and the switch turns off slowly through its own gate (failures 1.6 to
        1.9).
-     - Row lock_time, bench pll: @LOCK@. Bench gear: step_off_mv -0.02 to
+     - Row lock_time, bench pll: 2.0 us at typ, 2.2 us at slow_hot and slow_cold, 1.6 us at fast_cold (runs build/sim/pll-CORNER); the aim of 2.0 us is missed and listed in signoff/pending. Bench gear: step_off_mv -0.02 to
        0.11 mV at the crossings.
    * - F3
      - tone2 read -28.008 dBm at fast_cold and tone1 -30.81 dBm at slow_hot,
@@ -183,7 +184,7 @@ doc/failures.rst.
      - moderate
      - The combiner was redrawn and extracted (failures 6.3 and 6.4), and
        the VCO swing follows its cascoded tail current (failure 4.6).
-     - Rows tone1_power and tone2_power, bench pll: @TONES@. Bench combiner
+     - Rows tone1_power and tone2_power, bench pll: tone1 -31.10 to -29.23 dBm and tone2 -30.90 to -29.06 dBm over the four corners, at least 0.9 dB inside the limits (runs build/sim/pll-CORNER). Bench combiner
        at the crossings: -29.47 to -30.57 dBm at nominal drive.
    * - F4
      - Bench loop put VCO2's capacitance straight on vctrl and left out the
@@ -234,7 +235,7 @@ doc/failures.rst.
        1.65 V of the SG13G2 Process Specification, Rev. 1.2, sections 2.1
        and 2.2.
      - Bench vco, oxide1_v and oxide2_v: 1.10 to 1.30 V at the crossings,
-       every corner in the CI run.
+       1.22 to 1.31 V at the four corners (clean-clone CI run).
    * - F10
      - The miss window of about 2.8 ns at fast_cold came close to the static
        up pulse, and bench loop printed only the mean pump current.

@@ -146,6 +146,9 @@ loop, sidebands of -52.9 dBc at +20 MHz and -55.4 dBc at -20 MHz, and tank2
 -51.7 and -52.1 dBc at +-10 MHz and -54 to -56 dBc at +-20 MHz. tank1's
 +20 MHz line lies on 2f2-f1 beside tank2's +10 MHz line. vctrl carried
 0.27 mV at 10 MHz and 0.20 mV at 20 MHz; vdd carried 7 uV and 4 uV.
+At fast_cold, where the tanks swing most, the +-20 MHz lines read -49.4 to
+-51.1 dBc and spur_2f2_f1 -48.7 dBc, outside its limit of -50 dBc (run
+build/sim/pll-fast_cold, and the CI run).
 Attempts, each a whole-circuit run at typ and reltol 1e-4:
 
 1. C1, C2 and a 15 pF capacitor on vtune1 returned to vdd, so that the
@@ -216,7 +219,9 @@ minutes a step at slow_cold, each step a 450 ns run of both tanks.
 Fix: the trim drives vtune1 through 10 ohm and counts from 100 ns, a 150 ns
 run, and the whole circuit runs at reltol 1e-4 again. 3e-5 no longer lowers
 the spur (failure 1.10), and its pin current stays a figure of bench loop.
-@CPU@
+Bench pll then took 30.95, 29.33, 32.08 and 58.32 minutes of ngspice CPU
+at typ, slow_hot, slow_cold and fast_cold, with eight to twelve runs sharing
+the eight cores (runs build/sim/pll-CORNER).
 
 3. Benches
 ==========

@@ -19,46 +19,48 @@ The tones come from an offset PLL. VCO1 runs open loop at the pin voltage vtune1
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the corners run, the corner where it is worst, and the run that made it. Every figure is from the transistor schematic in ngspice. No block is drawn or extracted yet. Rows marked pending stand in signoff/pending with their reason.
+The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll and combiner simulate its extraction, the other blocks their transistor schematics. No figure comes from a model yet. Rows marked pending stand in signoff/pending with their reason. The pll runs are build/sim/pll-CORNER, one `signoff sim` run of bench pll at each corner as CI runs it; the other rows are from the CI run on a clean clone named in section 6.
 
-| Row | Limit | Worst figure | Corner | Run | Status |
-|---|---|---|---|---|---|
-| stimulus_locks_typ | locked | 1 (spacing error 2.1 kHz) | typ | bench pll | met |
-| stimulus_locks | locked at every corner | 1 | all four | bench pll | met |
-| lock_time | at most 2.5 us | 2.5 us | slow_hot, slow_cold | bench pll | met, no margin |
-| tone_spacing | at most 20 kHz | 3.55 kHz | fast_cold | bench pll | met |
-| upper_side | 1 | 1 | all four | bench pll | met |
-| spur_2f2_f1 | at most -50 dBc | -51.6 dBc | typ | bench pll | met |
-| spur_2f1_f2 | at most -50 dBc | -60.2 dBc | slow_cold | bench pll | met |
-| tone1_power | -32 to -28 dBm | -30.80 dBm (low), -28.24 dBm (high) | slow_hot, fast_cold | bench pll | met |
-| tone2_power | -32 to -28 dBm | -30.55 dBm (low), -28.01 dBm (high) | slow_hot, fast_cold | bench pll | met, 0.01 dB inside |
-| supply_power | at most 30 mW at typ | 16.8 mW | typ | bench pll | met |
-| spur_2f2_f1_stretch | at most -60 dBc | -51.6 dBc | typ | bench pll | stretch, unmet |
-| spur_2f1_f2_stretch | at most -60 dBc | -60.2 dBc | slow_cold | bench pll | stretch, met |
-| combiner_im3 | at most -65 dBc | -78.8 dBc | slow_cold | bench combiner | met |
-| combiner_im3_mismatch | at most -65 dBc, 10 samples | -76.6 dBc | slow_cold | bench combiner | met |
-| vco_fmin | at most 0.97 GHz | 0.9515 GHz | slow_cold | bench vco | met |
-| vco_fmax | at least 1.03 GHz | 1.0612 GHz | fast_cold | bench vco | met |
-| vco_startup | at most 200 ns | 48.9 ns | slow_hot | bench vco | met |
-| phase_margin | at least 45 degrees | 52.6 degrees | slow_cold | bench loop | met |
-| model_lock_time | at most 20% | none | | | pending, no model yet |
-| lockdet_bench, lockdet_reset | 0 | none | | | pending, no lock detector yet |
-| lockdet_route, lockdet_slack_slow, lockdet_slack_fast | 0, 0 ns, 0 ns | none | | | pending, no flow yet |
+| Row | Limit | Worst figure | Corner | Netlist | Run | Status |
+|---|---|---|---|---|---|---|
+| stimulus_locks_typ | locked | 1 (spacing error 7.7 kHz) | typ | extracted combiner | bench pll | met |
+| stimulus_locks | locked at every corner | 1 | all four | extracted combiner | bench pll | met |
+| lock_time | at most 2.5 us | 2.2 us | slow_hot, slow_cold | extracted combiner | bench pll | met; aim of 2.0 us pending |
+| tone_spacing | at most 20 kHz | 9.68 kHz | slow_hot | extracted combiner | bench pll | met |
+| upper_side | 1 | 1 | all four | extracted combiner | bench pll | met |
+| spur_2f2_f1 | at most -50 dBc | -48.7 dBc | fast_cold | extracted combiner | bench pll | unmet, pending |
+| spur_2f1_f2 | at most -50 dBc | -53.7 dBc | fast_cold | extracted combiner | bench pll | met |
+| tone1_power | -32 to -28 dBm | -31.10 dBm (low), -29.23 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
+| tone2_power | -32 to -28 dBm | -30.90 dBm (low), -29.06 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
+| supply_power | at most 30 mW at typ | 16.7 mW | typ | extracted combiner | bench pll | met |
+| spur_2f2_f1_stretch | at most -60 dBc | -48.7 dBc | fast_cold | extracted combiner | bench pll | stretch, unmet |
+| spur_2f1_f2_stretch | at most -60 dBc | -53.7 dBc | fast_cold | extracted combiner | bench pll | stretch, unmet |
+| combiner_im3 | at most -65 dBc | -76.6 dBc | slow_cold | extracted combiner | bench combiner | met |
+| combiner_im3_mismatch | at most -65 dBc, 10 samples | -72.7 dBc | slow_cold | extracted combiner | bench combiner | met |
+| vco_fmin | at most 0.97 GHz | 0.9564 GHz | slow_cold | schematic | bench vco | met |
+| vco_fmax | at least 1.03 GHz | 1.0346 GHz | fast_cold | schematic | bench vco | met |
+| vco_startup | at most 200 ns | 40.1 ns | slow_cold | schematic | bench vco | met |
+| phase_margin | at least 45 degrees | 54.9 degrees | slow_hot, fast_cold | schematic, pin resistor as drawn | bench loop | met |
+| combiner_im3_extracted (signoff/combiner.toml) | at most -65 dBc | -76.6 dBc | slow_cold | extracted combiner | bench combiner | met; DRC clean and LVS matched |
+| model_lock_time | at most 20% | none | | model | | pending, no model yet |
+| lockdet_bench, lockdet_reset | 0 | none | | | | pending, no lock detector yet |
+| lockdet_route, lockdet_slack_slow, lockdet_slack_fast | 0, 0 ns, 0 ns | none | | | | pending, no flow yet |
 
-The pll figures per corner are given in the following table (bench pll, one run at each corner).
+The pll figures per corner are given in the following table (bench pll, runs build/sim/pll-typ, pll-slow_hot, pll-slow_cold and pll-fast_cold).
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 |
-| lock_time_us | 2.2 | 2.5 | 2.5 | 1.9 |
-| spacing_error_khz | 2.14 | 2.30 | 2.30 | 3.55 |
-| tone1_dbm | -29.60 | -30.80 | -30.30 | -28.24 |
-| tone2_dbm | -29.35 | -30.55 | -30.04 | -28.01 |
-| spur_2f2_f1_dbc | -51.6 | -54.5 | -51.7 | -54.5 |
-| spur_2f1_f2_dbc | -62.2 | -62.5 | -60.2 | -86.1 |
-| supply_mw | 16.79 | 13.19 | 12.57 | 21.15 |
+| lock_time_us | 2.0 | 2.2 | 2.2 | 1.6 |
+| spacing_error_khz | 7.72 | 9.68 | 3.36 | 4.39 |
+| tone1_dbm | -30.24 | -31.10 | -30.57 | -29.23 |
+| tone2_dbm | -30.06 | -30.90 | -30.38 | -29.06 |
+| spur_2f2_f1_dbc | -51.6 | -53.3 | -52.5 | -48.7 |
+| spur_2f1_f2_dbc | -63.7 | -65.7 | -64.5 | -53.7 |
+| supply_mw | 16.72 | 13.34 | 12.73 | 20.77 |
+| sim_cpu_min | 30.95 | 29.33 | 32.08 | 58.32 |
 
-Lock time is read on a 100 ns grid of 200 ns windows, so 2.5 us at slow_hot and slow_cold meets its limit with no margin left. The acquisition at typ is plotted in doc/lock_typ.png and the output spectrum in doc/spectrum_typ.png.
+Lock time is read on a 100 ns grid of 200 ns windows. The spur at 2f2-f1 is set by lines at +-20 MHz on both tanks and by tank2's +-10 MHz lines (doc/failures.rst, 1.10); at fast_cold it misses its limit by 1.3 dB, and a 5 ps run at typ reads it 1.0 dB higher than the 10 ps run (doc/corners.rst, section 3). The acquisition at typ is plotted in doc/lock_typ.png and the output spectrum in doc/spectrum_typ.png, both from run build/sim/pll-typ.
 
 ## 3. Commands
 
@@ -122,4 +124,6 @@ The plots doc/lock_typ.png and doc/spectrum_typ.png are generated by doc/plots.p
 
 ## 6. Run time
 
-@RUNTIME@
+The whole-circuit run of bench pll took 30.95 minutes of ngspice analysis time at typ, 29.33 at slow_hot, 32.08 at slow_cold and 58.32 at fast_cold (sim_cpu_min, printed by the bench, runs build/sim/pll-CORNER with eight to twelve ngspice runs sharing the eight cores). The typ run has 380,305 accepted and 21,634 rejected time points at the 10 ps maximum step. In the clean-clone CI run with empty HOME on this machine of eight cores, bench pll took @CICPU@ minutes at typ, slow_hot, slow_cold and fast_cold beside the other benches, and the whole of `.ci/run` took @CITIME@. fast_cold sets the length of CI, and the run time stands in signoff/pending as pll-run-time.
+
+The run is at reltol 1e-4: reltol 3e-5 cut VCO2's simulated pin current from about 50 to 9 nA at typ but doubled the CPU time, and no longer lowers the spur, which the +-20 MHz lines of failure 1.10 now set. A 20 ps step changes the spurs by 4 dB or more against a 5 ps run and is not used (doc/corners.rst, section 3). The trim of vtune1 runs 150 ns of both tanks a step with vtune1 driven through 10 ohm, where it ran 450 ns before; the earlier trim took 6.7 minutes a step at slow_cold.
