@@ -82,8 +82,10 @@ severity, the fix carried by the design and the bench or row that covers it.
      - serious
      - The CI run uses a 10 ps maximum step with the preset released at
        0.2 us.
-     - CPU time of the pll bench in the README: 42.8 minutes at typ, over
-       the 30 minute target and listed in signoff/pending.
+     - CPU time of the pll bench in README section 6: 30.95 minutes at typ
+       and 58.32 at fast_cold with the cores shared, listed in
+       signoff/pending. The step study of doc/corners.rst, section 3, keeps
+       10 ps: 20 ps moves the spurs by 4 dB or more against 5 ps.
 
 2. Second review
 ================
