@@ -8,11 +8,12 @@ set netlist $env(SIGNOFF_NETLIST)
 set dir     $env(SIGNOFF_DIR)
 set vdd     $env(SIGNOFF_VDD)
 
-# Integration accuracy of every run with oscillating tanks. At reltol 1e-4
-# and a 10 ps step the varactor channels rectify their own truncation error
-# into about 80 nA out of vctrl (typ), which the pump then replaces in one
-# pulse a period. At 3e-5 that falls to about 17 nA. The physical current is
-# a few nA of gate tunnelling.
+# Integration accuracy of the runs with oscillating tanks in benches loop and
+# pulling; bench pll sets 1e-4 for its CPU time. At reltol 1e-4 and a 10 ps
+# step the varactor channels rectify their own truncation error into about
+# 50 nA out of vctrl (typ), which the pump then replaces in one pulse a
+# period. At 3e-5 that falls to about 9 nA (bench loop, typ). The physical
+# current is a few nA of gate tunnelling.
 set reltol [expr {[info exists env(AMATONE_RELTOL)] ? $env(AMATONE_RELTOL) : "3e-5"}]
 
 proc write_deck {path title body} {
