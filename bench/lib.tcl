@@ -112,11 +112,11 @@ xdut   vdd vss ibias ref vtune1 preset rfout valid amatone
 }]
 }
 
-# Both tanks as loaded in the top level, without the loop. VCO1 is driven
-# through 10 kohm as at the pin, or through rtune1 where a run must settle
-# fast. VCO2's control comes straight from a source, or with filtered set,
-# through the idle pump and the loop filter, whose C1 is held by the source
-# through 100 kohm.
+# Both tanks as loaded in the top level, on the top level's 200 pF of supply
+# decoupling, without the loop. VCO1 is driven through 10 kohm as at the pin,
+# or through rtune1 where a run must settle fast. VCO2's control comes
+# straight from a source, or with filtered set, through the idle pump and the
+# loop filter, whose C1 is held by the source through 100 kohm.
 proc tank_fixture {vtune1 vctrl_source {filtered 0} {rtune1 10k}} {
     global vdd
     if {$filtered} {
@@ -135,17 +135,19 @@ xlf   vdd 0 preset vctrl aid acq gear loopfilter}]
 vsup  vpin 0 @VDD@
 lsup  vpin vl 1n
 rsup  vl vdd 0.5
+xdec1 vdd 0 cap_cmim w=258u l=258u
+xdec2 vdd 0 cap_cmim w=258u l=258u
 iib   vpin ibias 100u
 rib   ibias vpin 1meg
 cib   ibias vpin 1p
 xbias vdd 0 ibias ib_vco1 ib_vco2 ib_mixer ib_limiter ib_pump ib_combiner bias
 vt1   vt1s 0 @V1@
 rt1   vt1s vt1 @RT1@
-xc1   t1p t1n vdd coil
-xv1   vdd 0 ib_vco1 vt1 t1p t1n vco
+xc1   t1p t1n vddt1 coil
+xv1   vdd 0 ib_vco1 vt1 t1p t1n vddt1 vco
 @CONTROL@
-xc2   t2p t2n vdd coil
-xv2   vdd 0 ib_vco2 vctrl t2p t2n vco
+xc2   t2p t2n vddt2 coil
+xv2   vdd 0 ib_vco2 vctrl t2p t2n vddt2 vco
 xmix  vdd 0 ib_mixer t1p t1n t2p ifp ifn mixer
 xlim  vdd 0 ib_limiter ifp ifn fb limiter
 cfb   fb 0 10f

@@ -51,11 +51,11 @@ rtune2  vtstep vtune2 10k
 * Oscillators
 * ---------------------------------------------------------------------------
 
-xvco1   vdd1   0      ib_vco1 vtune1 tank1p tank1n vco
-xcoil1  tank1p tank1n vdd1   coil
+xvco1   vdd1   0      ib_vco1 vtune1 tank1p tank1n vddt1 vco
+xcoil1  tank1p tank1n vddt1  coil
 
-xvco2   vdd2   0      ib_vco2 vtune2 tank2p tank2n vco
-xcoil2  tank2p tank2n vdd2   coil
+xvco2   vdd2   0      ib_vco2 vtune2 tank2p tank2n vddt2 vco
+xcoil2  tank2p tank2n vddt2  coil
 
 * ---------------------------------------------------------------------------
 * Tank loads

@@ -8,12 +8,12 @@
 xbias vdd vss ibias ib_vco1 ib_vco2 ib_mixer ib_limiter ib_pump ib_combiner bias
 
 * fixed tone
-xcoil1 tank1p tank1n vdd coil
-xvco1  vdd vss ib_vco1 vtune1 tank1p tank1n vco
+xcoil1 tank1p tank1n vddt1 coil
+xvco1  vdd vss ib_vco1 vtune1 tank1p tank1n vddt1 vco
 
 * in-loop tone
-xcoil2 tank2p tank2n vdd coil
-xvco2  vdd vss ib_vco2 vctrl tank2p tank2n vco
+xcoil2 tank2p tank2n vddt2 coil
+xvco2  vdd vss ib_vco2 vctrl tank2p tank2n vddt2 vco
 
 * beat path
 xmix   vdd vss ib_mixer tank1p tank1n tank2p ifp ifn mixer

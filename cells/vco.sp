@@ -1,22 +1,43 @@
 * ---------------------------------------------------------------------------
 * vco.sp    cross-coupled NMOS LC oscillator with staggered varactor banks
 * ---------------------------------------------------------------------------
-* The tank sits at vdd and swings about 0.4 V either side, so its peak is
-* near 1.75 V at 1.32 V. No gate on the tank may see that against vss,
-* because the SG13G2 Process Specification (Rev. 1.2, sections 2.1 and 2.2)
-* rates the sg13_lv devices for VGS of at most 1.65 V. The fixed capacitors
-* therefore return to vfix, two NMOS diode drops below vdd, and the varactor
-* gates are AC coupled and biased at or below vdd.
+* The tank sits at its supply vddt, a few mV below vdd, and swings about
+* 0.4 V either side, so its peak is near 1.75 V at 1.32 V. No gate on the
+* tank may see that against vss, because the SG13G2 Process Specification
+* (Rev. 1.2, sections 2.1 and 2.2) rates the sg13_lv devices for VGS of at
+* most 1.65 V. The fixed capacitors therefore return to vfix, two NMOS diode
+* drops below vddt, and the varactor gates are AC coupled and biased at or
+* below vddt.
 *
-* The banks are biased at fixed offsets below vdd from a 25 uA ladder, so the
-* tuning curve follows vdd - vtune and Kvco does not scale with the supply.
+* The banks are biased at fixed offsets below vddt from a 25 uA ladder, so
+* the tuning curve follows vddt - vtune and Kvco does not scale with the
+* supply.
 * All of the fixed capacitance is inverted NMOS, because MIM and gate oxide
 * move the same way at the crossings of process and passives. The vfix drop
 * tracks twice the NMOS threshold, so at ff the fixed capacitors dip toward
 * depletion at the trough of the swing, which cancels part of their thinner
 * oxide.
 
-.subckt vco vdd vss ibias vtune tankp tankn
+.subckt vco vdd vss ibias vtune tankp tankn vddt
+
+* ---------------------------------------------------------------------------
+* Tank supply
+* ---------------------------------------------------------------------------
+* The coil's centre tap and every vdd-referenced node of the oscillator sit on
+* vddt, fed from vdd through 5 ohm and held by 100 pF. The tank's common mode
+* carries about 2 mA at twice the tone. On a shared vdd each tank then sees
+* the other's second harmonic, which mixes with its own and moves both tanks
+* at twice the beat: lines at 2f2-f1 and 2f1-f2 of -51 dBc at fast_cold with
+* the 200 pF of the top level alone. The RC closes each tank's harmonic
+* current locally (0.8 ohm at 2 GHz): vdd's ripple at 2 GHz falls from 1.0 to
+* 0.14 mV, the other tank's harmonic on vddt to 27 uV, and the lines to -73
+* to -77 dBc (tank fixture, fast_cold). The 2 nH common-mode inductance of the
+* coil resonates with the 100 pF near 360 MHz, well below the tone, damped by
+* the 5 ohm; with 10 ohm and 20 pF (near 800 MHz) the swing fell by half.
+* About 3 mA drops 15 mV across the resistor.
+
+xrft    vdd    vddt   vss    rsil w=10u l=5.9u  b=0             ; 5.0 ohm, 4.1 in the body and 0.45 at each head
+xcft    vddt   vss    cap_cmim w=258u l=258u                     ; 100 pF, 0.8 ohm at 2 GHz
 
 * ---------------------------------------------------------------------------
 * Tail
@@ -32,7 +53,7 @@ xmtail  tailc  ibias  vss    vss  sg13_lv_nmos w=208u  l=0.5u  ng=208
 xmcasc  tail   vcasc  tailc  vss  sg13_lv_nmos w=416u  l=0.13u ng=40
 
 * cascode gate, 0.82 to 0.94 V at 10 uA
-xrcb    vdd    vcasc  vss    rppd w=0.5u l=60u b=0
+xrcb    vddt   vcasc  vss    rppd w=0.5u l=60u b=0
 xmcb    vcasc  vcasc  vss    vss  sg13_lv_nmos w=0.5u  l=4u    ng=1
 xccb    vcasc  vss    cap_cmim w=20u l=20u
 
@@ -55,8 +76,8 @@ cwtankn tankn  vss    30f
 * vfix is a virtual ground for the tank and carries only the second
 * harmonic of the capacitors' charge.
 
-* vfix 0.82 to 1.05 V below vdd, 75 uA
-xmfd1   vdd    vdd    nfd    vss  sg13_lv_nmos w=15.9u l=0.5u  ng=3
+* vfix 0.82 to 1.05 V below vddt, 75 uA
+xmfd1   vddt   vddt   nfd    vss  sg13_lv_nmos w=15.9u l=0.5u  ng=3
 xmfd2   nfd    nfd    vfix   vss  sg13_lv_nmos w=15.9u l=0.5u  ng=3
 xmfs    vfix   ibias  vss    vss  sg13_lv_nmos w=6u    l=0.5u  ng=6
 xcfix   vfix   vss    cap_cmim w=36u l=36u
@@ -68,9 +89,9 @@ xmcn    vfix   tankn  vfix   vss  sg13_lv_nmos w=675u  l=0.5u  ng=135
 * ---------------------------------------------------------------------------
 * Varactor gate bias
 * ---------------------------------------------------------------------------
-* Taps 0.2, 0.39 and 0.61 V below vdd at 25 uA. Bank 1 returns to vdd.
+* Taps 0.2, 0.39 and 0.61 V below vddt at 25 uA. Bank 1 returns to vddt.
 
-xrla    vdd    vbias2 vss    rppd w=0.5u l=15.4u b=0
+xrla    vddt   vbias2 vss    rppd w=0.5u l=15.4u b=0
 xrlb    vbias2 vbias3 vss    rppd w=0.5u l=14.8u b=0
 xrlc    vbias3 vbias4 vss    rppd w=0.5u l=16.4u b=0
 xmlad   vbias4 ibias  vss    vss  sg13_lv_nmos w=2u    l=0.5u  ng=2
@@ -86,15 +107,15 @@ xcb4    vbias4 vss    cap_cmim w=36u l=36u
 
 xriso   vtune  vvar   vss    rppd w=0.5u l=4.8u b=0
 
-* bank 1, gates at vdd
+* bank 1, gates at vddt
 xcc1p   tankp  g1p    cap_cmim w=50u l=50u
 xcc1n   tankn  g1n    cap_cmim w=50u l=50u
-xrg1p   g1p    vdd    vss    rppd w=0.5u l=10u b=0
-xrg1n   g1n    vdd    vss    rppd w=0.5u l=10u b=0
+xrg1p   g1p    vddt   vss    rppd w=0.5u l=10u b=0
+xrg1n   g1n    vddt   vss    rppd w=0.5u l=10u b=0
 xmv1p   vvar   g1p    vvar   vss  sg13_lv_nmos w=200u  l=0.5u  ng=40
 xmv1n   vvar   g1n    vvar   vss  sg13_lv_nmos w=200u  l=0.5u  ng=40
 
-* bank 2, gates 0.2 V below vdd
+* bank 2, gates 0.2 V below vddt
 xcc2p   tankp  g2p    cap_cmim w=50u l=50u
 xcc2n   tankn  g2n    cap_cmim w=50u l=50u
 xrg2p   g2p    vbias2 vss    rppd w=0.5u l=10u b=0
@@ -102,7 +123,7 @@ xrg2n   g2n    vbias2 vss    rppd w=0.5u l=10u b=0
 xmv2p   vvar   g2p    vvar   vss  sg13_lv_nmos w=195u  l=0.5u  ng=39
 xmv2n   vvar   g2n    vvar   vss  sg13_lv_nmos w=195u  l=0.5u  ng=39
 
-* bank 3, gates 0.39 V below vdd
+* bank 3, gates 0.39 V below vddt
 xcc3p   tankp  g3p    cap_cmim w=50u l=50u
 xcc3n   tankn  g3n    cap_cmim w=50u l=50u
 xrg3p   g3p    vbias3 vss    rppd w=0.5u l=10u b=0
@@ -110,7 +131,7 @@ xrg3n   g3n    vbias3 vss    rppd w=0.5u l=10u b=0
 xmv3p   vvar   g3p    vvar   vss  sg13_lv_nmos w=175u  l=0.5u  ng=35
 xmv3n   vvar   g3n    vvar   vss  sg13_lv_nmos w=175u  l=0.5u  ng=35
 
-* bank 4, gates 0.61 V below vdd
+* bank 4, gates 0.61 V below vddt
 xcc4p   tankp  g4p    cap_cmim w=50u l=50u
 xcc4n   tankn  g4n    cap_cmim w=50u l=50u
 xrg4p   g4p    vbias4 vss    rppd w=0.5u l=10u b=0

@@ -164,6 +164,13 @@ them is a row of signoff/amatone.toml. The tightest figure is fmax_ghz of
 at every crossing. The combiner's tone at nominal
 drive moves by 1.1 dB over the crossings, less than over the corners.
 
+The table was made before each VCO got its own supply filter (doc/failures.rst,
+1.10). With the filter, bench vco ran again at the two crossings nearest its
+limits (runs build/sim/crossings-vddt/vco-CROSSING): fmin_ghz 0.8857 and
+fmax_ghz 1.0326 at fast_cold_wcs, fmin_ghz 0.9182 and fmax_ghz 1.0411 at
+fast_hot_low, oxide1_v and oxide2_v at most 1.27 V. The other benches at the
+crossings were not run again.
+
 2. Mismatch
 ===========
 
@@ -240,6 +247,8 @@ and build/sim/pll20ps-typ, made with the commands of `make pll5ps` and
 `make pll20ps` and with the bench as CI runs it, one thread each, with eight to twelve ngspice runs
 sharing the eight cores). The following table sets their figures side by
 side.
+These runs were made before each VCO got its own supply filter
+(doc/failures.rst, 1.10) and were not made again with it.
 
 .. list-table::
    :header-rows: 1

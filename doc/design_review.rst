@@ -66,9 +66,15 @@ severity, the fix carried by the design and the bench or row that covers it.
      - serious
      - Isolation between the tanks of at least 72 dB through cascoded
        combiner pairs and attenuating mixer taps, and ripple held to -60 dBc.
-     - Design bench pulling at typ, open loop: -65.4 dBc at 2f2-f1 and
-       -73.1 dBc at 2f1-f2 on rfout. Rows spur_2f2_f1 and spur_2f1_f2. The
-       pulling bench is not run at fast_cold yet.
+       The shared supply was a path of its own: each tank's second harmonic
+       on vdd moved the other tank at twice the beat. Each VCO now feeds its
+       tank from vddt, 5 ohm and 100 pF (failure 1.10).
+     - Bench pulling, open loop, vctrl through the loop filter: -57.0,
+       -54.0 and -57.1 dBc at 2f2-f1 and -55.1, -52.6 and -54.3 dBc at
+       2f1-f2 at typ, slow_cold and fast_cold (runs
+       build/sim/pulling-CORNER-vddt).
+       Rows spur_2f2_f1 and spur_2f1_f2 (bench pll, runs
+       build/sim/pll-CORNER-vddt): -54.3 to -68.9 and -50.8 to -55.5 dBc.
    * - R6
      - A 1 us moving average has its first null at 1 MHz, so a loop ringing
        at 1 MHz reads as locked.
@@ -178,7 +184,7 @@ doc/failures.rst.
        6.6 mV ns at typ). The gear was made stronger and its hold shorter,
        and the switch turns off slowly through its own gate (failures 1.6 to
        1.9).
-     - Row lock_time, bench pll: 2.0 us at typ, 2.2 us at slow_hot and slow_cold, 1.6 us at fast_cold (runs build/sim/pll-CORNER); the aim of 2.0 us is missed and listed in signoff/pending. Bench gear: step_off_mv -0.02 to
+     - Row lock_time, bench pll: 2.0 us at typ, 2.2 us at slow_hot, 2.4 us at slow_cold, 1.6 us at fast_cold (runs build/sim/pll-CORNER-vddt); the aim of 2.0 us is missed and listed in signoff/pending. Bench gear: step_off_mv -0.02 to
        0.11 mV at the crossings.
    * - F3
      - tone2 read -28.008 dBm at fast_cold and tone1 -30.81 dBm at slow_hot,
@@ -186,7 +192,7 @@ doc/failures.rst.
      - moderate
      - The combiner was redrawn and extracted (failures 6.3 and 6.4), and
        the VCO swing follows its cascoded tail current (failure 4.6).
-     - Rows tone1_power and tone2_power, bench pll: tone1 -31.10 to -29.23 dBm and tone2 -30.90 to -29.06 dBm over the four corners, at least 0.9 dB inside the limits (runs build/sim/pll-CORNER). Bench combiner
+     - Rows tone1_power and tone2_power, bench pll: tone1 -31.09 to -29.23 dBm and tone2 -30.93 to -29.07 dBm over the four corners, at least 0.9 dB inside the limits (runs build/sim/pll-CORNER-vddt). Bench combiner
        at the crossings: -29.47 to -30.57 dBm at nominal drive.
    * - F4
      - Bench loop put VCO2's capacitance straight on vctrl and left out the
@@ -203,8 +209,11 @@ doc/failures.rst.
      - moderate
      - Bench pulling drives vctrl through the idle pump and the loop filter
        as in the top level (tank_fixture with its filtered option).
-     - Bench pulling, not run in this revision at typ, slow_cold or
-       fast_cold (listed in signoff/pending as pulling-corners).
+     - Bench pulling at typ, slow_cold and fast_cold: spur_2f2_f1 -57.0,
+       -54.0 and -57.1 dBc, spur_2f1_f2 -55.1, -52.6 and -54.3 dBc (runs
+       build/sim/pulling-CORNER-vddt). Before the supply filter its fixture
+       lacked the top level's 200 pF on vdd and read -38.4 dBc at typ
+       (failure 3.3).
    * - F6
      - At ff, 1.08 V, 85 C with wcs passives bench vco gave fmax_ghz 1.027.
      - serious
@@ -226,8 +235,10 @@ doc/failures.rst.
      - moderate
      - Make target phases releases the preset 25, 50 and 75 ns later in the
        reference period.
-     - Not run in this revision at slow_cold; listed in signoff/pending as
-       phases.
+     - `make -j 3 phases CORNER=slow_cold`: lock_time 2.2 us at each of the
+       three later phases, against 2.4 us at the 0.2 us release of CI;
+       spur_2f1_f2 -50.8 to -51.1 dBc (runs build/sim/phase225-slow_cold,
+       phase250-slow_cold and phase275-slow_cold).
    * - F9
      - The gates of the fixed capacitors and of bank 1 peaked near 1.6 to
        1.78 V against vss.

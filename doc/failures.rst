@@ -154,7 +154,8 @@ Attempts, each a whole-circuit run at typ and reltol 1e-4:
 1. C1, C2 and a 15 pF capacitor on vtune1 returned to vdd, so that the
    varactors would not see supply ripple: -51.8 and -64.1 dBc, sidebands
    unchanged (run pll-typ-vddref in a work tree). Not kept: the supply
-   carries too little ripple to matter.
+   carries too little ripple at 10 and 20 MHz to matter (its ripple at twice
+   the tones, found below, is what matters).
 2. A 20 kohm and 3.7 pF low-pass on the gate line of each VCO's tail, vfix
    and bank-bias mirrors, against kicks through the shared bias: -50.9 and
    -61.3 dBc, sidebands unchanged (run pll-typ-biasf in a work tree). Not
@@ -164,23 +165,63 @@ Attempts, each a whole-circuit run at typ and reltol 1e-4:
    but the +-20 MHz lines of both tanks rose by 4 dB to -49 to -50 dBc (run
    build/sim/pll-typ-20p).
 
-Cause, as far as it was run: tank2's +-10 MHz lines follow vctrl's 10 MHz
-line, that is the pin current of failure 1.5, 50 nA at reltol 1e-4 and 9 nA
-at 3e-5 (bench loop, typ). The +-20 MHz lines of both tanks are not an
-integration artefact of the step: at a 5 ps maximum step they read -52.2 and
--54.6 dBc on tank1, as at 10 ps, while vctrl's 10 MHz line halved and
-tank2's +-10 MHz lines fell to -57.8 dBc (run build/sim/pll5ps-typ); only
-at 20 ps do they grow, to -46 dBc (run build/sim/pll20ps-typ). A free tank
-beside an uncoupled 20 MHz edge source took lines of only -94 and -97 dBc
-(development decks, typ, 1 us). With neither the supply, the bias lines nor
-vtune1 carrying them, the likeliest path is the loads that both tanks share,
-whose drive moves with the beat envelope at twice the beat: the mixer's LO
-and RF taps and the combiner's input pairs. That path has not been located
-on transistors yet; bench pulling, open loop, measures the same spur
-without the loop (doc/design_review.rst, F5).
-Fix: none yet. The aims of -56 dBc for both spurs stand in signoff/pending
-with the best figures, and the 5 ps run reads spur_2f2_f1 at -50.6 dBc at
-typ, 1.0 dB above the 10 ps run of CI.
+Cause, as far as the three attempts ran: tank2's +-10 MHz lines follow
+vctrl's 10 MHz line, that is the pin current of failure 1.5, 50 nA at reltol
+1e-4 and 9 nA at 3e-5 (bench loop, typ). The +-20 MHz lines of both tanks
+are not an integration artefact of the step: at a 5 ps maximum step they
+read -52.2 and -54.6 dBc on tank1, as at 10 ps (run build/sim/pll5ps-typ).
+
+Cause, found with the tank fixture (both VCOs open loop at about 0.99 and
+1.00 GHz, vctrl through the idle pump and the loop filter, development decks
+of 0.8 us at typ and fast_cold, 5 ps, reltol 3e-5):
+
+- Each tank carries +-2 delta lines (delta, the spacing of the tones) of
+  -36.0 to -38.2 dBc at typ without the mixer and limiter, -35.5 to
+  -37.7 dBc without the combiner, and -36.4 to -38.9 dBc with vctrl from a
+  source or through the filter, all with no decoupling on vdd. The +-1 delta
+  lines, the direct coupling of one tone into the other tank, stay at -75 to
+  -97 dBc. So the tanks are not coupled through their shared loads.
+- With the top level's 200 pF on vdd the lines fall from -37 to -53 dBc at
+  typ, while vdd's ripple at 2f1 and 2f2 falls from 4.5 and 4.9 mV to 0.88
+  and 0.85 mV: the line follows the other tank's second harmonic on vdd in
+  proportion. At fast_cold the fixture with 200 pF reads -50.8 to
+  -53.3 dBc, as the whole circuit does.
+- The tank's common mode carries about 2 mA at twice the tone (1.8 mV across
+  0.8 ohm of local decoupling). Both coils' centre taps, and every
+  vdd-referenced node of both oscillators, sat on the one vdd, so each tank
+  saw the other's second harmonic beside its own and moved at twice the
+  beat.
+
+Fix: each VCO feeds its tank and its vdd-referenced nodes from vddt, 5 ohm
+(rsil) from vdd with 100 pF (cap_cmim) to vss; the coil's centre tap goes to
+the VCO's new pin vddt. In the fixture at fast_cold vdd's ripple at 2 GHz
+fell from 1.0 to 0.14 mV, the other tank's harmonic on vddt to 27 uV, and the
++-2 delta lines to -73 to -77 dBc (-70 to -73 dBc with 3 ohm and 100 pF,
+-68 to -70 dBc with 5 ohm and 50 pF). 10 ohm with 20 pF, whose resonance
+with the coil's 2 nH of common-mode inductance lies near 800 MHz, halved the
+swing, and 20 ohm with 20 pF stopped the oscillation (typ). The whole circuit:
+spur_2f2_f1 -54.3, -54.7, -56.5 and -68.9 dBc and spur_2f1_f2 -53.0, -53.0,
+-50.8 and -55.5 dBc at typ, slow_hot, slow_cold and fast_cold (bench pll,
+runs build/sim/pll-CORNER-vddt); tank1's +-20 MHz lines read -73 to -75 dBc
+at slow_cold.
+
+What remains: spur_2f1_f2 moved from -64.5 to -50.8 dBc at slow_cold, while
+neither tank carries a line at 2f1-f2 above -64 dBc of its tone. The tank
+nodes carry about 49 mV of common mode at twice their tone, from the coil's
+2 nH of common-mode inductance, in the earlier design as in this one. The
+combiner's taps pass common mode as they pass the difference, its pairs send
+one side to the load, and the summing node then mixes the second harmonic of
+one tone with the other tone. In the fixture at typ with the supply filter
+the rfout lines at 2f1-f2 and 2f2-f1 read -55 and -57 dBc with the tanks'
+lines at those frequencies at -75 to -87 dBc; with the combiner's inputs
+driven by the tanks' differences alone (ideal sources about vdd) they fell
+to -82 and -70 dBc. In the earlier whole-circuit run at slow_cold tank2
+carried -58 dBc at 2f1-f2 and rfout only -64.5 dBc, which suggests that the
+tank's line and the combiner's product partly cancelled there (not run
+apart). The locked limit of -50 dBc is met at every corner; the aim of -56
+dBc is not, and stays in signoff/pending. The next step is the combiner's
+rejection of its inputs' common mode at 2 GHz, which changes the drawn
+combiner.
 
 1.11 Operating point at slow_cold and fast_cold
 -----------------------------------------------
@@ -248,6 +289,18 @@ Cause: the bench held VCO1 at 0.6 V, about 1.00 GHz, so VCO2's count near
 corrupted.
 Fix: VCO1 is held at the bottom of its window, about 60 MHz away. Kvco then
 read 222 to 293 MHz/V over the corners.
+
+3.3 Tank fixture without the supply's decoupling
+-------------------------------------------------
+Symptom: bench pulling at typ, with vctrl through the loop filter, read
+spur_2f2_f1 at -38.4 dBc and spur_2f1_f2 at -37.1 dBc (run
+build/sim/pulling-typ), 13 dB above the whole circuit at the same corner.
+Cause: the tank fixture of bench/lib.tcl fed both tanks from the package's
+1 nH and 0.5 ohm with none of the top level's 200 pF on vdd, so vdd carried
+4.5 to 4.9 mV at twice each tone, against 0.85 mV in the top level (failure
+1.10).
+Fix: the fixture carries the same two 100 pF capacitors on vdd as the top
+level.
 
 4. VCO
 ======

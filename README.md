@@ -19,48 +19,48 @@ The tones come from an offset PLL. VCO1 runs open loop at the pin voltage vtune1
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll and combiner simulate its extraction, the other blocks their transistor schematics. No figure comes from a model yet. Rows marked pending stand in signoff/pending with their reason. The pll runs are build/sim/pll-CORNER, one `signoff sim` run of bench pll at each corner as CI runs it; the other rows are from the CI run on a clean clone named in section 6.
+The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll and combiner simulate its extraction, the other blocks their transistor schematics. No figure comes from a model yet. Rows marked pending stand in signoff/pending with their reason. The pll runs are build/sim/pll-CORNER-vddt, one `signoff sim` run of bench pll at each corner as CI runs it, and the vco rows at slow_cold and fast_cold are from build/sim/vco-CORNER-vddt; the other rows are from the CI run on a clean clone named in section 6.
 
 | Row | Limit | Worst figure | Corner | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| stimulus_locks_typ | locked | 1 (spacing error 7.7 kHz) | typ | extracted combiner | bench pll | met |
+| stimulus_locks_typ | locked | 1 (spacing error 8.1 kHz) | typ | extracted combiner | bench pll | met |
 | stimulus_locks | locked at every corner | 1 | all four | extracted combiner | bench pll | met |
-| lock_time | at most 2.5 us | 2.2 us | slow_hot, slow_cold | extracted combiner | bench pll | met; aim of 2.0 us pending |
-| tone_spacing | at most 20 kHz | 9.68 kHz | slow_hot | extracted combiner | bench pll | met |
+| lock_time | at most 2.5 us | 2.4 us | slow_cold | extracted combiner | bench pll | met; aim of 2.0 us pending |
+| tone_spacing | at most 20 kHz | 9.55 kHz | slow_hot | extracted combiner | bench pll | met |
 | upper_side | 1 | 1 | all four | extracted combiner | bench pll | met |
-| spur_2f2_f1 | at most -50 dBc | -48.7 dBc | fast_cold | extracted combiner | bench pll | unmet, pending |
-| spur_2f1_f2 | at most -50 dBc | -53.7 dBc | fast_cold | extracted combiner | bench pll | met |
-| tone1_power | -32 to -28 dBm | -31.10 dBm (low), -29.23 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
-| tone2_power | -32 to -28 dBm | -30.90 dBm (low), -29.06 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
+| spur_2f2_f1 | at most -50 dBc | -54.3 dBc | typ | extracted combiner | bench pll | met; aim of -56 dBc pending |
+| spur_2f1_f2 | at most -50 dBc | -50.8 dBc | slow_cold | extracted combiner | bench pll | met; aim of -56 dBc pending |
+| tone1_power | -32 to -28 dBm | -31.09 dBm (low), -29.23 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
+| tone2_power | -32 to -28 dBm | -30.93 dBm (low), -29.07 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
 | supply_power | at most 30 mW at typ | 16.7 mW | typ | extracted combiner | bench pll | met |
-| spur_2f2_f1_stretch | at most -60 dBc | -48.7 dBc | fast_cold | extracted combiner | bench pll | stretch, unmet |
-| spur_2f1_f2_stretch | at most -60 dBc | -53.7 dBc | fast_cold | extracted combiner | bench pll | stretch, unmet |
+| spur_2f2_f1_stretch | at most -60 dBc | -54.3 dBc | typ | extracted combiner | bench pll | stretch, unmet |
+| spur_2f1_f2_stretch | at most -60 dBc | -50.8 dBc | slow_cold | extracted combiner | bench pll | stretch, unmet |
 | combiner_im3 | at most -65 dBc | -76.6 dBc | slow_cold | extracted combiner | bench combiner | met |
 | combiner_im3_mismatch | at most -65 dBc, 10 samples | -72.7 dBc | slow_cold | extracted combiner | bench combiner | met |
-| vco_fmin | at most 0.97 GHz | 0.9564 GHz | slow_cold | schematic | bench vco | met |
-| vco_fmax | at least 1.03 GHz | 1.0346 GHz | fast_cold | schematic | bench vco | met |
-| vco_startup | at most 200 ns | 40.1 ns | slow_cold | schematic | bench vco | met |
+| vco_fmin | at most 0.97 GHz | 0.9579 GHz | slow_cold | schematic | bench vco | met |
+| vco_fmax | at least 1.03 GHz | 1.0352 GHz | fast_cold | schematic | bench vco | met |
+| vco_startup | at most 200 ns | 41.1 ns | slow_cold | schematic | bench vco | met |
 | phase_margin | at least 45 degrees | 54.9 degrees | slow_hot, fast_cold | schematic, pin resistor as drawn | bench loop | met |
 | combiner_im3_extracted (signoff/combiner.toml) | at most -65 dBc | -76.6 dBc | slow_cold | extracted combiner | bench combiner | met; DRC clean and LVS matched |
 | model_lock_time | at most 20% | none | | model | | pending, no model yet |
 | lockdet_bench, lockdet_reset | 0 | none | | | | pending, no lock detector yet |
 | lockdet_route, lockdet_slack_slow, lockdet_slack_fast | 0, 0 ns, 0 ns | none | | | | pending, no flow yet |
 
-The pll figures per corner are given in the following table (bench pll, runs build/sim/pll-typ, pll-slow_hot, pll-slow_cold and pll-fast_cold).
+The pll figures per corner are given in the following table (bench pll, runs build/sim/pll-typ-vddt, pll-slow_hot-vddt, pll-slow_cold-vddt and pll-fast_cold-vddt, with eight runs sharing the eight cores).
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 |
-| lock_time_us | 2.0 | 2.2 | 2.2 | 1.6 |
-| spacing_error_khz | 7.72 | 9.68 | 3.36 | 4.39 |
-| tone1_dbm | -30.24 | -31.10 | -30.57 | -29.23 |
-| tone2_dbm | -30.06 | -30.90 | -30.38 | -29.06 |
-| spur_2f2_f1_dbc | -51.6 | -53.3 | -52.5 | -48.7 |
-| spur_2f1_f2_dbc | -63.7 | -65.7 | -64.5 | -53.7 |
-| supply_mw | 16.72 | 13.34 | 12.73 | 20.77 |
-| sim_cpu_min | 30.95 | 29.33 | 32.08 | 58.32 |
+| lock_time_us | 2.0 | 2.2 | 2.4 | 1.6 |
+| spacing_error_khz | 8.11 | 9.55 | 5.20 | 4.90 |
+| tone1_dbm | -30.24 | -31.09 | -30.56 | -29.23 |
+| tone2_dbm | -30.08 | -30.93 | -30.39 | -29.07 |
+| spur_2f2_f1_dbc | -54.3 | -54.7 | -56.5 | -68.9 |
+| spur_2f1_f2_dbc | -53.0 | -53.0 | -50.8 | -55.5 |
+| supply_mw | 16.72 | 13.33 | 12.73 | 20.77 |
+| sim_cpu_min | 29.52 | 28.80 | 30.84 | 39.16 |
 
-Lock time is read on a 100 ns grid of 200 ns windows. The spur at 2f2-f1 is set by lines at +-20 MHz on both tanks and by tank2's +-10 MHz lines (doc/failures.rst, 1.10); at fast_cold it misses its limit by 1.3 dB, and a 5 ps run at typ reads it 1.0 dB higher than the 10 ps run (doc/corners.rst, section 3). The acquisition at typ is plotted in doc/lock_typ.png and the output spectrum in doc/spectrum_typ.png, both from run build/sim/pll-typ.
+Lock time is read on a 100 ns grid of 200 ns windows; with the preset released 25, 50 and 75 ns later in the reference period it reads 2.2 us at slow_cold (`make -j 3 phases CORNER=slow_cold`, runs build/sim/phase225-slow_cold, phase250-slow_cold and phase275-slow_cold). Each VCO feeds its tank from its own supply filter, because the tanks' second harmonics on a shared vdd moved both tanks at twice the beat (doc/failures.rst, 1.10). The spur at 2f1-f2 is now set by the combiner, which mixes the tanks' common mode at twice the tone with the other tone; at slow_cold it is 0.8 dB inside its limit. The acquisition at typ is plotted in doc/lock_typ.png and the output spectrum in doc/spectrum_typ.png, both from run build/sim/pll-typ-vddt (`python3 doc/plots.py build/sim/pll-typ-vddt/spec/pll/typ`).
 
 ## 3. Commands
 
@@ -92,7 +92,7 @@ Each block is one hand-written subcircuit in cells/, on sg13_lv devices with the
 
 | Block | File | Ports | Current at typ |
 |---|---|---|---|
-| vco | cells/vco.sp | vdd vss ibias vtune tankp tankn | 2.9 mA each |
+| vco | cells/vco.sp | vdd vss ibias vtune tankp tankn vddt | 2.9 mA each |
 | mixer | cells/mixer.sp | vdd vss ibias lop lon rf ifp ifn | 0.52 mA |
 | limiter | cells/limiter.sp | vdd vss ibias inp inn fb | 0.54 mA |
 | pfd | cells/pfd.sp | vdd vss ref fb up upb dn dnb slipup slipdn miss | switching only |
@@ -100,10 +100,10 @@ Each block is one hand-written subcircuit in cells/, on sg13_lv devices with the
 | loopfilter | cells/loopfilter.sp | vdd vss preset vctrl aid acq | none |
 | combiner | cells/combiner.sp | vdd vss ibias in1p in1n in2p in2n out | 6.5 mA |
 | bias | cells/bias.sp | vdd vss ibias ib_vco1 ib_vco2 ib_mixer ib_limiter ib_pump ib_combiner | 0.3 mA |
-| coil | cells/coil.sp | p n ct | two 4 nH halves, Q of 10 |
+| coil | cells/coil.sp | p n ct | two 4 nH halves, Q of 10, centre tap on the VCO's vddt |
 | amatone | cells/amatone.sp | vdd vss ibias ref vtune1 preset rfout valid | top level |
 
-The loop runs at 5 uA with R = 4 kohm, C1 = 250 pF and C2 = 4.5 pF beside about 5 pF of VCO2's varactors, which puts the crossover near 0.75 MHz with 54 degrees of margin counting the half-period sampling delay. Each cycle slip fires a 17 ns flag and the aid pump puts 8.2 pC into C1, about 8 MHz of f2. While a slip has come within the last 1.5 us the pump runs 30 uA and a transmission gate drops R to about 1.2 kohm. The acq port between pump and filter is an addition to the plan's port list, made for that gear. The lock detector is not built yet, so valid is held low.
+The loop runs at 5 uA with R = 4 kohm, C1 = 250 pF and C2 = 4.5 pF beside about 5 pF of VCO2's varactors, which puts the crossover near 0.75 MHz with 54 degrees of margin counting the half-period sampling delay. Each cycle slip fires a 17 ns flag and the aid pump puts 8.2 pC into C1, about 8 MHz of f2. While a slip has come within the last 1.5 us the pump runs 30 uA and a transmission gate drops R to about 1.2 kohm. The acq port between pump and filter is an addition to the plan's port list, made for that gear. So is the VCO's vddt, its tank supply behind 5 ohm and 100 pF, which takes the coil's centre tap so that neither tank's second harmonic reaches the other through vdd. The lock detector is not built yet, so valid is held low.
 
 ## 5. Verification
 
