@@ -172,7 +172,7 @@ doc/failures.rst.
        its CPU time and carries the artefact (failure 2).
      - Bench loop, vctrl_pin_na and vctrl_pin_coarse_na: 9.3 and 50.5 nA at
        typ (build/sim/loop-typ), -7.7 to 14.9 and 33.2 to 50.6 nA at the
-       crossings (doc/corners.rst); -4.1 to 13.9 and 27.2 to 50.5 nA at the
+       crossings (doc/corners.rst); -5.4 to 10.0 and 26.4 to 53.9 nA at the
        four corners (clean-clone CI run).
    * - F2
      - Lock time was set by a 29 to 50 kHz bump after gear-off, not by
@@ -248,7 +248,7 @@ doc/failures.rst.
        1.65 V of the SG13G2 Process Specification, Rev. 1.2, sections 2.1
        and 2.2.
      - Bench vco, oxide1_v and oxide2_v: 1.10 to 1.30 V at the crossings,
-       1.22 to 1.31 V at the four corners (clean-clone CI run).
+       1.21 to 1.30 V at the four corners (clean-clone CI run).
    * - F10
      - The miss window of about 2.8 ns at fast_cold came close to the static
        up pulse, and bench loop printed only the mean pump current.
@@ -256,6 +256,7 @@ doc/failures.rst.
      - Bench loop prints the up and down currents at five points across the
        tuning window and the miss window against the static up pulse that
        the pin current asks for.
-     - Bench loop: miss_margin_ns 3.02 to 3.97 at the crossings; up and down
+     - Bench loop: miss_margin_ns 3.02 to 3.97 at the crossings and 2.39
+       (fast_cold) to 4.53 at the four corners (clean-clone CI run); up and down
        currents differ by 7.3 to 18.5 percent (pump_mismatch_pct), with the
        up current the larger.
