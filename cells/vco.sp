@@ -31,9 +31,10 @@
 * the 200 pF of the top level alone. The RC closes each tank's harmonic
 * current locally (0.8 ohm at 2 GHz): vdd's ripple at 2 GHz falls from 1.0 to
 * 0.14 mV, the other tank's harmonic on vddt to 27 uV, and the lines to -73
-* to -77 dBc (tank fixture, fast_cold). The 2 nH common-mode inductance of the
-* coil resonates with the 100 pF near 360 MHz, well below the tone, damped by
-* the 5 ohm; with 10 ohm and 20 pF (near 800 MHz) the swing fell by half.
+* to -77 dBc (tank fixture with an ideal 5 ohm and 100 pF, fast_cold). The
+* 2 nH common-mode inductance of the coil resonates with the 100 pF near
+* 360 MHz, well below the tone, damped by the 5 ohm; with 10 ohm and 20 pF
+* (near 800 MHz) the swing fell by half.
 * About 3 mA drops 15 mV across the resistor.
 
 xrft    vdd    vddt   vss    rsil w=10u l=5.9u  b=0             ; 5.0 ohm, 4.1 in the body and 0.45 at each head
