@@ -9,13 +9,34 @@ OUT        ?= build/sim/$(BENCH)-$(CORNER)
 JOBS       ?= 2
 PYTHON_EXE ?= python3
 MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+FLOW_HOME  ?= /opt/orfs/flow
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export FLOW_HOME
 
-.PHONY: crossings mismatch gds layout stimulus pll5ps pll20ps phases phase225 phase250 phase275 bench beatpath gear pulling unit signoff test clean
+.PHONY: deps plots crossings mismatch gds layout stimulus lockdet-cells pll5ps pll20ps phases phase225 phase250 phase275 bench beatpath gear pulling unit signoff test clean
+
+# tools and Python packages, the packages installed where missing
+PIP := -m pip install --quiet --disable-pip-version-check
+
+deps:
+	@command -v tclsh >/dev/null || { apt-get update -qq && apt-get install -y -qq tcl >/dev/null; }
+	@for tool in ngspice tclsh magic signoff iverilog vvp yosys openroad; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@python3 -c "import numpy, pytest" 2>/dev/null || python3 $(PIP) numpy pytest
+	@python3 -c "import numpy, pytest"
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || $(PYTHON_EXE) $(PIP) klayout
+	@$(PYTHON_EXE) -c "import klayout.db"
+	@test -f $(MAGICRC) || { echo "missing: the kit's Magic set-up $(MAGICRC)"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing: OpenROAD-flow-scripts at FLOW_HOME ($(FLOW_HOME))"; exit 1; }
+
+# datasheet curves from the runs named in doc/plots.py
+plots: deps
+	@python3 -c "import matplotlib" 2>/dev/null || python3 $(PIP) matplotlib
+	python3 doc/plots.py
 
 # combiner layout from its Magic script and the resistors' EXTBlock (gds),
 # then its extraction with the parallel fingers merged (layout)
-gds:
+gds: deps
 	mkdir -p build/layout
 	rm -f build/layout/combiner_magic.gds build/layout/combiner.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/combiner.tcl </dev/null >build/layout/magic.log 2>&1
@@ -26,8 +47,13 @@ layout: gds
 	python3 layout/merge.py build/extracted/combiner.spice build/layout/combiner.spice
 
 # whole stimulus at typical, with its figures
-stimulus: layout
+stimulus: deps layout
 	signoff sim $(CONFIG) pll --corner typ -j 1 --out build/sim/pll-typ
+
+# whole stimulus with the lock detector as the kit's transistor-level cells
+# in place of its co-simulated mapped netlist
+lockdet-cells: layout
+	AMATONE_LOCKDET=cells signoff sim $(CONFIG) pll --corner $(CORNER) -j 1 --out build/sim/pll-cells-$(CORNER)
 
 # whole stimulus at 5 and 20 ps steps, against the 10 ps run of CI
 pll5ps pll20ps: pll%ps: layout
@@ -68,15 +94,47 @@ $(MATCH_RUNS): match-%:
 	b=$$(echo $* | cut -d- -f1); c=$$(echo $* | cut -d- -f2-); \
 	signoff sim bench/mismatch.toml $$b --corner $$c --samples 10 -j 1 --out build/sim/mismatch/$*
 
+# lock detector: bench around the loop model with its reset test (lockdet),
+# and the stock ORFS flow at the slow and fast corners (flow)
+.PHONY: lockdet flow
+lockdet:
+	signoff sim $(CONFIG) lockdet --corner typ -j 1 --out build/sim/lockdet-typ
+
+flow:
+	signoff sim $(CONFIG) flow --corner typ -j 1 --out build/sim/lockdet-flow
+
+# loop model at one corner on that corner's block runs (model/model.toml):
+# its lock time (model-lock), ten release phases across a reference period
+# (model-phases), a 20 us spectrum after lock (model-spectrum) and a 10 mV
+# step of vtune1 (model-step); make model-phases CORNER=slow_cold. The
+# extracted combiner of make layout must exist, and is not rebuilt.
+MODEL_RUNS := model-lock model-phases model-spectrum model-step
+.PHONY: $(MODEL_RUNS) model-fault
+
+$(MODEL_RUNS): model-%:
+	MODEL_TARGET=$* signoff sim model/model.toml model --corner $(CORNER) -j 1 --out build/sim/model-$*-$(CORNER)
+
+# model lock time at typ with the planted pump fault, in a patched copy of
+# the tree
+MODEL_FAULT_TREE := build/scratch/model/fault-tree
+
+model-fault:
+	rm -rf $(MODEL_FAULT_TREE)
+	mkdir -p $(MODEL_FAULT_TREE)/build
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(MODEL_FAULT_TREE)
+	cp -r build/layout $(MODEL_FAULT_TREE)/build/
+	cd $(MODEL_FAULT_TREE) && patch -p1 < tests/faults/pump_mirror_ratio.patch
+	cd $(MODEL_FAULT_TREE) && MODEL_TARGET=lock signoff sim model/model.toml model --corner typ -j 1 --out $(CURDIR)/build/sim/model-fault-typ
+
 # tests and sign-off
-unit:
+unit: deps
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, all run even after a failure
 signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: unit signoff
+test: deps unit signoff
 
 clean:
 	rm -rf build

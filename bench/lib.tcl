@@ -33,6 +33,10 @@ proc ngspice {deck log} {
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         if {![file exists $log]} { error "ngspice did not run: $message" }
     }
+    return [ngspice_log $deck $log]
+}
+
+proc ngspice_log {deck log} {
     set file [open $log]
     set text [read $file]
     close $file
@@ -40,6 +44,18 @@ proc ngspice {deck log} {
         error "ngspice failed in $deck: $found"
     }
     return $text
+}
+
+# A run in the background, so that short block runs can go beside a long
+# one. ngspice_wait blocks until it ends and reads its log as ngspice does.
+proc ngspice_start {deck log} {
+    return [open [list | ngspice -b $deck >& $log] w]
+}
+
+proc ngspice_wait {channel deck log} {
+    catch {close $channel}
+    if {![file exists $log]} { error "ngspice did not run: $deck" }
+    return [ngspice_log $deck $log]
 }
 
 proc value {text name} {

@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] lockdet_views.tcl]
 
 set f1_target   0.99e9
 set release     [expr {[info exists env(AMATONE_RELEASE)] ? $env(AMATONE_RELEASE) : 0.2e-6}]
@@ -12,6 +14,10 @@ set record_to   [expr {$release + 3.5e-6}]
 
 # 10 ps in CI; make targets rerun other steps and release phases
 set step [expr {[info exists env(AMATONE_STEP)] ? $env(AMATONE_STEP) : "10p"}]
+
+# lock detector co-simulated in CI; the make target lockdet-cells puts the
+# kit's transistor-level cells in its place
+set lockdet_view [expr {[info exists env(AMATONE_LOCKDET)] ? $env(AMATONE_LOCKDET) : "cosim"}]
 
 # The whole circuit runs at reltol 1e-4, at about half the CPU time of 3e-5.
 # VCO2's pin then draws an integration artefact of some 50 nA (bench loop,
@@ -50,23 +56,36 @@ puts "f1_trim_ghz = [format %.6f [expr {$f1 / 1e9}]]"
 # Whole circuit
 # ---------------------------------------------------------------------------
 
+# lock detector
+file mkdir $dir/lockdet
+switch -- $lockdet_view {
+    cosim   { set lockdet [lockdet_cosim $dir/lockdet $vdd] }
+    cells   { set lockdet [lockdet_cells $dir/lockdet] }
+    default { error "unknown lock detector view $lockdet_view" }
+}
+
 # The operating point of the whole circuit at slow_cold and fast_cold stopped
 # singular at nodes between series rppd segments of the extracted combiner,
 # and with it the transient's own operating point. A 10 Gohm shunt at each
 # node, 0.1 nA a volt, lets gmin stepping complete at every corner and is far
 # below the currents that the loop and the bias carry.
+# ngspice lowers trtol from 7 to 1 for the whole circuit once any XSPICE
+# device is present; xtrtol keeps the step control of the runs without one.
 set body [top_pins $vtune1 "pwl(0 $vdd $release $vdd [expr {$release + 1e-9}] 0)"]
+append body $lockdet
 append body [string map [list @RELTOL@ $reltol @STEP@ $step @VDD@ $vdd @STOP@ $stop @FROM@ $record_from @TO@ $record_to @DIR@ $dir] {
 .control
 set num_threads=1
-save xdut.tank1p xdut.tank1n xdut.tank2p xdut.tank2n rfout xdut.vctrl xdut.aid xdut.acq vdd vsup#branch
+set xtrtol=7
+save xdut.tank1p xdut.tank1n xdut.tank2p xdut.tank2n rfout xdut.vctrl xdut.aid xdut.acq xdut.miss valid vdd vsup#branch
 option reltol=@RELTOL@ rshunt=1e10
 tran @STEP@ @STOP@ 0 @STEP@
 let d1 = v(xdut.tank1p) - v(xdut.tank1n)
 let d2 = v(xdut.tank2p) - v(xdut.tank2n)
 wrdata @DIR@/tanks.txt d1 d2
 wrdata @DIR@/rfout.txt rfout
-wrdata @DIR@/loop.txt xdut.vctrl xdut.aid xdut.acq
+wrdata @DIR@/loop.txt xdut.vctrl xdut.aid xdut.acq xdut.miss
+wrdata @DIR@/valid.txt valid
 wrdata @DIR@/supply.txt vdd
 let power = -@VDD@ * i(vsup)
 meas tran supply_w avg power from=@FROM@ to=@TO@
@@ -75,7 +94,14 @@ rusage everything
 .endc
 }]
 write_deck $dir/pll.sp "whole stimulus" $body
-set text [ngspice $dir/pll.sp $dir/pll.log]
+
+# The model's block runs go beside the whole circuit, which takes far longer.
+set run [ngspice_start $dir/pll.sp $dir/pll.log]
+if {[catch {model_parameters $vtune1 $dir/model.params} params]} {
+    foreach id [pid $run] { catch {exec kill $id} }
+    error "model parameters: $params"
+}
+set text [ngspice_wait $run $dir/pll.sp $dir/pll.log]
 puts "supply_mw = [format %.3f [expr {1e3 * [value $text supply_w]}]]"
 if {[regexp {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
     puts "sim_cpu_min = [format %.2f [expr {$seconds / 60.0}]]"
@@ -85,5 +111,16 @@ if {[regexp {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
 # Figures
 # ---------------------------------------------------------------------------
 
-puts [exec python3 $root/meas/spacing.py $dir/tanks.txt --release $release --start $record_from --stop $record_to]
+set measured [exec python3 $root/meas/spacing.py $dir/tanks.txt --release $release --start $record_from --stop $record_to --valid $dir/valid.txt --vdd $vdd]
+puts $measured
 puts [exec python3 $root/meas/spectrum.py $dir/rfout.txt --f1 0.99e9 --f2 1.00e9 --start $record_from --stop $record_to]
+
+# ---------------------------------------------------------------------------
+# Model against the transistors
+# ---------------------------------------------------------------------------
+
+set model_lock [model_run $params $release $dir/model]
+puts "model_lock_time_us = [format %.3f $model_lock]"
+if {[regexp -line {^lock_time_us = (\S+)} $measured -> transistor_lock]} {
+    puts "model_lock_error_pct = [format %.2f [expr {100.0 * abs($model_lock - $transistor_lock) / $transistor_lock}]]"
+}

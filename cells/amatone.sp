@@ -35,10 +35,10 @@ cw_t2p tank2p vss 20f
 cw_t2n tank2n vss 20f
 cw_out rfout  vss 30f
 
-* The lock detector is not built yet. valid is held low and miss sees the
-* detector's estimated input.
-xrv    valid vss vss rppd w=0.5u l=50u b=0
-cw_miss miss vss 5f
+* lock detector, logic in sg13g2_stdcell
+* The bench supplies subcircuit lockdet: the mapped netlist co-simulated, or
+* the kit's transistor-level cells.
+xlockdet ref miss preset valid vdd vss lockdet
 
 * supply decoupling, 200 pF
 xdec1  vdd vss cap_cmim w=258u l=258u

@@ -96,10 +96,12 @@ xfsu vdd vss refi upd clrup slipup pfd_tspc
 xosd vdd vss slipdn clrdn pfd_rise_delay rl=77u cs=20u
 xosu vdd vss slipup clrup pfd_rise_delay rl=77u cs=20u
 
-* miss: up or dn held longer than about 4 ns (14 kohm, 0.3 pF), as a level
-* that lasts until that pulse ends
+* miss: up or dn held longer than about 5.5 ns (23 kohm, 0.3 pF), as a level
+* that lasts until that pulse ends. The window is 4.3 ns at fast_cold, where
+* the phase swing after gear-off reached 2.7 ns against the 2.7 ns window of
+* a 26 um resistor.
 xor  vdd vss qupb qdnb busy pfd_nand2
-xmd  vdd vss busy busyd pfd_rise_delay rl=26u
+xmd  vdd vss busy busyd pfd_rise_delay rl=44u
 xma  vdd vss busy busyd missb pfd_nand2
 xmo  vdd vss missb miss pfd_inv
 

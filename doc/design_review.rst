@@ -130,14 +130,18 @@ the design with the shortest run that shows it.
        and valid asserts. Caught on edges, a dead beat raises miss once and
        valid asserts eight cycles later.
      - serious
-     - The PFD gives miss as a level, high from about 4 ns after up or dn
+     - The PFD gives miss as a level, high from about 5.5 ns after up or dn
        rises until that pulse ends, so a dead beat holds miss high. The lock
-       detector is to clear its count and valid asynchronously while miss is
-       high, and pll.locked is to require valid. The lock detector is not
-       built yet.
-     - PFD transient at typ (miss rises 3.5 ns into a 6 ns up pulse and falls
-       with it). The 9 MHz and dead-beat cases with the real PFD are listed
-       in signoff/pending under lockdet.
+       detector (rtl/lockdet.sv) clears its count and valid asynchronously
+       while miss or preset is high and releases them through a two-stage
+       synchroniser, and pll.locked requires valid high over the record.
+     - Row lockdet_bench (bench lockdet, around the loop model: normal
+       acquisition, 9 MHz, dead beat, preset after lock). Bench lockdet_pfd
+       with the transistor PFD and the co-simulated detector: valid rises
+       0.80 us after the release with fb locked and never rises at 9 MHz
+       or with a dead beat (typ, run build/sim/lockdet_pfd-typ; at fast_cold
+       the dead beat showed failure 7.3 before its fix). Bench pll: valid
+       high over the record.
 
 3. Review of the first whole circuit
 ====================================
@@ -255,7 +259,9 @@ doc/failures.rst.
      - moderate
      - Bench loop prints the up and down currents at five points across the
        tuning window and the miss window against the static up pulse that
-       the pin current asks for.
+       the pin current asks for. In the whole circuit the phase swing after
+       gear-off also reached the 2.67 ns window at fast_cold, so the window
+       was widened to about 4.3 ns there and 5.5 ns at typ (failure 7.1).
      - Bench loop: miss_margin_ns 3.02 to 3.97 at the crossings and 2.39
        (fast_cold) to 4.53 at the four corners (clean-clone CI run); up and down
        currents differ by 7.3 to 18.5 percent (pump_mismatch_pct), with the

@@ -302,6 +302,24 @@ Cause: the tank fixture of bench/lib.tcl fed both tanks from the package's
 Fix: the fixture carries the same two 100 pF capacitors on vdd as the top
 level.
 
+3.4 Records of a command bench in the project's root
+----------------------------------------------------
+Symptom: the first run of bench combiner_sweep wrote its records into the
+project's root and then could not read them from its run folder (bench
+combiner_sweep, typ, first run).
+Cause: command benches start in the project's root, and wrdata with a
+relative path writes to ngspice's working directory.
+Fix: every wrdata of the design benches names $SIGNOFF_DIR.
+
+3.5 Analysis time after reset
+-----------------------------
+Symptom: bench combiner_sweep printed 0.74 minutes of analysis time for a
+sweep that took about 7.5 minutes.
+Cause: after reset, ngspice's total analysis time covers only the last
+analysis.
+Fix: the bench prints its elapsed time, sim_elapsed_min.
+
+
 4. VCO
 ======
 
@@ -440,3 +458,105 @@ instance with m, 32 instances, which gives exactly the tone and IM3 of the
 444 (bench combiner, typ). Merging them into one device of summed width with
 ng fingers gave 1.5 dB more gain, because the kit's model then scales the
 finger geometry, and was not kept.
+
+7. Lock detector
+================
+
+7.1 Miss pulses after gear-off at fast_cold
+-------------------------------------------
+Symptom: with the miss node saved, the whole circuit at fast_cold raised miss
+for about 50 ps at 1.95 and 2.05 us, 0.2 us after the spacing had settled
+within 20 kHz (bench pll, fast_cold, development run with the PFD window of
+a 26 um resistor). With eight clean periods needed after the last miss,
+valid would have risen near 2.95 us, after the record starts at 2.7 us, and
+pll.locked would have failed. At slow_cold the last miss came at 1.16 us.
+Cause: the phase swing of the bump after gear-off (failure 1.9) reached the
+miss window, which is an rppd-MIM delay of 2.67 ns at fast_cold against
+3.51 ns at typ and 5.17 ns at slow_cold (PFD alone, fb lagging 0.25 ns more
+each period, development decks). Bench loop's miss_margin_ns of 2.39 ns at
+fast_cold counts only the static up pulse, not this swing.
+Fix: the window's resistor is 44 um long in place of 26 um, about 5.5 ns at
+typ and 4.3 ns at fast_cold (40 um gave 5.01, 3.92 and 7.17 ns and 48 um
+gave 6.01, 4.67 and 8.17 ns at typ, fast_cold and slow_cold in the same
+decks). The phase error that the window allows, about 20 degrees at typ,
+still marks every slip and every period of capture. With the 44 um resistor
+and the co-simulated detector the last miss came at 1.06 us and valid rose
+1.70 us after the release at fast_cold (bench pll, fast_cold, development
+run).
+
+7.2 Bridged inputs counted twice
+--------------------------------
+Symptom: in a small deck of the co-simulated lock detector, valid rose after
+0.6 us in place of 1.0 us with the RTL, and never rose with the mapped
+netlist.
+Cause: adc_bridge gives an unknown level between its thresholds, so a
+rising input passed 0, x and 1, two rising edges for the RTL and an unknown
+state for the kit's flip-flops.
+Fix: the co-simulation top keeps each input's last known level, as an input
+with hysteresis would.
+
+7.3 Dead beat unseen by the co-simulated detector
+-------------------------------------------------
+Symptom: behind the transistor PFD with fb held low, miss stayed high from
+the start and valid still rose 0.8 us after the release (bench lockdet_pfd,
+fast_cold, run build/sim/lockdet_pfd-fast_cold). At 9 MHz valid never rose.
+Cause: the co-simulation top of failure 7.2 took each input's level only on
+a change, and an input that never changes brings Icarus no event, so miss
+was held at its initial low.
+Fix: the top also reads every input once at 1 ps. valid then never rose with
+the dead beat and still rose 0.80 us after the release with fb locked
+(bench lockdet_pfd, typ, run build/sim/lockdet_pfd-typ).
+
+7.4 Unknown valid at time zero
+------------------------------
+Symptom: the lock detector's testbench saw valid unknown until the first
+reference edge.
+Cause: preset was set high in its declaration, which Icarus orders against
+the flip-flops' clear at time zero.
+Fix: preset starts unknown and rises at 1 ns.
+
+7.5 Lock measured on the wrong edges
+------------------------------------
+Symptom: the lock detector's testbench read the model as unlocked.
+Cause: it compared rising edges of fb and ref, while the PFD compares
+falling edges.
+Fix: the testbench measures lock on falling edges.
+
+8. Model
+========
+
+8.1 No bump after gear-off in the model
+---------------------------------------
+Symptom: the model's bump after gear-off was 12 to 20 kHz against 69 kHz on
+transistors, so it locked in 1.2 us against 2.0 us at typ (model development
+run).
+Cause: after the swing of acquisition VCO2's bank bias taps sit about 10 mV
+off and settle over about 0.4 us. At a fixed vctrl VCO2 then drifts down by
+about 0.6 MHz in the first microsecond, and the quiet loop tracks that drift
+with a phase offset of a few ns.
+Fix: a slow lag of VCO2's frequency, fitted from a hold after a swing of
+vctrl in the tank run of bench/model.tcl (run build/sim/model-phases-typ).
+
+8.2 Pin current read before it settled
+--------------------------------------
+Symptom: the tank run read 28 nA into VCO2's pin from 150 to 350 ns.
+Cause: the pin current settles from -36 to 50 nA over about 0.5 us as the
+taps settle (tank fixture, typ, development deck).
+Fix: the settled value is fitted together with the taps' settling, 51.7 nA
+against the 53.9 nA of bench loop at reltol 1e-4.
+
+8.3 PFD deck latched at fast_cold
+---------------------------------
+Symptom: the PFD, pump and timer deck of bench/model.tcl started with the
+timer charged at fast_cold and gave -14 fC a comparison (run
+build/sim/model-dev-fast_cold).
+Cause: the operating point latched the TSPC nodes and the timer's hold node
+high.
+Fix: .ic on those nodes.
+
+8.4 acq still high at the end of the PFD deck
+---------------------------------------------
+Symptom: the deck stopped with no fall of acq by 1.7 us at slow_cold (run
+build/sim/model-dev-slow_cold).
+Cause: the timer's hold is longest at slow_cold.
+Fix: the deck runs for 2.0 us.

@@ -109,15 +109,56 @@ def figures(time, first, second, release, record_start, record_stop, target=10e6
     return result
 
 
+def read_valid(path):
+    """Columns time, v(valid) from a file written by ngspice's wrdata."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error})") from None
+    try:
+        data = np.loadtxt(io.StringIO(text), ndmin=2)
+    except ValueError as error:
+        raise RecordError(f"{path}: cannot read a numeric record ({error})") from None
+    if data.size == 0 or data.shape[1] != 2:
+        raise RecordError(f"{path}: expected columns time v(valid)")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise RecordError(f"{path}: non-finite values or time that does not increase")
+    return data[:, 0], data[:, 1]
+
+
+def valid_figures(time, level, vdd, release, record_start, record_stop):
+    """valid held above vdd / 2 over the whole record, and the time after
+    release from which it stays high to the end of the run."""
+    if record_start < time[0] or record_stop > time[-1]:
+        raise RecordError(f"valid record does not cover {record_start:g} to {record_stop:g} s")
+    high = level >= 0.5 * vdd
+    inside = (time >= record_start) & (time <= record_stop)
+    result = {"valid": int(np.all(high[inside]))}
+    low = np.nonzero(~high)[0]
+    if not high[-1]:
+        return result
+    rise = time[low[-1] + 1] if len(low) else time[0]
+    result["valid_time_us"] = max(0.0, float(rise - release)) * 1e6
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="tone spacing and lock time from two tank voltages")
     parser.add_argument("record", help="wrdata file: time, v(tank1), v(tank2)")
     parser.add_argument("--release", type=float, required=True, help="preset release time, s")
     parser.add_argument("--start", type=float, required=True, help="record start, s")
     parser.add_argument("--stop", type=float, required=True, help="record stop, s")
+    parser.add_argument("--valid", help="wrdata file: time, v(valid); locked then requires valid high over the record")
+    parser.add_argument("--vdd", type=float, help="supply of the valid record, V")
     arguments = parser.parse_args(argv)
+    if arguments.valid and arguments.vdd is None:
+        parser.error("--valid needs --vdd")
     try:
         result = figures(*read_record(arguments.record), arguments.release, arguments.start, arguments.stop)
+        if arguments.valid:
+            held = valid_figures(*read_valid(arguments.valid), arguments.vdd, arguments.release, arguments.start, arguments.stop)
+            result["locked"] = int(result["locked"] == 1 and held["valid"] == 1)
+            result.update(held)
     except RecordError as error:
         print(f"spacing: error: {error}", file=sys.stderr)
         return 1

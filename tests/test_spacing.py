@@ -83,3 +83,69 @@ def test_garbled_file_fails():
 def test_command_line_fails_on_garbled_input(capsys):
     assert spacing.main([str(ROOT / "tests/cases/garbled_record.txt"), "--release", "0", "--start", "0", "--stop", "1e-6"]) == 1
     assert "error" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# valid
+# ---------------------------------------------------------------------------
+
+def valid_record(rise, fall=None, vdd=1.2):
+    time = np.arange(0, STOP + 20e-9, 1e-9)
+    level = np.where(time >= rise, vdd, 0.0)
+    if fall is not None:
+        level = np.where(time >= fall, 0.0, level)
+    return time, level
+
+
+def test_valid_rises_before_record():
+    result = spacing.valid_figures(*valid_record(2.1e-6), 1.2, RELEASE, START, STOP)
+    assert result["valid"] == 1
+    assert result["valid_time_us"] == pytest.approx(1.9, abs=2e-3)
+
+
+def test_valid_rising_inside_record_fails_the_record():
+    result = spacing.valid_figures(*valid_record(3.0e-6), 1.2, RELEASE, START, STOP)
+    assert result["valid"] == 0
+    assert result["valid_time_us"] == pytest.approx(2.8, abs=2e-3)
+
+
+def test_valid_falling_again_has_no_time():
+    result = spacing.valid_figures(*valid_record(1.0e-6, fall=3.5e-6), 1.2, RELEASE, START, STOP)
+    assert result["valid"] == 0
+    assert "valid_time_us" not in result
+
+
+def test_valid_threshold_is_half_the_supply():
+    time, level = valid_record(1.0e-6, vdd=1.32)
+    assert spacing.valid_figures(time, 0.52 * level, 1.32, RELEASE, START, STOP)["valid"] == 1
+    assert spacing.valid_figures(time, 0.48 * level, 1.32, RELEASE, START, STOP)["valid"] == 0
+
+
+def test_locked_requires_valid(tmp_path):
+    case = SET["cases"][0]
+    time, first, second = tanks(case)
+    tank_path, valid_path = tmp_path / "tanks.txt", tmp_path / "valid.txt"
+    np.savetxt(tank_path, np.column_stack([time, first, second])[::4])
+    arguments = [str(tank_path), "--release", str(RELEASE), "--start", str(START), "--stop", str(STOP)]
+    for rise, locked in ((1.0e-6, 1), (3.0e-6, 0)):
+        np.savetxt(valid_path, np.column_stack(valid_record(rise)))
+        output = tmp_path / f"out{locked}.txt"
+        with open(output, "w") as stream:
+            old, sys.stdout = sys.stdout, stream
+            try:
+                assert spacing.main(arguments + ["--valid", str(valid_path), "--vdd", "1.2"]) == 0
+            finally:
+                sys.stdout = old
+        assert f"locked = {locked}" in output.read_text().splitlines()
+
+
+def test_short_valid_record_fails():
+    time, level = valid_record(1.0e-6)
+    keep = time < 3.0e-6
+    with pytest.raises(spacing.RecordError, match="cover"):
+        spacing.valid_figures(time[keep], level[keep], 1.2, RELEASE, START, STOP)
+
+
+def test_garbled_valid_file_fails():
+    with pytest.raises(spacing.RecordError, match="cannot read"):
+        spacing.read_valid(ROOT / "tests/cases/garbled_record.txt")

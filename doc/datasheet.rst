@@ -1,0 +1,681 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    amatone two-tone stimulus, datasheet
+.. ---------------------------------------------------------------------------
+
+=====================================
+amatone two-tone stimulus datasheet
+=====================================
+
+1. Description
+==============
+
+amatone delivers two tones of -30 dBm into 50 ohm near 1 GHz, 10 MHz apart,
+for the built-in IIP3 test of a sub-GHz LNA. It is built on IHP SG13G2 with
+sg13_lv devices, the kit's rppd resistors and cap_cmim capacitors. VCO1 is set
+by the pin vtune1 and runs open loop. VCO2 is held 10 MHz above it by an
+offset PLL that compares the beat of the two tanks with the reference. Both
+tanks drive a combiner, whose source follower drives rfout. The design is
+described in README.md (sections 1 and 4), the review of its plan in
+doc/design_review.rst and the failures met on the way in doc/failures.rst.
+
+The signal flow is shown in the following block diagram.
+
+::
+
+    vtune1 --> VCO1 --+-- LO --> mixer --> limiter --> fb
+                      |           ^                    |
+    vctrl  --> VCO2 --|-- RF -----+                    v
+                      |                    ref --> PFD --> pump --> filter --> vctrl
+                      |                                 |                 ^
+    tank1, tank2 -----+--> combiner --> rfout           | miss            preset
+                                        ref --> lock detector --> valid
+    ibias  --> bias --> every block
+
+2. Pins
+=======
+
+The top level (cells/amatone.sp) has the pins in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V, decoupled on chip by 200 pF
+   * - vss
+     - ground
+     -
+   * - ibias
+     - input
+     - reference current, 100 uA into the pin, split into six 25 uA outputs
+   * - ref
+     - input
+     - 10 MHz reference, CMOS levels
+   * - vtune1
+     - input
+     - control voltage of VCO1, which sets tone1
+   * - preset
+     - input
+     - high holds vctrl at vdd and clears valid, low starts acquisition
+   * - rfout
+     - output
+     - both tones into 50 ohm
+   * - valid
+     - output
+     - high while the loop is locked
+
+3. Operating conditions
+=======================
+
+Every figure of this datasheet was simulated with the pins driven as in the
+following table, which is the bench of bench/lib.tcl (top_pins).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Condition
+   * - Supply
+     - 1.08 to 1.32 V through 1 nH and 0.5 ohm
+   * - Temperature
+     - -40 to 85 C
+   * - ref
+     - 10 MHz square, 0 V to vdd with 1 ns edges, through 50 ohm
+   * - vtune1
+     - through 10 kohm, trimmed for tone1 at 0.99 GHz
+   * - ibias
+     - 100 uA from a source with 1 Mohm and 1 pF across it
+   * - preset
+     - 1 ns edges through 1 kohm, released at 0.2 us
+   * - rfout
+     - 50 ohm to ground
+
+The corners of the following table are those of the specification. The
+passives follow the process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Corner
+     - Devices
+     - vdd (V)
+     - Temperature (C)
+     - rppd and cap_cmim
+   * - typ
+     - tt
+     - 1.20
+     - 27
+     - typical
+   * - slow_hot
+     - ss
+     - 1.08
+     - 85
+     - wcs
+   * - slow_cold
+     - ss
+     - 1.08
+     - -40
+     - wcs
+   * - fast_cold
+     - ff
+     - 1.32
+     - -40
+     - bcs
+
+The crossings of devices against passives are given in doc/corners.rst.
+
+4. Performance
+==============
+
+The following table gives every figure at every corner. The netlist column
+says what was simulated: "extracted" is the transistor circuit with the
+combiner's extraction (layout/combiner.tcl, make layout) and every other block
+from its schematic, and "schematic" is the transistor schematics alone. No
+figure comes from the model, which is not built yet. Every figure of the table
+is from the CI run of signoff/amatone.toml at commit 6bc6304 on a clean clone
+(records in build/signoff/amatone/spec/BENCH/CORNER). The pll figures equal
+those of the bench pll runs pll-typ-vddt, pll-slow_hot-vddt, pll-slow_cold-vddt
+and pll-fast_cold-vddt (build/sim/pll-CORNER-vddt) to the last digit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 9 9 9 9 11 13
+
+   * - Figure (unit)
+     - Limit
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Netlist
+     - Bench
+   * - loop locked on the upper side
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - extracted
+     - pll
+   * - lock time from preset release (us)
+     - at most 2.5
+     - 2.0
+     - 2.2
+     - 2.4
+     - 1.6
+     - extracted
+     - pll
+   * - tone spacing error (kHz)
+     - at most 20
+     - 8.11
+     - 9.55
+     - 5.20
+     - 4.90
+     - extracted
+     - pll
+   * - tone1 power (dBm)
+     - -32 to -28
+     - -30.24
+     - -31.09
+     - -30.56
+     - -29.23
+     - extracted
+     - pll
+   * - tone2 power (dBm)
+     - -32 to -28
+     - -30.08
+     - -30.93
+     - -30.39
+     - -29.07
+     - extracted
+     - pll
+   * - spur at 2f2-f1 (dBc)
+     - at most -50
+     - -54.3
+     - -54.7
+     - -56.5
+     - -68.9
+     - extracted
+     - pll
+   * - spur at 2f1-f2 (dBc)
+     - at most -50
+     - -53.0
+     - -53.0
+     - -50.8
+     - -55.5
+     - extracted
+     - pll
+   * - supply power (mW)
+     - at most 30 at typ
+     - 16.72
+     - 13.33
+     - 12.73
+     - 20.77
+     - extracted
+     - pll
+   * - combiner IM3 at -30 dBm a tone (dBc)
+     - at most -65
+     - -80.1
+     - -79.0
+     - -76.6
+     - -79.4
+     - extracted
+     - combiner
+   * - combiner IM3, worst of ten mismatch samples (dBc)
+     - at most -65
+     - -76.5
+     - -75.4
+     - -72.7
+     - -76.4
+     - extracted
+     - combiner
+   * - combiner supply current (mA)
+     -
+     - 6.50
+     - 5.90
+     - 5.56
+     - 7.07
+     - extracted
+     - combiner
+   * - VCO lowest frequency, the higher of both loadings (GHz)
+     - at most 0.97
+     - 0.9164
+     - 0.9585
+     - 0.9579
+     - 0.8816
+     - schematic
+     - vco
+   * - VCO highest frequency in the window, the lower of both loadings (GHz)
+     - at least 1.03
+     - 1.0598
+     - 1.0821
+     - 1.0737
+     - 1.0352
+     - schematic
+     - vco
+   * - VCO start-up from a supply ramp (ns)
+     - at most 200
+     - 29.6
+     - 39.0
+     - 41.1
+     - 23.3
+     - schematic
+     - vco
+   * - VCO supply current, each (mA)
+     -
+     - 2.91
+     - 2.68
+     - 2.64
+     - 3.18
+     - schematic
+     - vco
+   * - VCO2 tank swing, differential peak (V)
+     -
+     - 0.785
+     - 0.736
+     - 0.729
+     - 0.838
+     - schematic
+     - vco
+   * - largest gate-oxide voltage in a VCO (V)
+     -
+     - 1.24
+     - 1.22
+     - 1.30
+     - 1.26
+     - schematic
+     - vco
+   * - phase margin (degrees)
+     - at least 45
+     - 55.2
+     - 54.8
+     - 54.9
+     - 54.9
+     - schematic
+     - loop
+   * - crossover (MHz)
+     -
+     - 0.746
+     - 0.779
+     - 0.791
+     - 0.594
+     - schematic
+     - loop
+   * - phase margin in the acquisition gear (degrees)
+     -
+     - 32.5
+     - 36.5
+     - 34.2
+     - 32.6
+     - schematic
+     - loop
+   * - Kvco of VCO2 at 1.00 GHz (MHz/V)
+     -
+     - 247.9
+     - 247.0
+     - 264.4
+     - 205.4
+     - schematic
+     - loop
+   * - pump current, mean of up and down (uA)
+     -
+     - 4.93
+     - 4.76
+     - 4.57
+     - 5.06
+     - schematic
+     - loop
+   * - miss window of the PFD (ns)
+     -
+     - 3.51
+     - 4.91
+     - 5.17
+     - 2.67
+     - schematic
+     - loop
+
+The spurs miss the stretch limit of -60 dBc at every corner except 2f2-f1 at
+fast_cold, and that row gates nothing. The following items are open and stand
+in signoff/pending with their reasons.
+
+- The design aim of -56 dBc for both spurs at every corner is missed
+  (spur-aim).
+- The design aim of a 2.0 us lock time at every corner is missed
+  (lock-time-aim).
+- Bench pll took 32 to 42 minutes of ngspice CPU in the CI run, over the
+  30 minute target (pll-run-time).
+- The model's agreement with the transistors' lock time (model_lock_time) has
+  no figure, because the phase-domain model is not built yet.
+- The lock detector's bench, reset test, route and slacks (lockdet_bench,
+  lockdet_reset, lockdet_route, lockdet_slack_slow, lockdet_slack_fast) have
+  no figures, because the lock detector is not finished.
+
+5. Acquisition and lock
+=======================
+
+The loop is preset with vctrl at vdd, which starts VCO2 above VCO1 with a beat
+faster than the reference. After the release the slips drive the aid pump and
+the acquisition gear until the beat is captured, and the quiet loop then
+settles the spacing. The acquisition at typ is shown in the following figure
+(bench pll, run pll-typ-vddt). The lock time is the start of the first 200 ns
+window, on a 100 ns grid, from which every window to the end of the record
+holds the spacing within 20 kHz (meas/spacing.py).
+
+.. image:: lock_typ.png
+   :alt: f2 - f1 against time after the preset release at typ
+
+6. Output spectrum
+==================
+
+The spectrum of rfout at typ over the 1 us record from 2.5 us after the
+release is shown in the following figure (bench pll, run pll-typ-vddt,
+Blackman-Harris window). The figures of section 4 come from the same record
+through meas/spectrum.py.
+
+.. image:: spectrum_typ.png
+   :alt: rfout spectrum at typ, 0.96 to 1.03 GHz
+
+7. Tuning curves
+================
+
+Both VCOs carry the same circuit with different loads. VCO1 drives the
+mixer's LO pair and the combiner, and VCO2 the mixer's RF input on tank2p and
+the combiner. The curves of both at the four corners are shown in the
+following figure, with the band of 0.97 to 1.03 GHz that each must cover
+(bench vco, CI run of signoff/amatone.toml, sweep points printed in
+spec/vco/CORNER/run.log). The lower panel gives the frequency of VCO2 less
+that of VCO1 at the same vtune.
+
+.. image:: tuning_curves.png
+   :alt: VCO1 and VCO2 frequency against vtune at four corners
+
+The lock points interpolated on these curves are given in the following
+table (bench vco, CI run of signoff/amatone.toml).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (unit)
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - vtune1 for 0.99 GHz (V)
+     - 0.588
+     - 0.386
+     - 0.389
+     - 0.806
+   * - vctrl for 1.00 GHz (V)
+     - 0.628
+     - 0.425
+     - 0.426
+     - 0.850
+   * - Kvco at the lock point, VCO2 (MHz/V)
+     - 225.9
+     - 221.8
+     - 240.4
+     - 193.0
+
+Bench vco steps vtune by 20 mV and counts 100 cycles with the other tank
+10 MHz away. Bench loop steps it by 30 mV either side and counts 40 cycles
+with VCO1 60 MHz away (doc/failures.rst, 3.2). Its Kvco of section 4 lies 6
+to 11 % above these figures, and the cause of the difference has not been
+run down. The phase-noise bench of section 10 reads 237.6 MHz/V at typ.
+
+8. Combiner linearity
+=====================
+
+The combiner alone, driven through 50 ohm on both inputs as bench combiner
+drives it, was run at drives for output levels of -40 to -15 dBm a tone at typ (design
+bench combiner_sweep, run ds-combiner_sweep-typ, `signoff sim
+signoff/amatone.toml combiner_sweep --corner typ -j 1 --out
+build/sim/ds-combiner_sweep-typ`). The drives are trimmed once to -30 dBm a
+tone and scaled from there, and each record of 400 ns is read by
+meas/spectrum.py. IM3 is the worse of the two spurs. The figures are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Drive (dBm, linear output)
+     - Tone (dBm)
+     - IM3 (dBc)
+     - IM3 (dBm)
+   * - -40
+     - -39.92
+     - -101.8
+     - -141.7
+   * - -37.5
+     - -37.43
+     - -95.6
+     - -133.1
+   * - -35
+     - -34.94
+     - -90.3
+     - -125.2
+   * - -32.5
+     - -32.46
+     - -85.2
+     - -117.6
+   * - -30
+     - -30.00
+     - -80.1
+     - -110.1
+   * - -27.5
+     - -27.59
+     - -74.8
+     - -102.4
+   * - -25
+     - -25.32
+     - -68.5
+     - -93.8
+   * - -22.5
+     - -23.49
+     - -60.0
+     - -83.5
+   * - -20
+     - -22.29
+     - -52.2
+     - -74.5
+   * - -17.5
+     - -21.52
+     - -47.1
+     - -68.6
+   * - -15
+     - -21.05
+     - -46.0
+     - -67.0
+
+Between -35 and -30 dBm the IM3 power rises 3.07 dB for each dB of tone,
+and a line of slope 3 through those three levels meets the tone's line at an
+OIP3 of 10.1 dBm into 50 ohm (oip3_dbm). The 3:1 region is taken where the
+slope on both sides of a level lies within 3 +- 0.3. The slope is 3.5 between
+-40 and -37.5 dBm. Above -27.5 dBm the combiner compresses, 1 dB at a drive of
+-22.5 dBm, and its output saturates near -21 dBm a tone. At -25 dBm IM3 is
+already 2.3 dB above the OIP3 line. At -30 dBm the sweep gives the tones and
+IM3 of bench combiner at typ in the CI run (-80.1 dBc). The sweep's
+ngspice run took 7.5 minutes of elapsed time beside other ngspice runs on
+the eight cores (sim_elapsed_min).
+
+meas/spectrum.py reads one record a call and gives IM3 against the weaker
+tone only. It prints no spur power in dBm, no slope or intercept and no
+numerical floor of the record, so the bench adds the tone's power, fits the
+intercept itself and calls the script once a level.
+
+.. image:: combiner_im3_typ.png
+   :alt: combiner tone and IM3 power against output level, with OIP3
+
+9. Supply current
+=================
+
+Each block's current was taken from its own supply branch at typ, in a deck
+that builds the circuit from the blocks as the top level connects them (design
+bench supply, run ds-supply-typ, `signoff sim signoff/amatone.toml supply
+--corner typ -j 1 --out build/sim/ds-supply-typ`). Both tanks are held at
+their lock point (tone1 at 0.9895 GHz, tone2 at 1.0003 GHz), and the
+PFD's fb input is driven by a copy of the reference, so that the PFD and the
+pump carry the reset pulses of the locked state. The currents are averaged
+over two reference periods and are given in the following table. The
+run of 300 ns took 2.5 minutes of ngspice analysis time, beside the 150 ns
+transients that found the lock point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 54 24
+
+   * - Branch
+     - Block
+     - Current (mA)
+   * - vco1
+     - cells/vco.sp, VCO1 with its tank supply
+     - 2.905
+   * - vco2
+     - cells/vco.sp, VCO2 with its tank supply
+     - 2.905
+   * - combiner
+     - cells/combiner.sp, extracted
+     - 6.643
+   * - mixer
+     - cells/mixer.sp
+     - 0.556
+   * - limiter
+     - cells/limiter.sp
+     - 0.575
+   * - bias
+     - cells/bias.sp
+     - 0.185
+   * - chargepump
+     - cells/chargepump.sp, idle between reset pulses
+     - 0.059
+   * - pfd
+     - cells/pfd.sp, switching at 10 MHz
+     - 0.0029
+   * - loopfilter
+     - cells/loopfilter.sp, preset and gear logic
+     - 0.0000032
+   * - sum of the blocks
+     - 
+     - 13.831
+   * - vsup, the whole supply
+     - 
+     - 13.932
+
+The whole supply also carries the 100 uA of the ibias pin, which the
+bench's current source draws from it. It gives 16.72 mW at 1.2 V, as does the
+whole locked circuit in bench pll (section 4). The copy of the reference on fb
+is a bench source between two blocks of the IP, used only here. The lock
+detector is not in the deck.
+
+.. image:: supply_typ.png
+   :alt: supply current of each block at typ
+
+10. Phase noise
+===============
+
+ngspice has no periodic noise analysis, and its devices are silent in
+transient. The phase noise below is therefore an estimate from .noise at the
+lock point, not a simulation of the oscillating circuit (design bench noise,
+run ds-noise-typ, `signoff sim signoff/amatone.toml noise --corner typ -j 1
+--out build/sim/ds-noise-typ`). The estimate rests on the following
+assumptions:
+
+- Each tank's noise is the differential noise current across it, from .noise
+  of the whole tank fixture (both VCOs, mixer, limiter, combiner, pump and
+  filter) at its DC operating point, read at the tone's frequency. The
+  cross-coupled pair and the tail carry their DC bias, not the switching
+  cycle, and no flicker noise is converted up by the tank.
+- The tank's noise gives a Leeson-style estimate in the 1/f^2 region,
+  L(f) = i^2 / (4 C^2 V^2 (2 pi f)^2), with C = 1/((2 pi f0)^2 L) for the
+  8 nH differential coil and V the tank's differential peak amplitude from a
+  transient of the same fixture.
+- The noise voltage at each VCO's varactor control node (vvar), from the
+  loop filter, the idle pump, the VCO's series resistor and, for VCO1, the
+  pin's 10 kohm source, gives L(f) = (Kvco v)^2 / (2 f^2). Noise of the
+  varactor banks' bias ladder is not included.
+- VCO1 runs free. In the loop, VCO2's own noise is shaped by 1/(1 + G) and
+  VCO1's by G/(1 + G), with G = Icp Z Kvco / (j 2 pi f) exp(-j pi f T_ref),
+  Icp = 5 uA, Z the filter's impedance at vctrl from an ac run and Kvco of
+  VCO2 from two transients 20 mV either side of the lock point.
+- The pump's noise while it conducts, the PFD's jitter and the reference's
+  noise are not included. The reference is an ideal source in every bench.
+
+The estimate at typ is given in the following table and figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - L(f) (dBc/Hz) at offset f
+     - 10 kHz
+     - 100 kHz
+     - 1 MHz
+     - 10 MHz
+   * - tone1, VCO1 free-running
+     - -72.2
+     - -92.0
+     - -112.4
+     - -141.1
+   * - tone2, VCO2 in the loop
+     - -72.2
+     - -91.4
+     - -110.1
+     - -141.1
+   * - VCO2 tank alone, open loop
+     - -87.7
+     - -107.7
+     - -127.7
+     - -147.7
+   * - VCO2 control node alone, open loop
+     - -74.6
+     - -95.2
+     - -115.5
+     - -141.9
+
+The inputs of the estimate were found by the same bench at typ: the lock
+point at vtune1 = 0.5792 V and vctrl = 0.6155 V (tone2 at 1.0003 GHz), Kvco of
+237.6 MHz/V, a differential peak of 0.785 V on tank2 and 0.769 V on tank1, and
+a tank noise current of 12.8 pA/sqrt(Hz) on either tank. That is 5.0 times the
+noise power of the coil's loss alone (Q of 10, 503 ohm across the tank). The
+loop gain falls to 1 at 0.79 MHz, against 0.75 MHz in bench loop at typ.
+
+Both tones are set by their control nodes, not by their tanks. tone1 carries
+the thermal noise of the 10 kohm source of vtune1 (12.9 nV/sqrt(Hz), 14.4 with
+VCO1's series resistor), which the tank's own noise trails by 15 dB. A quieter
+or more heavily filtered vtune1 source lowers tone1's phase noise, and tone2's
+with it inside the loop bandwidth. Inside the bandwidth tone2 follows tone1,
+near the crossover it is up to 2.4 dB above it from the loop's peaking, and
+beyond about 3 MHz it is VCO2's own. The .noise and ac runs took 1.4 s of
+analysis time, beside the 150 ns transients that found the lock point and
+Kvco.
+
+.. image:: phase_noise_typ.png
+   :alt: phase-noise estimate of both tones at typ
+
+11. Preset and valid
+====================
+
+preset must be high while vdd and ibias come up, so that vctrl sits at vdd
+while both tanks start. Every bench releases it 0.2 us after the start of the
+run, about five times the VCO start-up time of section 4. Acquisition starts
+when preset falls, and the tones meet their spacing within the lock time of
+section 4. While preset is high, VCO2 runs at the top of its curve (1.077 GHz
+at typ, bench vco, vtune at vdd), and rfout carries both tanks unlocked.
+Raising preset again pulls vctrl back to vdd and clears valid. No bench
+runs a second release.
+
+valid comes from the lock detector (rtl/lockdet.sv, logic in sg13g2_stdcell).
+It is asserted after eight consecutive reference comparisons without a miss
+pulse, and it is cleared at once by miss or by preset. The PFD raises miss for
+any up or down pulse longer than its miss window (section 4). A cycle slip or
+a phase error beyond the window therefore clears valid within one reference
+period. The lock detector is pending (section 4), so no figure of this
+datasheet includes it. In the CI run of commit 6bc6304 valid was held low
+through a resistor to vss.

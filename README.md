@@ -19,7 +19,7 @@ The tones come from an offset PLL. VCO1 runs open loop at the pin voltage vtune1
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll and combiner simulate its extraction, the other blocks their transistor schematics. No figure comes from a model yet. Rows marked pending stand in signoff/pending with their reason. The pll runs are build/sim/pll-CORNER-vddt, one `signoff sim` run of bench pll at each corner as CI runs it, and the vco rows at slow_cold and fast_cold are from build/sim/vco-CORNER-vddt; the other rows are from the CI run on a clean clone named in section 6, which gave the same pll and vco figures.
+The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll and combiner simulate its extraction, the other blocks their transistor schematics, and the lock detector runs as its mapped netlist co-simulated in Icarus. model_lock_time compares the phase-domain model (model/) with the transistors, and phase_margin comes from the loop bench's small-signal model. Rows marked pending stand in signoff/pending with their reason. The pll runs are build/sim/pll-CORNER-vddt, one `signoff sim` run of bench pll at each corner as CI runs it, and the vco rows at slow_cold and fast_cold are from build/sim/vco-CORNER-vddt; the other rows are from the CI run on a clean clone named in section 6, which gave the same pll and vco figures.
 
 | Row | Limit | Worst figure | Corner | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
@@ -37,14 +37,16 @@ The table gives every row of the specification with its worst figure over the fo
 | spur_2f1_f2_stretch | at most -60 dBc | -50.8 dBc | slow_cold | extracted combiner | bench pll | stretch, unmet |
 | combiner_im3 | at most -65 dBc | -76.6 dBc | slow_cold | extracted combiner | bench combiner | met |
 | combiner_im3_mismatch | at most -65 dBc, 10 samples | -72.7 dBc | slow_cold | extracted combiner | bench combiner | met |
-| vco_fmin | at most 0.97 GHz | 0.9579 GHz | slow_cold | schematic | bench vco | met |
+| vco_fmin | at most 0.97 GHz | 0.9585 GHz | slow_hot | schematic | bench vco | met |
 | vco_fmax | at least 1.03 GHz | 1.0352 GHz | fast_cold | schematic | bench vco | met |
 | vco_startup | at most 200 ns | 41.1 ns | slow_cold | schematic | bench vco | met |
 | phase_margin | at least 45 degrees | 54.8 degrees | slow_hot | schematic, pin resistor as drawn | bench loop | met |
 | combiner_im3_extracted (signoff/combiner.toml) | at most -65 dBc | -76.6 dBc | slow_cold | extracted combiner | bench combiner | met; DRC clean and LVS matched |
-| model_lock_time | at most 20% | none | | model | | pending, no model yet |
-| lockdet_bench, lockdet_reset | 0 | none | | | | pending, no lock detector yet |
-| lockdet_route, lockdet_slack_slow, lockdet_slack_fast | 0, 0 ns, 0 ns | none | | | | pending, no flow yet |
+| model_lock_time | at most 20% | 9.1% | slow_hot | model against transistors | make model-phases, runs build/sim/model-phases-CORNER | met |
+| lockdet_bench | 0 failures | 0 | one corner | RTL around the model | bench lockdet | met |
+| lockdet_reset | 0 unknown outputs | 0 | one corner | RTL and mapped netlist | bench lockdet | met |
+| lockdet_route | 0 violations | 0 | slow and fast | routed lock detector | bench flow | met |
+| lockdet_slack_slow, lockdet_slack_fast | at least 0 ns | 0.382 ns, 0.100 ns (hold) | slow, fast | routed lock detector | bench flow | met |
 
 The pll figures per corner are given in the following table (bench pll, runs build/sim/pll-typ-vddt, pll-slow_hot-vddt, pll-slow_cold-vddt and pll-fast_cold-vddt, with eight runs sharing the eight cores).
 
@@ -72,7 +74,7 @@ The tests and the sign-off, as CI runs them:
 
     make test
 
-The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every check that failed is on the pending list, signoff/pending. Besides it the project needs ngspice 45, tclsh 8.6, python3 with numpy and pytest, Magic with the kit's set-up under PDK_ROOT, and KLayout's Python module in `$PYTHON_EXE` (python3 by default) for the combiner's layout. `make test` runs the unit tests and then `signoff run` on every configuration in signoff/, and ends with each verdict.
+The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every check that failed is on the pending list, signoff/pending. Besides it the project needs ngspice 45, tclsh 8.6, Magic with the kit's set-up under PDK_ROOT, python3 with numpy and pytest, and KLayout's Python module in `$PYTHON_EXE` (python3 by default) for the combiner's layout. Both commands first run `make deps`, which installs tcl with apt-get where tclsh is missing and the missing Python packages with pip, and stops with the name of any other missing tool or of a missing kit set-up. It prints nothing when all are present. `make plots` adds matplotlib and draws the datasheet's curves with doc/plots.py. `make test` runs the unit tests and then `signoff run` on every configuration in signoff/, and ends with each verdict.
 
 Other targets, each writing its runs under build/sim/:
 
@@ -84,6 +86,10 @@ Other targets, each writing its runs under build/sim/:
 | `make pll5ps`, `make pll20ps` | the whole circuit at a 5 or 20 ps maximum step, at `CORNER` |
 | `make -j 3 phases CORNER=slow_cold` | the whole circuit with the preset released 25, 50 and 75 ns later in the reference period |
 | `make -j 2 crossings` | each block's shortest bench at the four crossings of bench/crossings.toml |
+| `make model-lock`, `make model-phases`, `make model-spectrum`, `make model-step`, `make model-fault` | the loop model at `CORNER` on its block runs: lock time, ten release phases, a 20 us spectrum, a 10 mV step of vtune1, and the pump fault (doc/model.rst) |
+| `make lockdet`, `make flow` | the lock detector's bench and reset test, and its ORFS flow |
+| `make lockdet-cells` | the whole circuit with the lock detector as the kit's transistor-level cells, at `CORNER` |
+| `make bench BENCH=lockdet_pfd CORNER=fast_cold` | the co-simulated lock detector behind the transistor PFD with fb locked, at 9 MHz and dead |
 | `make -j 2 mismatch` | ten fixed-seed mismatch samples of the beat path and the pump at typ and slow_cold |
 
 ## 4. Blocks
@@ -101,9 +107,10 @@ Each block is one hand-written subcircuit in cells/, on sg13_lv devices with the
 | combiner | cells/combiner.sp | vdd vss ibias in1p in1n in2p in2n out | 6.5 mA |
 | bias | cells/bias.sp | vdd vss ibias ib_vco1 ib_vco2 ib_mixer ib_limiter ib_pump ib_combiner | 0.3 mA |
 | coil | cells/coil.sp | p n ct | two 4 nH halves, Q of 10, centre tap on the VCO's vddt |
+| lockdet | rtl/lockdet.sv | refclk (ref) miss preset valid | 16 cells of sg13g2_stdcell, switching only |
 | amatone | cells/amatone.sp | vdd vss ibias ref vtune1 preset rfout valid | top level |
 
-The loop runs at 5 uA with R = 4 kohm, C1 = 250 pF and C2 = 4.5 pF beside about 5 pF of VCO2's varactors, which puts the crossover near 0.75 MHz with 54 degrees of margin counting the half-period sampling delay. Each cycle slip fires a 17 ns flag and the aid pump puts 8.2 pC into C1, about 8 MHz of f2. While a slip has come within the last 1.5 us the pump runs 30 uA and a transmission gate drops R to about 1.2 kohm. The acq port between pump and filter is an addition to the plan's port list, made for that gear. So is the VCO's vddt, its tank supply behind 5 ohm and 100 pF, which takes the coil's centre tap so that neither tank's second harmonic reaches the other through vdd. The lock detector is not built yet, so valid is held low.
+The loop runs at 5 uA with R = 4 kohm, C1 = 250 pF and C2 = 4.5 pF beside about 5 pF of VCO2's varactors, which puts the crossover near 0.75 MHz with 54 degrees of margin counting the half-period sampling delay. Each cycle slip fires a 17 ns flag and the aid pump puts 8.2 pC into C1, about 8 MHz of f2. While a slip has come within the last 1.5 us the pump runs 30 uA and a transmission gate drops R to about 1.2 kohm. The acq port between pump and filter is an addition to the plan's port list, made for that gear. So is the VCO's vddt, its tank supply behind 5 ohm and 100 pF, which takes the coil's centre tap so that neither tank's second harmonic reaches the other through vdd. The lock detector counts reference edges while miss is low and asserts valid after eight clean periods; miss or preset clears it at once (doc/lockdet.rst). The PFD's miss window is about 5.5 ns at typ and 4.3 ns at fast_cold (failure 7.1).
 
 ## 5. Verification
 
@@ -111,16 +118,18 @@ The benches of the locked rows are listed in the following table. Each is run by
 
 | Bench | Form | What it does |
 |---|---|---|
-| pll | bench/pll.tcl | trims vtune1 to 0.99 GHz within 1 MHz, runs the whole circuit for 3.7 us at a 10 ps maximum step and reltol 1e-4 with the preset released at 0.2 us, and measures lock, spacing, tones, spurs and supply power |
+| pll | bench/pll.tcl | trims vtune1 to 0.99 GHz within 1 MHz, runs the whole circuit for 3.7 us at a 10 ps maximum step and reltol 1e-4 with the preset released at 0.2 us and the lock detector co-simulated (d_cosim), and measures lock (which also requires valid high over the record), spacing, tones, spurs and supply power; beside it, the model's parameters from block runs of the corner, and the model's lock time against the transistors' |
 | vco | bench/vco.sp | sweeps vtune over 0.25 V to vdd - 0.25 V with both loadings (real mixer, limiter and combiner), start-up from a supply ramp, and the largest gate-oxide voltage in each VCO at the lock point |
 | combiner | bench/combiner.sp | drives both inputs through 50 ohm, trims to -30 dBm a tone, IM3 from meas/spectrum.py, ten mismatch samples a corner |
+| lockdet | bench/lockdet.tcl | the lock detector around the loop model (normal acquisition, a beat stuck at 9 MHz, a dead beat, the preset again after lock) and its reset test on the RTL and the mapped netlist, in Icarus, at one corner |
+| flow | bench/flow.tcl | the stock ORFS flow of the lock detector at the slow and fast corners with a 5% derate: router violations and the worst slack of each corner |
 | loop | bench/loop.tcl | Kvco and varactor capacitance of VCO2 at 1.00 GHz, VCO2's pin current while it oscillates, pump up and down currents across the tuning window, the filter's impedance with VCO2's pin resistor, phase margin with the half-period delay in both gears, and the PFD's miss window against the static up pulse |
 
-signoff/combiner.toml judges the drawn combiner alone: DRC, LVS against cells/combiner.sp, and its IM3 row on the extraction. Three planted faults are patches in tests/faults/ that signoff applies to a copy: a wrong pump mirror ratio (caught by phase_margin), swapped fixed capacitors in the VCO (caught by vco_fmin), and a missing via in the combiner's layout (caught by LVS).
+signoff/combiner.toml judges the drawn combiner alone: DRC, LVS against cells/combiner.sp, and its IM3 row on the extraction. Four planted faults are patches in tests/faults/ that signoff applies to a copy: a wrong pump mirror ratio (caught by phase_margin; it also moves the model's lock time from 2.0 to 1.1 us at typ, make model-fault, doc/model.rst), swapped fixed capacitors in the VCO (caught by vco_fmin), a missing via in the combiner's layout (caught by LVS), and miss sampled on the reference edge in the lock detector (caught by lockdet_bench).
 
-Spacing and lock time come from meas/spacing.py (interpolated zero crossings, 200 ns windows sliding by 100 ns), tones and spurs from meas/spectrum.py (cubic resampling and a Blackman-Harris window). Both have pytest suites on synthetic cases in tests/cases/. The design benches beatpath (fb edges a beat cycle at 2, 10 and 120 MHz), gear (pump and filter around one slip) and pulling (both VCOs open loop 10 MHz apart, vctrl through the loop filter) carry no locked row. The crossings and mismatch runs are given in doc/corners.rst, the review's findings in doc/design_review.rst and the failures met on the way in doc/failures.rst.
+Spacing and lock time come from meas/spacing.py (interpolated zero crossings, 200 ns windows sliding by 100 ns), tones and spurs from meas/spectrum.py (cubic resampling and a Blackman-Harris window). Both have pytest suites on synthetic cases in tests/cases/. The design benches beatpath (fb edges a beat cycle at 2, 10 and 120 MHz), gear (pump and filter around one slip) and pulling (both VCOs open loop 10 MHz apart, vctrl through the loop filter) carry no locked row. The datasheet, with the figures of every corner and the curves, is doc/datasheet.rst. The crossings and mismatch runs are given in doc/corners.rst, the review's findings in doc/design_review.rst and the failures met on the way in doc/failures.rst.
 
-The plots doc/lock_typ.png and doc/spectrum_typ.png are generated by doc/plots.py from the folder of a pll run (it needs matplotlib), and doc/combiner_layout.png by doc/layout_png.py from the drawn GDS.
+The datasheet's plots (doc/lock_typ.png, doc/spectrum_typ.png and the others that doc/datasheet.rst shows) are generated by doc/plots.py from the run folders named at its top or on its command line (it needs matplotlib), and doc/combiner_layout.png by doc/layout_png.py from the drawn GDS.
 
 ## 6. Run time
 
