@@ -136,8 +136,8 @@ The crossings of devices against passives are given in doc/corners.rst.
 The following table gives every figure at every corner. The netlist column
 says what was simulated: "extracted" is the transistor circuit with the
 combiner's extraction (layout/combiner.tcl, make layout) and every other block
-from its schematic, and "schematic" is the transistor schematics alone. No
-figure comes from the model, which is not built yet. Every figure of the table
+from its schematic, and "schematic" is the transistor schematics alone. The
+model's lock time is given in section 4.1. Every figure of the table
 is from the CI run of signoff/amatone.toml at commit 6bc6304 on a clean clone
 (records in build/signoff/amatone/spec/BENCH/CORNER). The pll figures equal
 those of the bench pll runs pll-typ-vddt, pll-slow_hot-vddt, pll-slow_cold-vddt
@@ -350,11 +350,66 @@ in signoff/pending with their reasons.
   (lock-time-aim).
 - Bench pll took 32 to 42 minutes of ngspice CPU in the CI run, over the
   30 minute target (pll-run-time).
-- The model's agreement with the transistors' lock time (model_lock_time) has
-  no figure, because the phase-domain model is not built yet.
-- The lock detector's bench, reset test, route and slacks (lockdet_bench,
-  lockdet_reset, lockdet_route, lockdet_slack_slow, lockdet_slack_fast) have
-  no figures, because the lock detector is not finished.
+- model/fit.py and model/records.py have no unit tests yet (model-tests).
+
+4.1 Model and lock detector
+---------------------------
+
+The phase-domain model (doc/model.rst) takes its parameters from block runs
+at the same corner and is compared with the transistors on lock time, as
+given in the following table (make model-phases, runs
+build/sim/model-phases-CORNER, against the bench pll runs pll-CORNER-vddt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - model lock time, us
+     - 2.0
+     - 2.0
+     - 2.2
+     - 1.7
+   * - transistor lock time, us
+     - 2.0
+     - 2.2
+     - 2.4
+     - 1.6
+   * - model_lock_error_pct
+     - 0
+     - 9.1
+     - 8.3
+     - 6.3
+
+The lock detector's rows are met at one corner, as the following table shows
+(bench lockdet and bench flow, run build/sim/lockdet-rows-report).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Row
+     - Figure
+     - Netlist
+   * - lockdet_bench, failures
+     - 0
+     - RTL around the model
+   * - lockdet_reset, unknown outputs
+     - 0
+     - RTL and mapped netlist
+   * - lockdet_route, violations
+     - 0
+     - routed, 27 cells
+   * - lockdet_slack_slow, ns
+     - 0.382
+     - routed, slow Liberty, hold
+   * - lockdet_slack_fast, ns
+     - 0.100
+     - routed, fast Liberty, hold
 
 5. Acquisition and lock
 =======================
@@ -676,6 +731,9 @@ It is asserted after eight consecutive reference comparisons without a miss
 pulse, and it is cleared at once by miss or by preset. The PFD raises miss for
 any up or down pulse longer than its miss window (section 4). A cycle slip or
 a phase error beyond the window therefore clears valid within one reference
-period. The lock detector is pending (section 4), so no figure of this
-datasheet includes it. In the CI run of commit 6bc6304 valid was held low
-through a resistor to vss.
+period. In the whole circuit at typ valid rose 1.50 us after the release
+and stayed high to the end of the run (bench pll, typ, run
+build/sim/pll-typ-ld), and pll.locked requires it high over the record.
+Behind the transistor PFD alone valid rose 0.80 us after the release with
+fb locked, and never rose with fb at 9 MHz or dead (bench lockdet_pfd, typ,
+run build/sim/lockdet_pfd-typ).
