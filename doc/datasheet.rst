@@ -350,7 +350,6 @@ in signoff/pending with their reasons.
   (lock-time-aim).
 - Bench pll took 32 to 42 minutes of ngspice CPU in the CI run, over the
   30 minute target (pll-run-time).
-- model/fit.py and model/records.py have no unit tests yet (model-tests).
 
 4.1 Model and lock detector
 ---------------------------

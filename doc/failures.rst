@@ -560,3 +560,12 @@ Symptom: the deck stopped with no fall of acq by 1.7 us at slow_cold (run
 build/sim/model-dev-slow_cold).
 Cause: the timer's hold is longest at slow_cold.
 Fix: the deck runs for 2.0 us.
+
+8.5 Combiner fit clamped at the window's start
+----------------------------------------------
+Symptom: on a synthetic record of known coefficients the combiner fit of
+model/fit.py gave comb_b1 0.23 % low (tests/test_model.py, first run).
+Cause: the lagged tank voltages were interpolated within the fit window
+alone, so the first 20 to 30 samples of each held the window's first value.
+Fix: the lagged voltages are read from the whole record. model/typ.params
+keeps the coefficients of the earlier fit (doc/model.rst, section 6).

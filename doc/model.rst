@@ -157,7 +157,9 @@ all from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the extracted combiner:
   fb edges in the fourth, which give one slip. The operating point is pinned
   with the PFD's latches clear and the timer discharged. 2 us, about 40 s.
 - model/fit.py reads the records of the tank run (tuning table, lags, VCO1,
-  pin current, beat and limiter, combiner coefficients).
+  pin current, beat and limiter, combiner coefficients). tests/test_model.py
+  checks it, and model/records.py, on synthetic records written from the
+  figures of tests/cases/model_fit.json.
 
 The table gives each parameter with its value at typ (run
 build/sim/model-phases-typ) and the run and figure that give it.
@@ -515,3 +517,15 @@ lock time by 45 %.
   deck's 1.04 us.
 - Pulling between the tanks is not modelled; the tuning table leaves out
   cycles with VCO1 within 4 MHz.
+- The curvature of VCO2's tuning curve makes its drift over the hold the sum
+  of a lag and of that lag's square, which the drift fit reads as a second
+  lag of half the time constant with a small gain. Acting on the swing of the
+  ramps, that gain moves the tuning table: by up to 0.43 MHz in the synthetic
+  case of tests/test_model.py (a curvature of 100 MHz/V\ :sup:`2`). The
+  parameters at typ kept a single lag.
+- The combiner's coefficients in model/typ.params were fitted before the
+  lagged tank voltages were read from the whole record rather than from the
+  window alone. The synthetic case of tests/test_model.py moved by 0.23 %
+  with that change; the fit's own residual at typ is 2.9 %. The lock
+  detector's bench, the only user of that file, does not read the
+  combiner.

@@ -226,23 +226,24 @@ def tanks(path, vdd, ramp, hold, grid_step, guard):
 # rfout against powers of each tank's difference voltage and the two
 # third-order cross products. Each tank's term is taken at the lag that best
 # aligns it with rfout, since the coupling capacitors and the follower shift
-# the phase at 1 GHz.
+# the phase at 1 GHz. The lagged terms are read from the whole record, so
+# that the start of the window sees the tank's voltage before it.
 
-def lagged(time, signal, lag):
-    return np.interp(time - lag, time, signal)
+def delayed(grid, time, signal, lag):
+    return np.interp(grid - lag, time, signal)
 
 
 def combiner(path, start, stop, order):
     time, (d1, d2, out) = read(path, 3)
     grid = np.arange(start, stop, 5e-12)
-    d1, d2, out = (np.interp(grid, time, x) for x in (d1, d2, out))
+    out = np.interp(grid, time, out)
     out = out - out.mean()
     lags = np.arange(0, 400e-12, 5e-12)
     best = []
     for signal in (d1, d2):
-        score = [abs(np.dot(lagged(grid, signal, lag), out)) for lag in lags]
+        score = [abs(np.dot(delayed(grid, time, signal, lag), out)) for lag in lags]
         best.append(lags[int(np.argmax(score))])
-    x1, x2 = lagged(grid, d1, best[0]), lagged(grid, d2, best[1])
+    x1, x2 = delayed(grid, time, d1, best[0]), delayed(grid, time, d2, best[1])
     columns, names = [np.ones_like(grid)], ["comb_c0"]
     for power in range(1, order + 1):
         columns += [x1 ** power, x2 ** power]
@@ -256,8 +257,9 @@ def combiner(path, start, stop, order):
     result["comb_lag1"] = float(best[0])
     result["comb_lag2"] = float(best[1])
     result["comb_fit_residual_pct"] = float(100 * residual.std() / out.std())
-    result["tank1_amplitude"] = float(0.5 * (d1.max() - d1.min()))
-    result["tank2_amplitude"] = float(0.5 * (d2.max() - d2.min()))
+    tank1, tank2 = np.interp(grid, time, d1), np.interp(grid, time, d2)
+    result["tank1_amplitude"] = float(0.5 * (tank1.max() - tank1.min()))
+    result["tank2_amplitude"] = float(0.5 * (tank2.max() - tank2.min()))
     return result
 
 
