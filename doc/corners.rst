@@ -157,6 +157,11 @@ aims judge, with the limit or aim beside each.
      - 3.17
      - 3.02
 
+The crossings ran before the PFD's miss window was widened (failure 7.1), so
+miss_margin_ns is that of the 26 um window resistor; with the 44 um resistor
+the window is 1.5 to 2.5 ns longer at the four corners (bench loop), and the
+crossings have not been run again.
+
 No block stops working and no row is missed at the crossings, so none of
 them is a row of signoff/amatone.toml. The tightest figure is fmax_ghz of
 1.0320 at fast_cold_wcs, 2 MHz above its limit. fmax_ghz at fast_hot_low,

@@ -138,10 +138,9 @@ says what was simulated: "extracted" is the transistor circuit with the
 combiner's extraction (layout/combiner.tcl, make layout) and every other block
 from its schematic, and "schematic" is the transistor schematics alone. The
 model's lock time is given in section 4.1. Every figure of the table
-is from the CI run of signoff/amatone.toml at commit 6bc6304 on a clean clone
-(records in build/signoff/amatone/spec/BENCH/CORNER). The pll figures equal
-those of the bench pll runs pll-typ-vddt, pll-slow_hot-vddt, pll-slow_cold-vddt
-and pll-fast_cold-vddt (build/sim/pll-CORNER-vddt) to the last digit.
+is from the CI run of signoff/amatone.toml at commit 4ba69ea on a clean clone
+(records in build/signoff/amatone/spec/BENCH/CORNER), with the lock detector
+co-simulated in bench pll.
 
 .. list-table::
    :header-rows: 1
@@ -171,12 +170,20 @@ and pll-fast_cold-vddt (build/sim/pll-CORNER-vddt) to the last digit.
      - 1.6
      - extracted
      - pll
+   * - valid rises, from preset release (us)
+     -
+     - 1.50
+     - 1.70
+     - 1.50
+     - 1.70
+     - extracted
+     - pll
    * - tone spacing error (kHz)
      - at most 20
-     - 8.11
+     - 8.09
      - 9.55
-     - 5.20
-     - 4.90
+     - 5.25
+     - 4.85
      - extracted
      - pll
    * - tone1 power (dBm)
@@ -200,15 +207,15 @@ and pll-fast_cold-vddt (build/sim/pll-CORNER-vddt) to the last digit.
      - -54.3
      - -54.7
      - -56.5
-     - -68.9
+     - -68.2
      - extracted
      - pll
    * - spur at 2f1-f2 (dBc)
      - at most -50
-     - -53.0
+     - -52.9
      - -53.0
      - -50.8
-     - -55.5
+     - -55.6
      - extracted
      - pll
    * - supply power (mW)
@@ -216,7 +223,7 @@ and pll-fast_cold-vddt (build/sim/pll-CORNER-vddt) to the last digit.
      - 16.72
      - 13.33
      - 12.73
-     - 20.77
+     - 20.76
      - extracted
      - pll
    * - combiner IM3 at -30 dBm a tone (dBc)
@@ -333,10 +340,10 @@ and pll-fast_cold-vddt (build/sim/pll-CORNER-vddt) to the last digit.
      - loop
    * - miss window of the PFD (ns)
      -
-     - 3.51
-     - 4.91
-     - 5.17
-     - 2.67
+     - 5.51
+     - 7.16
+     - 7.67
+     - 4.17
      - schematic
      - loop
 
@@ -348,8 +355,8 @@ in signoff/pending with their reasons.
   (spur-aim).
 - The design aim of a 2.0 us lock time at every corner is missed
   (lock-time-aim).
-- Bench pll took 32 to 42 minutes of ngspice CPU in the CI run, over the
-  30 minute target (pll-run-time).
+- Bench pll took 24.5 to 34.6 minutes of ngspice CPU in the CI run, over the
+  30 minute target at fast_cold (pll-run-time).
 
 4.1 Model and lock detector
 ---------------------------
@@ -358,6 +365,8 @@ The phase-domain model (doc/model.rst) takes its parameters from block runs
 at the same corner and is compared with the transistors on lock time, as
 given in the following table (make model-phases, runs
 build/sim/model-phases-CORNER, against the bench pll runs pll-CORNER-vddt).
+Bench pll of the CI run at commit 4ba69ea printed the same lock times and
+errors at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -733,6 +742,10 @@ a phase error beyond the window therefore clears valid within one reference
 period. In the whole circuit at typ valid rose 1.50 us after the release
 and stayed high to the end of the run (bench pll, typ, run
 build/sim/pll-typ-ld), and pll.locked requires it high over the record.
+With the detector as the kit's transistor-level cells in place of the
+co-simulated netlist, valid rose 1.501 us after the release and every row
+of bench pll was met at typ (make lockdet-cells, run build/sim/pll-cells-typ,
+doc/lockdet.rst section 6).
 Behind the transistor PFD alone valid rose 0.80 us after the release with
 fb locked, and never rose with fb at 9 MHz or dead (bench lockdet_pfd, typ,
 run build/sim/lockdet_pfd-typ).

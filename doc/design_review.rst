@@ -252,7 +252,8 @@ doc/failures.rst.
        1.65 V of the SG13G2 Process Specification, Rev. 1.2, sections 2.1
        and 2.2.
      - Bench vco, oxide1_v and oxide2_v: 1.10 to 1.30 V at the crossings,
-       1.21 to 1.30 V at the four corners (clean-clone CI run).
+       1.21 to 1.30 V at the four corners (clean-clone CI run at commit
+       4ba69ea).
    * - F10
      - The miss window of about 2.8 ns at fast_cold came close to the static
        up pulse, and bench loop printed only the mean pump current.
@@ -262,7 +263,10 @@ doc/failures.rst.
        the pin current asks for. In the whole circuit the phase swing after
        gear-off also reached the 2.67 ns window at fast_cold, so the window
        was widened to about 4.3 ns there and 5.5 ns at typ (failure 7.1).
-     - Bench loop: miss_margin_ns 3.02 to 3.97 at the crossings and 2.39
-       (fast_cold) to 4.53 at the four corners (clean-clone CI run); up and down
+     - Bench loop: miss_margin_ns 3.02 to 3.97 at the crossings with the
+       earlier 26 um window resistor (doc/corners.rst; not run again with the
+       44 um resistor), and 3.89
+       (fast_cold) to 7.03 (slow_cold) at the four corners, miss window 4.17
+       to 7.67 ns (clean-clone CI run at commit 4ba69ea); up and down
        currents differ by 7.3 to 18.5 percent (pump_mismatch_pct), with the
        up current the larger.

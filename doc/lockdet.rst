@@ -147,12 +147,9 @@ the flow's mapped netlist with the kit's Verilog cell models.
 4.3 Results
 -----------
 
-The bench has not yet run on model/typ.params, which is not in the
-project yet. It ran on a development parameter file of the model at typ
-(build/scratch/model/typ/typ3.params), in a copy of the project, with
-``signoff run --only spec,faults`` (run
-build/scratch/lockdet/rehearsal/build/signoff-rehearsal). The results are
-given in the following table.
+The bench ran on model/typ.params with ``make lockdet`` (run
+build/sim/lockdet-typ). The results are given in the following table; the
+row of the planted fault is from the fault run of the clean-clone CI run.
 
 .. list-table::
    :header-rows: 1
@@ -164,26 +161,32 @@ given in the following table.
    * - failures
      - 0
      - at most 0
-   * - unknown_outputs (RTL and netlist)
+   * - unknown_outputs (RTL and netlist, 41289 checks each)
      - 0
      - at most 0
    * - Model locked within 3 ns, first and second release
-     - 1.150, 7.050 us
+     - 1.150, 7.150 us
      -
    * - valid rises, first and second release
-     - 1.900, 7.700 us
+     - 1.800, 7.900 us
      - within 1 us of lock
    * - valid rises, fixed and dead beats
      - never
      - never
    * - failures with tests/faults/lockdet_miss_sampled.patch
-     - 8
+     - 11
      - above 0
 
-The last miss of the first acquisition ended at 1.051 us, in the period that
-starts at 1.000 us, so valid rose on the ninth rising edge after it. With the
-planted fault, which sees only misses that last over a rising edge, valid
-rose at 1.500 us, and the period-by-period check failed eight times.
+valid rises on the ninth rising reference edge after the period of the last
+miss, so the last miss of the first acquisition fell in the period that
+starts at 0.9 us. With the planted fault, which sees only misses that last
+over a rising edge, valid rose at 1.300 and 7.300 us, five and six periods
+early, and the period-by-period check failed eleven times (faults run of the
+clean-clone CI run at commit 4ba69ea). Before model/typ.params was written
+the bench ran on a development parameter file at typ in a copy of the
+project (run build/scratch/lockdet/rehearsal/build/signoff-rehearsal), where
+the model locked at 1.150 us and valid rose at 1.900 us, and at 1.500 us with
+the planted fault, which failed the check eight times.
 
 5. Implementation
 =================
@@ -273,6 +276,57 @@ build/scratch/lockdet/deck-cosim and deck-cells).
 The first rising reference edge after the release crosses vdd/2 at 200.8 ns,
 so valid rises eight periods later. The transistor view took 6.3 minutes of
 CPU time for 2.6 us at a 20 ps step.
+
+The whole circuit ran once at typ with the transistor view in place of the
+co-simulation (``make lockdet-cells CORNER=typ``, run
+build/sim/pll-cells-typ, with the extracted combiner). Every row of bench pll
+was met, and its figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Cells
+     - Limit
+   * - locked, with valid high over the record
+     - 1
+     - 1
+   * - valid rises, after the release of the preset
+     - 1.501 us
+     - within 1 us of lock
+   * - lock_time
+     - 2.0 us
+     - at most 2.5 us
+   * - spacing error
+     - 7.88 kHz
+     - at most 20 kHz
+   * - tone1, tone2
+     - -30.24, -30.08 dBm
+     - -32 to -28 dBm
+   * - spur_2f2_f1, spur_2f1_f2
+     - -54.43, -52.95 dBc
+     - at most -50 dBc
+   * - supply power
+     - 16.72 mW
+     - at most 30 mW
+   * - model_lock_error_pct
+     - 0
+     - at most 20
+   * - ngspice analysis time (sim_cpu_min)
+     - 51.5 minutes
+     -
+
+valid rose 1.501 us after the release and lock_time read 2.0 us: the
+detector counts clean comparisons of the PFD, which come before the 200 ns
+windows of meas/spacing.py settle within 20 kHz. The co-simulated run of the
+same commit at typ in the clean-clone CI run (README, section 6) gave valid
+at 1.502 us, lock_time 2.0 us, a spacing error of 8.09 kHz and spurs of
+-54.30 and -52.89 dBc, within 0.2 kHz and 0.2 dB of the cells. The cells run
+took 51.5 minutes of ngspice analysis time, alone on the machine but for the
+model's block runs beside it at the start, against 26.7 minutes for the
+co-simulated run beside the other benches of CI, so CI keeps the
+co-simulation.
 
 Any XSPICE instance makes ngspice lower trtol from 7 to 1 for the whole
 circuit, which changes its step control. ``set xtrtol=7`` ahead of the

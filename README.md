@@ -19,11 +19,11 @@ The tones come from an offset PLL. VCO1 runs open loop at the pin voltage vtune1
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll and combiner simulate its extraction, the other blocks their transistor schematics, and the lock detector runs as its mapped netlist co-simulated in Icarus. model_lock_time compares the phase-domain model (model/) with the transistors, and phase_margin comes from the loop bench's small-signal model. Rows marked pending stand in signoff/pending with their reason. The pll runs are build/sim/pll-CORNER-vddt, one `signoff sim` run of bench pll at each corner as CI runs it, and the vco rows at slow_cold and fast_cold are from build/sim/vco-CORNER-vddt; the other rows are from the CI run on a clean clone named in section 6, which gave the same pll and vco figures.
+The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll and combiner simulate its extraction, the other blocks their transistor schematics, and the lock detector runs as its mapped netlist co-simulated in Icarus. model_lock_time compares the phase-domain model (model/) with the transistors, and phase_margin comes from the loop bench's small-signal model. Rows marked pending stand in signoff/pending with their reason. Every figure is from the CI run on a clean clone named in section 6 (records in build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated in bench pll.
 
 | Row | Limit | Worst figure | Corner | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| stimulus_locks_typ | locked | 1 (spacing error 8.1 kHz) | typ | extracted combiner | bench pll | met |
+| stimulus_locks_typ | locked | 1 (spacing error 8.09 kHz) | typ | extracted combiner | bench pll | met |
 | stimulus_locks | locked at every corner | 1 | all four | extracted combiner | bench pll | met |
 | lock_time | at most 2.5 us | 2.4 us | slow_cold | extracted combiner | bench pll | met; aim of 2.0 us pending |
 | tone_spacing | at most 20 kHz | 9.55 kHz | slow_hot | extracted combiner | bench pll | met |
@@ -48,19 +48,21 @@ The table gives every row of the specification with its worst figure over the fo
 | lockdet_route | 0 violations | 0 | slow and fast | routed lock detector | bench flow | met |
 | lockdet_slack_slow, lockdet_slack_fast | at least 0 ns | 0.382 ns, 0.100 ns (hold) | slow, fast | routed lock detector | bench flow | met |
 
-The pll figures per corner are given in the following table (bench pll, runs build/sim/pll-typ-vddt, pll-slow_hot-vddt, pll-slow_cold-vddt and pll-fast_cold-vddt, with eight runs sharing the eight cores).
+The pll figures per corner are given in the following table (bench pll in the CI run of section 6, beside the other benches on eight cores).
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 |
 | lock_time_us | 2.0 | 2.2 | 2.4 | 1.6 |
-| spacing_error_khz | 8.11 | 9.55 | 5.20 | 4.90 |
+| valid_time_us | 1.50 | 1.70 | 1.50 | 1.70 |
+| spacing_error_khz | 8.09 | 9.55 | 5.25 | 4.85 |
 | tone1_dbm | -30.24 | -31.09 | -30.56 | -29.23 |
 | tone2_dbm | -30.08 | -30.93 | -30.39 | -29.07 |
-| spur_2f2_f1_dbc | -54.3 | -54.7 | -56.5 | -68.9 |
-| spur_2f1_f2_dbc | -53.0 | -53.0 | -50.8 | -55.5 |
-| supply_mw | 16.72 | 13.33 | 12.73 | 20.77 |
-| sim_cpu_min | 29.52 | 28.80 | 30.84 | 39.16 |
+| spur_2f2_f1_dbc | -54.3 | -54.7 | -56.5 | -68.2 |
+| spur_2f1_f2_dbc | -52.9 | -53.0 | -50.8 | -55.6 |
+| supply_mw | 16.72 | 13.33 | 12.73 | 20.76 |
+| sim_cpu_min | 26.71 | 24.52 | 27.01 | 34.58 |
+| model_lock_error_pct | 0.00 | 9.09 | 8.33 | 6.25 |
 
 Lock time is read on a 100 ns grid of 200 ns windows; with the preset released 25, 50 and 75 ns later in the reference period it reads 2.2 us at slow_cold (`make -j 3 phases CORNER=slow_cold`, runs build/sim/phase225-slow_cold, phase250-slow_cold and phase275-slow_cold). Each VCO feeds its tank from its own supply filter, because the tanks' second harmonics on a shared vdd moved both tanks at twice the beat (doc/failures.rst, 1.10). The spur at 2f1-f2 is now set by the combiner, which mixes the tanks' common mode at twice the tone with the other tone; at slow_cold it is 0.8 dB inside its limit. The acquisition at typ is plotted in doc/lock_typ.png and the output spectrum in doc/spectrum_typ.png, both from run build/sim/pll-typ-vddt (`python3 doc/plots.py build/sim/pll-typ-vddt/spec/pll/typ`).
 
@@ -127,12 +129,12 @@ The benches of the locked rows are listed in the following table. Each is run by
 
 signoff/combiner.toml judges the drawn combiner alone: DRC, LVS against cells/combiner.sp, and its IM3 row on the extraction. Four planted faults are patches in tests/faults/ that signoff applies to a copy: a wrong pump mirror ratio (caught by phase_margin; it also moves the model's lock time from 2.0 to 1.1 us at typ, make model-fault, doc/model.rst), swapped fixed capacitors in the VCO (caught by vco_fmin), a missing via in the combiner's layout (caught by LVS), and miss sampled on the reference edge in the lock detector (caught by lockdet_bench).
 
-Spacing and lock time come from meas/spacing.py (interpolated zero crossings, 200 ns windows sliding by 100 ns), tones and spurs from meas/spectrum.py (cubic resampling and a Blackman-Harris window). Both have pytest suites on synthetic cases in tests/cases/. The design benches beatpath (fb edges a beat cycle at 2, 10 and 120 MHz), gear (pump and filter around one slip) and pulling (both VCOs open loop 10 MHz apart, vctrl through the loop filter) carry no locked row. The datasheet, with the figures of every corner and the curves, is doc/datasheet.rst. The crossings and mismatch runs are given in doc/corners.rst, the review's findings in doc/design_review.rst and the failures met on the way in doc/failures.rst.
+Spacing and lock time come from meas/spacing.py (interpolated zero crossings, 200 ns windows sliding by 100 ns), tones and spurs from meas/spectrum.py (cubic resampling and a Blackman-Harris window). Both have pytest suites on synthetic cases in tests/cases/, and so have the model's parameter fits and record readers (model/fit.py, model/records.py, tests/test_model.py). The design benches beatpath (fb edges a beat cycle at 2, 10 and 120 MHz), gear (pump and filter around one slip) and pulling (both VCOs open loop 10 MHz apart, vctrl through the loop filter) carry no locked row. The datasheet, with the figures of every corner and the curves, is doc/datasheet.rst. The crossings and mismatch runs are given in doc/corners.rst, the review's findings in doc/design_review.rst and the failures met on the way in doc/failures.rst.
 
 The datasheet's plots (doc/lock_typ.png, doc/spectrum_typ.png and the others that doc/datasheet.rst shows) are generated by doc/plots.py from the run folders named at its top or on its command line (it needs matplotlib), and doc/combiner_layout.png by doc/layout_png.py from the drawn GDS.
 
 ## 6. Run time
 
-The whole-circuit run of bench pll took 29.52 minutes of ngspice analysis time at typ, 28.80 at slow_hot, 30.84 at slow_cold and 39.16 at fast_cold (sim_cpu_min, printed by the bench, runs build/sim/pll-CORNER-vddt with eight ngspice runs sharing the eight cores). In the clean-clone CI run of this revision with empty HOME on this machine of eight cores (`bash .ci/run`, commit 6bc6304, log not committed), bench pll took 31.97, 31.29, 33.09 and 42.19 minutes at typ, slow_hot, slow_cold and fast_cold beside the other benches; the rows of signoff/amatone.toml took 2722 s and its two faults 1659 s (SIGNOFF OPEN, with only the model and lock detector rows open), signoff/combiner.toml gave SIGNOFF PASS, and `.ci/run` ended after 74.5 minutes. fast_cold sets the length of CI, and bench pll's run time, over the 30 minute target of the specification, stands in signoff/pending as pll-run-time.
+In the clean-clone CI run of this revision with empty HOME on this machine of eight cores (`bash .ci/run`, commit 4ba69ea, log not committed), bench pll took 26.71, 24.52, 27.01 and 34.58 minutes of ngspice analysis time at typ, slow_hot, slow_cold and fast_cold (sim_cpu_min, printed by the bench) beside the other benches; the rows of signoff/amatone.toml took 2210 s and its three faults 2212 s (SIGNOFF PASS, 22 of 22 rows met), signoff/combiner.toml gave SIGNOFF PASS, and `.ci/run` ended after 74.8 minutes. fast_cold sets the length of CI, and bench pll's run time there, over the 30 minute target of the specification, stands in signoff/pending as pll-run-time. The earlier bench pll runs without the lock detector took 29.52, 28.80, 30.84 and 39.16 minutes (runs build/sim/pll-CORNER-vddt, with eight ngspice runs sharing the eight cores), and with the detector as transistor-level cells the run at typ took 51.5 minutes (run build/sim/pll-cells-typ, doc/lockdet.rst section 6).
 
 The run is at reltol 1e-4: reltol 3e-5 cut VCO2's simulated pin current from about 50 to 9 nA at typ but doubled the CPU time, and did not lower the spur while the +-20 MHz lines of failure 1.10 set it (before each VCO got its own supply filter; not run again since). A 20 ps step changes the spurs by 4 dB or more against a 5 ps run and is not used (doc/corners.rst, section 3). The trim of vtune1 runs 150 ns of both tanks a step with vtune1 driven through 10 ohm, where it ran 450 ns before; the earlier trim took 6.7 minutes a step at slow_cold.
