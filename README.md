@@ -42,7 +42,7 @@ The table gives every row of the specification with its worst figure over the fo
 | vco_startup | at most 200 ns | 41.1 ns | slow_cold | schematic | bench vco | met |
 | phase_margin | at least 45 degrees | 54.8 degrees | slow_hot | schematic, pin resistor as drawn | bench loop | met |
 | combiner_im3_extracted (signoff/combiner.toml) | at most -65 dBc | -76.6 dBc | slow_cold | extracted combiner | bench combiner | met; DRC clean and LVS matched |
-| model_lock_time | at most 20% | 9.1% | slow_hot | model against transistors | make model-phases, runs build/sim/model-phases-CORNER | met |
+| model_lock_time | at most 20% | 9.1% | slow_hot | model against transistors | bench pll | met |
 | lockdet_bench | 0 failures | 0 | one corner | RTL around the model | bench lockdet | met |
 | lockdet_reset | 0 unknown outputs | 0 | one corner | RTL and mapped netlist | bench lockdet | met |
 | lockdet_route | 0 violations | 0 | slow and fast | routed lock detector | bench flow | met |
