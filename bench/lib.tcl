@@ -95,6 +95,34 @@ proc trim {measure target tolerance low high {slope 250e6}} {
     return $best
 }
 
+# Secant search of both tanks' controls together, one step of each a run.
+# measure is a command prefix that takes both voltages and returns f1 and f2
+# first. A slope is updated only where the voltage moved by over 0.1 mV and
+# the frequency by over df_min. Returns both voltages and the rest of the
+# last measurement, or fails where a tank ends over 1 MHz from its target.
+proc trim_pair {measure f1_target f2_target low high slope steps {df_min 1e5}} {
+    set v1 [expr {0.5 * ($low + $high)}]
+    set v2 $v1
+    set slope1 $slope
+    set slope2 $slope
+    set result [{*}$measure $v1 $v2]
+    lassign $result f1 f2
+    for {set step 0} {$step < $steps} {incr step} {
+        if {abs($f1 - $f1_target) < 0.5e6 && abs($f2 - $f2_target) < 0.5e6} { break }
+        set next1 [expr {min($high, max($low, $v1 + ($f1_target - $f1) / $slope1))}]
+        set next2 [expr {min($high, max($low, $v2 + ($f2_target - $f2) / $slope2))}]
+        set result [{*}$measure $next1 $next2]
+        lassign $result g1 g2
+        if {abs($next1 - $v1) > 1e-4 && abs($g1 - $f1) > $df_min} { set slope1 [expr {($g1 - $f1) / ($next1 - $v1)}] }
+        if {abs($next2 - $v2) > 1e-4 && abs($g2 - $f2) > $df_min} { set slope2 [expr {($g2 - $f2) / ($next2 - $v2)}] }
+        lassign [list $next1 $next2 $g1 $g2] v1 v2 f1 f2
+    }
+    if {abs($f1 - $f1_target) > 1e6 || abs($f2 - $f2_target) > 1e6} {
+        error "lock point not found: f1 $f1 Hz, f2 $f2 Hz"
+    }
+    return [list $v1 $v2 {*}$result]
+}
+
 # Bench pins of the top level, driven as the architecture gives them
 proc top_pins {vtune1 preset_source} {
     global vdd

@@ -23,22 +23,7 @@ proc tanks {v1 v2} {
 # Trim both tanks, one secant step each per run
 # ---------------------------------------------------------------------------
 
-set v1 [expr {0.5 * $vdd}]
-set v2 [expr {0.5 * $vdd}]
-lassign [tanks $v1 $v2] f1 f2
-set slope1 250e6
-set slope2 250e6
-for {set step 0} {$step < 7 && (abs($f1 - $f1_target) > 0.5e6 || abs($f2 - $f2_target) > 0.5e6)} {incr step} {
-    set n1 [expr {min($vdd - 0.1, max(0.1, $v1 + ($f1_target - $f1) / $slope1))}]
-    set n2 [expr {min($vdd - 0.1, max(0.1, $v2 + ($f2_target - $f2) / $slope2))}]
-    lassign [tanks $n1 $n2] g1 g2
-    if {abs($n1 - $v1) > 1e-4 && abs($g1 - $f1) > 1e3} { set slope1 [expr {($g1 - $f1) / ($n1 - $v1)}] }
-    if {abs($n2 - $v2) > 1e-4 && abs($g2 - $f2) > 1e3} { set slope2 [expr {($g2 - $f2) / ($n2 - $v2)}] }
-    lassign [list $n1 $n2 $g1 $g2] v1 v2 f1 f2
-}
-if {abs($f1 - $f1_target) > 1e6 || abs($f2 - $f2_target) > 1e6} {
-    error "tank trim ended at $f1 and $f2 Hz"
-}
+lassign [trim_pair tanks $f1_target $f2_target 0.1 [expr {$vdd - 0.1}] 250e6 7 1e3] v1 v2 f1 f2
 puts "f1_ghz = [format %.6f [expr {$f1 / 1e9}]]"
 puts "f2_ghz = [format %.6f [expr {$f2 / 1e9}]]"
 

@@ -24,25 +24,7 @@ proc tanks_at {vtune1 vctrl} {
     return [list [value $text f1] [value $text f2]]
 }
 
-set low   0.25
-set high  [expr {$vdd - 0.25}]
-set v1    [expr {0.5 * ($low + $high)}]
-set v2    $v1
-set slope1 225e6
-set slope2 225e6
-lassign [tanks_at $v1 $v2] f1 f2
-for {set step 0} {$step < 6} {incr step} {
-    if {abs($f1 - $f1_target) < 0.5e6 && abs($f2 - $f2_target) < 0.5e6} { break }
-    set next1 [expr {min($high, max($low, $v1 + ($f1_target - $f1) / $slope1))}]
-    set next2 [expr {min($high, max($low, $v2 + ($f2_target - $f2) / $slope2))}]
-    lassign [tanks_at $next1 $next2] g1 g2
-    if {abs($next1 - $v1) > 1e-4 && abs($g1 - $f1) > 1e5} { set slope1 [expr {($g1 - $f1) / ($next1 - $v1)}] }
-    if {abs($next2 - $v2) > 1e-4 && abs($g2 - $f2) > 1e5} { set slope2 [expr {($g2 - $f2) / ($next2 - $v2)}] }
-    lassign [list $next1 $next2 $g1 $g2] v1 v2 f1 f2
-}
-if {abs($f1 - $f1_target) > 1e6 || abs($f2 - $f2_target) > 1e6} {
-    error "lock point not found: f1 $f1 Hz, f2 $f2 Hz"
-}
+lassign [trim_pair tanks_at $f1_target $f2_target 0.25 [expr {$vdd - 0.25}] 225e6 6] v1 v2 f1 f2
 puts "vtune1_v = [format %.4f $v1]"
 puts "vctrl_v = [format %.4f $v2]"
 puts "f1_ghz = [format %.6f [expr {$f1 / 1e9}]]"
