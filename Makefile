@@ -13,7 +13,7 @@ FLOW_HOME  ?= /opt/orfs/flow
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export FLOW_HOME
 
-.PHONY: deps plots crossings mismatch gds layout stimulus lockdet-cells pll5ps pll20ps phases phase225 phase250 phase275 bench beatpath gear pulling unit signoff test clean
+.PHONY: deps plots crossings mismatch gds layout stimulus lockdet-cells pll5ps pll20ps pll3e5 pll-mismatch phases phase225 phase250 phase275 bench beatpath gear pulling unit signoff test clean
 
 # tools and Python packages, the packages installed where missing
 PIP := -m pip install --quiet --disable-pip-version-check
@@ -58,6 +58,14 @@ lockdet-cells: layout
 # whole stimulus at 5 and 20 ps steps, against the 10 ps run of CI
 pll5ps pll20ps: pll%ps: layout
 	AMATONE_STEP=$*p signoff sim $(CONFIG) pll --corner $(CORNER) -j 1 --out build/sim/pll$*ps-$(CORNER)
+
+# whole stimulus at reltol 3e-5 against CI's 1e-4, at CORNER
+pll3e5: layout
+	AMATONE_RELTOL=3e-5 signoff sim $(CONFIG) pll --corner $(CORNER) -j 1 --out build/sim/pll3e5-$(CORNER)
+
+# whole stimulus under mismatch, five fixed-seed samples at slow_cold
+pll-mismatch: layout
+	signoff sim bench/pll_mismatch.toml pll --corner slow_cold --samples 5 -j 5 --out build/sim/pll-mismatch
 
 # whole stimulus with the preset released later in the reference period,
 # by 25, 50 and 75 ns (make -j 3 phases CORNER=slow_cold)

@@ -114,6 +114,7 @@ if {[regexp {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
 set measured [exec python3 $root/meas/spacing.py $dir/tanks.txt --release $release --start $record_from --stop $record_to --valid $dir/valid.txt --vdd $vdd]
 puts $measured
 puts [exec python3 $root/meas/spectrum.py $dir/rfout.txt --f1 0.99e9 --f2 1.00e9 --start $record_from --stop $record_to]
+puts [exec python3 $root/meas/lines.py $dir/tanks.txt $dir/loop.txt --f1 0.99e9 --f2 1.00e9 --start $record_from --stop $record_to]
 
 # ---------------------------------------------------------------------------
 # Model against the transistors

@@ -18,9 +18,11 @@ xia   vdd    vss  acq     acqb  lf_inv
 xsa   vdd    vss  acqb    gear  lf_rise
 xsb   vdd    vss  gear    gearb lf_fall
 
-* C1 = 250 pF, C2 = 10 pF less the varactors of VCO2
+* C1 = 250 pF. Nearly all of C2 sits inside VCO2, behind its 2.5 kohm pin
+* resistor (xcvar, 10 pF, with about 4.6 pF of varactors), so that the pump's
+* ripple is filtered before the banks. xc2 only holds the pump's output.
 xc1   aid    vss  cap_cmim w=408u l=408u
-xc2   vctrl  vss  cap_cmim w=55u  l=55u                     ; 4.5 pF, VCO2 adds about 5.5 pF (bench loop)
+xc2   vctrl  vss  cap_cmim w=18.2u l=18.2u                  ; 0.5 pF
 
 * preset holds both nodes at vdd
 xip   vdd    vss  preset  presetb lf_inv

@@ -105,8 +105,16 @@ xcb4    vbias4 vss    cap_cmim w=36u l=36u
 * ---------------------------------------------------------------------------
 * The source-drain node of each bank is a virtual ground for the tank, so
 * xriso carries only the common-mode ripple and isolates the banks from vctrl.
+* xcvar holds vvar still at twice the tone, where the banks' charge left it
+* swinging by about 12 mV (typ). The integration error of that charge showed
+* as a DC current out of the pin (54 nA at reltol 1e-4), which the pump
+* replaced once a period and which set VCO2's reference lines. With 10 pF the
+* swing falls to about 1 mV and the error to 19 nA, and xcvar with xriso
+* filters the pump's ripple ahead of the banks (pole near 4.4 MHz, bench
+* loop). The loop filter's C2 gives up the same capacitance.
 
-xriso   vtune  vvar   vss    rppd w=0.5u l=4.8u b=0
+xriso   vtune  vvar   vss    rppd w=0.5u l=4.8u b=0                 ; 2.5 kohm
+xcvar   vvar   vss    cap_cmim w=81.5u l=81.5u                      ; 10 pF
 
 * bank 1, gates at vddt
 xcc1p   tankp  g1p    cap_cmim w=50u l=50u
