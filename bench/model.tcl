@@ -19,8 +19,10 @@ set model_dir [file join $root model]
 # acquisition, and is then held for 860 ns, over which VCO2 drifts as its
 # bank bias taps settle. The lock point is guessed as 40 mV above
 # vtune1, VCO1's trim, since the two VCOs are alike and 10 MHz apart.
-# After the hold vctrl ramps by 20 mV, whose current gives the capacitance
-# at the pin, and vtune1 steps by 10 mV, which gives VCO1's slope.
+# After the hold vctrl ramps by 20 mV, whose charge gives the capacitance
+# at the pin, and vtune1 steps by 10 mV, which gives VCO1's slope. Both are
+# read 150 ns after the ramp and the step, since each VCO's varactor node
+# settles through its pin resistor with about 36 ns.
 proc model_tank_run {vtune1} {
     global dir vdd
     set v_guess [expr {$vtune1 + 0.04}]
@@ -34,16 +36,16 @@ proc model_tank_run {vtune1} {
 set num_threads=1
 save t1p t1n t2p t2n xv2.vvar ifp ifn fb rfout vctl#branch vdd
 option reltol=1e-4
-tran 10p 1180n 0 10p
+tran 10p 1330n 0 10p
 let d1 = v(t1p) - v(t1n)
 let d2 = v(t2p) - v(t2n)
 let vif = v(ifp) - v(ifn)
-meas tran c1 when d1=0 rise=1 td=1125n
-meas tran e1 when d1=0 rise=51 td=1125n
+meas tran c1 when d1=0 rise=1 td=1250n
+meas tran e1 when d1=0 rise=51 td=1250n
 let f1_step = 50 / (e1 - c1)
 meas tran ibase avg vctl#branch from=1050n to=1100n
-meas tran iramp avg vctl#branch from=1120n to=1180n
-let cvar = -(iramp - ibase) / (0.02 / 80n)
+meas tran qramp integ vctl#branch from=1100n to=1330n
+let cvar = -(qramp - ibase * 230n) / 0.02
 meas tran vdd_chip avg v(vdd) from=290n to=1100n
 print f1_step cvar vdd_chip
 wrdata @DIR@/model_tanks.txt d1 d2 xv2.vvar vif fb vctl#branch
@@ -319,7 +321,7 @@ proc model_parameters {vtune1 file} {
     # tanks
     set text [model_tank_run $vtune1]
     foreach name {f1_step cvar vdd_chip} { set lock($name) [value $text $name] }
-    set curve [model_fit tanks $dir/model_tanks.txt --vdd $vdd --ramp 45e-9 250e-9 --hold 290e-9 1100e-9]
+    set curve [model_fit tanks $dir/model_tanks.txt --vdd $vdd --ramp 45e-9 250e-9 --hold 290e-9 1100e-9 --cvar $lock(cvar)]
     set v_lock [model_curve_voltage $curve [expr {[dict get $curve vco1_f] + 10e6}]]
     set combiner [model_fit combiner $dir/model_rfout.txt --start 1000e-9 --stop 1100e-9]
 
@@ -348,7 +350,7 @@ proc model_parameters {vtune1 file} {
         vdd_chip       $lock(vdd_chip) \
         r_preset_ctrl  $pump(r_preset_ctrl) \
         r_preset_aid   $pump(r_preset_aid) \
-        vco1_kvco      [expr {($lock(f1_step) - [model_vco1_at $curve 1150e-9]) / 0.01}] \
+        vco1_kvco      [expr {($lock(f1_step) - [model_vco1_at $curve 1275e-9]) / 0.01}] \
         v_lock         $v_lock \
         riso           $pump(riso) \
         cvar           $lock(cvar) \

@@ -115,7 +115,7 @@ def table_value(table, v):
     return float(np.interp(v, volts, hertz)), float(np.interp(v, volts[1:], np.diff(hertz) / np.diff(volts)))
 
 
-def tanks(path, vdd, ramp, hold, grid_step, guard):
+def tanks(path, vdd, ramp, hold, grid_step, guard, cvar=0.0):
     time, (d1, d2, vvar, vif, fb, branch) = read(path, 6)
     grid = np.arange(time[0], time[-1], 10e-12)
     vgrid = np.interp(grid, time, vvar)
@@ -195,8 +195,10 @@ def tanks(path, vdd, ramp, hold, grid_step, guard):
             best = (spread, tau, solution[0], solution[1])
     result.update({"vco1_f": best[2], "vco1_drift": best[3], "vco1_drift_time": best[1]})
 
-    # pin current: DC part and the taps' settling, over whole cycles of the hold
+    # pin current: DC part and the taps' settling, over whole cycles of the
+    # hold, less the charge that settles vvar's own capacitance through xriso
     current = -cycle_means(grid, np.interp(grid, time, branch), edges2)
+    current -= cvar * cycle_means(grid, np.gradient(vgrid, grid), edges2)
     relax = k1 * (v - lagged[tau1]) / tau1 + k2 * (v - lagged[tau2]) / tau2
     centres, i_means = windows(mid, current, hold[0] + 50e-9, hold[1], 50e-9)
     _, r_means = windows(mid, relax, hold[0] + 50e-9, hold[1], 50e-9)
@@ -273,6 +275,7 @@ def main(argv=None):
     one.add_argument("--hold", type=float, nargs=2, default=(400e-9, 950e-9), help="hold of vctrl, s")
     one.add_argument("--step", type=float, default=0.025, help="spacing of the tuning table, V")
     one.add_argument("--guard", type=float, default=4e6, help="least distance from VCO1, Hz")
+    one.add_argument("--cvar", type=float, default=0.0, help="capacitance at VCO2's varactor node, F")
     two = sub.add_parser("combiner")
     two.add_argument("record")
     two.add_argument("--start", type=float, required=True)
@@ -282,7 +285,7 @@ def main(argv=None):
     try:
         if arguments.what == "tanks":
             result = tanks(arguments.record, arguments.vdd, arguments.ramp, arguments.hold, arguments.step,
-                           arguments.guard)
+                           arguments.guard, arguments.cvar)
         else:
             result = combiner(arguments.record, arguments.start, arguments.stop, arguments.order)
     except FitError as error:

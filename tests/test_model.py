@@ -126,7 +126,8 @@ def test_tuning_table_of_a_parabola():
 def tank_record(path, case):
     time = np.arange(0, case["stop"] + case["step"] / 2, case["step"])
     v_lock, v_low, vdd = case["v_lock"], case["v_low"], case["vdd"]
-    vvar = np.interp(time, [0, 60e-9, 200e-9, 240e-9, case["stop"]], [vdd, vdd, v_low, v_lock, v_lock])
+    vctrl = np.interp(time, [0, 60e-9, 200e-9, 240e-9, case["stop"]], [vdd, vdd, v_low, v_lock, v_lock])
+    vvar = first_order(time, vctrl, case["vvar_lag"])
     slow = vvar - case["slow_k1"] * (vvar - first_order(time, vvar, case["slow_t1"]))
     v_eff = first_order(time, slow, case["fast_lag"])
     f2 = case["f2_at_lock"] + case["kvco"] * (v_eff - v_lock) + case["kvco_curvature"] * (v_eff - v_lock) ** 2
@@ -144,7 +145,7 @@ def tank_record(path, case):
         elif level < case["limiter_fall_v"]:
             state = 0.0
         fb[k] = state
-    branch = np.full_like(time, -case["pin_current"])
+    branch = -(case["pin_current"] + case["cvar"] * np.gradient(vvar, time))
     wrdata(path, time, d1, d2, vvar, vif, fb, branch)
     return time, vvar, f2
 
@@ -154,7 +155,7 @@ def tanks_fit(tmp_path_factory):
     case = SET["tanks"]
     path = tmp_path_factory.mktemp("tanks") / "model_tanks.txt"
     tank_record(path, case)
-    return case, fit.tanks(path, case["vdd"], case["ramp"], case["hold"], 0.025, 4e6)
+    return case, fit.tanks(path, case["vdd"], case["ramp"], case["hold"], 0.025, 4e6, case["cvar"])
 
 
 # The curve's curvature makes the drift over the hold the sum of a lag and of
@@ -191,6 +192,13 @@ def test_tanks_vco1_pin_and_beat(tanks_fit):
     assert result["beat_amplitude"] == pytest.approx(case["beat_amplitude"], rel=0.01)
     assert result["limiter_rise_v"] == pytest.approx(case["limiter_rise_v"], abs=2e-3)
     assert result["limiter_fall_v"] == pytest.approx(case["limiter_fall_v"], abs=2e-3)
+
+
+def test_tanks_pin_current_needs_cvar(tmp_path):
+    case = SET["tanks"]
+    tank_record(tmp_path / "model_tanks.txt", case)
+    result = fit.tanks(tmp_path / "model_tanks.txt", case["vdd"], case["ramp"], case["hold"], 0.025, 4e6)
+    assert abs(result["pin_current"] - case["pin_current"]) > 0.2 * case["pin_current"]
 
 
 def test_tanks_without_cycles(tmp_path):
