@@ -8,9 +8,10 @@
 * Tone level
 * ---------------------------------------------------------------------------
 * The side of the series tap capacitors alone sets the tone level. It puts
-* each tone at -30.04 dBm into 50 ohm with 0.8 V differential peak on both
-* tanks (bench combiner, typ, extracted). The drawn wiring costs about 1 dB
-* against the schematic, so the schematic alone reads near -29 dBm.
+* the tones at -30.05 and -30.08 dBm into 50 ohm with 0.8 V differential
+* peak on both tanks (bench combiner, typ, extracted). The drawn wiring costs
+* about 1 dB against the schematic, so the schematic alone reads near
+* -29 dBm.
 
 .param tapside=7.35u
 
@@ -22,10 +23,21 @@
 xmref   ibias  ibias  vss    vss  sg13_lv_nmos w=2u   l=0.26u ng=1
 
 * tail sinks, 150 uA each, one a side so the degeneration carries no DC
-xmt1p   s1p    ibias  vss    vss  sg13_lv_nmos w=12u  l=0.26u ng=6
-xmt1n   s1n    ibias  vss    vss  sg13_lv_nmos w=12u  l=0.26u ng=6
-xmt2p   s2p    ibias  vss    vss  sg13_lv_nmos w=12u  l=0.26u ng=6
-xmt2n   s2n    ibias  vss    vss  sg13_lv_nmos w=12u  l=0.26u ng=6
+xmt1p   s1p    vtail1 vss    vss  sg13_lv_nmos w=12u  l=0.26u ng=6
+xmt1n   s1n    vtail1 vss    vss  sg13_lv_nmos w=12u  l=0.26u ng=6
+xmt2p   s2p    vtail2 vss    vss  sg13_lv_nmos w=12u  l=0.26u ng=6
+xmt2n   s2n    vtail2 vss    vss  sg13_lv_nmos w=12u  l=0.26u ng=6
+
+* tail gate filters, one a pair
+* Each pair's tails sit on their own 10 kohm and 0.6 pF. The sources follow
+* the tank's common mode at twice its tone, and the tails' Cgd puts it on
+* their gates. On one gate line for both pairs, each tank's second harmonic
+* moved the other pair's tails and mixed with that pair's tone onto 2f1-f2
+* and 2f2-f1 (-53.4 dBc at slow_cold, bench combiner_cm).
+xrtail1 ibias  vtail1 vss  rppd w=0.5u l=20u b=0
+xctail1 vtail1 vss  cap_cmim w=20u l=20u
+xrtail2 ibias  vtail2 vss  rppd w=0.5u l=20u b=0
+xctail2 vtail2 vss  cap_cmim w=20u l=20u
 
 * follower sink gate
 * Filter the follower sink's gate apart from the tails, so that the output

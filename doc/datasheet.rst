@@ -140,7 +140,13 @@ from its schematic, and "schematic" is the transistor schematics alone. The
 model's lock time is given in section 4.1. Every figure of the table
 is from the CI run of signoff/amatone.toml at commit 4ba69ea on a clean clone
 (records in build/signoff/amatone/spec/BENCH/CORNER), with the lock detector
-co-simulated in bench pll.
+co-simulated in bench pll, except the combiner's rows. Those come from the
+combiner with a gate filter for each pair's tails, in runs
+build/sim/combiner-CORNER-tailf (`make bench BENCH=combiner CORNER=CORNER`)
+and build/sim/combiner_cm-CORNER-r3 (bench combiner_cm, `signoff sim
+signoff/amatone.toml combiner_cm --corner CORNER --samples 0 -j 1`). The
+limit of -64 dBc on bench combiner_cm is the project's own row. The whole
+circuit has not been run with that combiner.
 
 .. list-table::
    :header-rows: 1
@@ -228,20 +234,28 @@ co-simulated in bench pll.
      - pll
    * - combiner IM3 at -30 dBm a tone (dBc)
      - at most -65
-     - -80.1
-     - -79.0
-     - -76.6
-     - -79.4
+     - -78.4
+     - -78.3
+     - -75.6
+     - -77.3
      - extracted
      - combiner
    * - combiner IM3, worst of ten mismatch samples (dBc)
      - at most -65
-     - -76.5
-     - -75.4
-     - -72.7
+     - -77.3
+     - -77.0
+     - -74.0
      - -76.4
      - extracted
      - combiner
+   * - combiner IM3 with the tanks' common mode at twice the tone (dBc)
+     - at most -64
+     - -83.0
+     - -78.8
+     - -79.9
+     - -88.2
+     - extracted
+     - combiner_cm
    * - combiner supply current (mA)
      -
      - 6.50
@@ -497,12 +511,12 @@ run down. The phase-noise bench of section 10 reads 237.6 MHz/V at typ.
 
 The combiner alone, driven through 50 ohm on both inputs as bench combiner
 drives it, was run at drives for output levels of -40 to -15 dBm a tone at typ (design
-bench combiner_sweep, run ds-combiner_sweep-typ, `signoff sim
+bench combiner_sweep, run ds-combiner_sweep-typ-tailf, `signoff sim
 signoff/amatone.toml combiner_sweep --corner typ -j 1 --out
-build/sim/ds-combiner_sweep-typ`). The drives are trimmed once to -30 dBm a
-tone and scaled from there, and each record of 400 ns is read by
-meas/spectrum.py. IM3 is the worse of the two spurs. The figures are given in
-the following table.
+build/sim/ds-combiner_sweep-typ-tailf`), with a gate filter for each pair's
+tails. The drives are trimmed once to -30 dBm a tone and scaled from there,
+and each record of 400 ns is read by meas/spectrum.py. IM3 is the worse of
+the two spurs. The figures are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -514,59 +528,59 @@ the following table.
      - IM3 (dBm)
    * - -40
      - -39.92
-     - -101.8
-     - -141.7
+     - -99.6
+     - -139.5
    * - -37.5
      - -37.43
-     - -95.6
-     - -133.1
+     - -93.8
+     - -131.3
    * - -35
      - -34.94
-     - -90.3
-     - -125.2
+     - -88.5
+     - -123.5
    * - -32.5
      - -32.46
-     - -85.2
-     - -117.6
+     - -83.4
+     - -115.9
    * - -30
      - -30.00
-     - -80.1
-     - -110.1
+     - -78.4
+     - -108.4
    * - -27.5
      - -27.59
-     - -74.8
-     - -102.4
+     - -73.4
+     - -100.9
    * - -25
-     - -25.32
-     - -68.5
-     - -93.8
+     - -25.33
+     - -67.9
+     - -93.2
    * - -22.5
      - -23.49
-     - -60.0
-     - -83.5
+     - -61.7
+     - -85.1
    * - -20
      - -22.29
-     - -52.2
-     - -74.5
+     - -55.3
+     - -77.6
    * - -17.5
      - -21.52
-     - -47.1
-     - -68.6
+     - -50.3
+     - -71.8
    * - -15
      - -21.05
-     - -46.0
-     - -67.0
+     - -48.6
+     - -69.7
 
-Between -35 and -30 dBm the IM3 power rises 3.07 dB for each dB of tone,
+Between -35 and -30 dBm the IM3 power rises 3.06 dB for each dB of tone,
 and a line of slope 3 through those three levels meets the tone's line at an
-OIP3 of 10.1 dBm into 50 ohm (oip3_dbm). The 3:1 region is taken where the
-slope on both sides of a level lies within 3 +- 0.3. The slope is 3.5 between
+OIP3 of 9.3 dBm into 50 ohm (oip3_dbm). The 3:1 region is taken where the
+slope on both sides of a level lies within 3 +- 0.3. The slope is 3.3 between
 -40 and -37.5 dBm. Above -27.5 dBm the combiner compresses, 1 dB at a drive of
 -22.5 dBm, and its output saturates near -21 dBm a tone. At -25 dBm IM3 is
-already 2.3 dB above the OIP3 line. At -30 dBm the sweep gives the tones and
-IM3 of bench combiner at typ in the CI run (-80.1 dBc). The sweep's
-ngspice run took 7.5 minutes of elapsed time beside other ngspice runs on
-the eight cores (sim_elapsed_min).
+already 1.2 dB above the OIP3 line. At -30 dBm the sweep gives the tones and
+IM3 of bench combiner at typ (-78.4 dBc, run build/sim/combiner-typ-tailf).
+The sweep's ngspice run took 7.4 minutes of elapsed time beside other ngspice
+runs on the eight cores (sim_elapsed_min).
 
 meas/spectrum.py reads one record a call and gives IM3 against the weaker
 tone only. It prints no spur power in dBm, no slope or intercept and no

@@ -35,7 +35,7 @@ import spectrum  # noqa: E402
 RUNS = {
     "pll":    "build/sim/pll-typ-vddt/spec/pll/typ",
     "vco":    "build/signoff/amatone/spec/vco",
-    "sweep":  "build/sim/ds-combiner_sweep-typ/spec/combiner_sweep/typ",
+    "sweep":  "build/sim/ds-combiner_sweep-typ-tailf/spec/combiner_sweep/typ",
     "supply": "build/sim/ds-supply-typ/spec/supply/typ",
     "noise":  "build/sim/ds-noise-typ/spec/noise/typ",
 }

@@ -193,7 +193,7 @@ foreach tx {-16.5 -5.5} {
     hbar m1 [expr {$tx + 1.92}] [expr {$tx + 2.5}] -10.0 0.3
 }
 hbar m2 -19.6 0 -10.4
-hbar m2 -19.4 0 -11.22 0.29
+hbar m2 -20.1 -0.6 -11.22 0.29
 hbar m3 -16.5 [expr {$column(sB) + 0.2}] -9.6
 via $column(sB) -9.6 3 4
 via -16.5 -9.6 2 3
@@ -245,6 +245,23 @@ foreach sign {1 -1} {
     via -39 [expr {$sign * 17}] 1 5
 }
 
+# tail gate filter: xrtail1 in two pieces from the ibias line, xctail1
+# below the taps, the tails' gate bar as vtail1
+place rfilter -18.5 -28.24
+place rfilter -19.9 -28.24
+hbar m2 -19.9 -18.5 -33.48 0.37
+vbar m2 -18.5 -23.0 -14.2 0.3
+via -18.5 -14.2 2 3
+hbar m3 -18.7 -15.8 -14.2
+vbar m2 -19.9 -23.0 -11.22 0.36
+hbar m2 -28.5 -19.72 -23.0
+place csink -43 -37
+ptap -44 -37.4 -42 -36.6
+via -43 -37 1 5
+via -28.5 -23.0 2 6
+rect m6 -34 -29 -27.6 -27
+rect m6 -29.4 -29 -27.6 -21.6
+
 # ---------------------------------------------------------------------------
 # Top cell
 # ---------------------------------------------------------------------------
@@ -282,8 +299,6 @@ foreach {net y} {ibias -14.2 vss -15.0 pbias -15.8 vrep -16.6 vdd -17.4 vcas -18
     set line($net) $y
 }
 set line(vgate) -21.4
-vbar m2 0 -11.36 -14.2
-via 0 -14.2 2 3
 
 # devices: drain bar out to the left, source bar out to the right, gate up
 # (cell, x, finger width, half the gate bar, drain strips, source strips,

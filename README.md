@@ -19,7 +19,7 @@ The tones come from an offset PLL. VCO1 runs open loop at the pin voltage vtune1
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll and combiner simulate its extraction, the other blocks their transistor schematics, and the lock detector runs as its mapped netlist co-simulated in Icarus. model_lock_time compares the phase-domain model (model/) with the transistors, and phase_margin comes from the loop bench's small-signal model. Rows marked pending stand in signoff/pending with their reason. Every figure is from the CI run on a clean clone named in section 6 (records in build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated in bench pll.
+The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll and combiner simulate its extraction, the other blocks their transistor schematics, and the lock detector runs as its mapped netlist co-simulated in Icarus. model_lock_time compares the phase-domain model (model/) with the transistors, and phase_margin comes from the loop bench's small-signal model. Rows marked pending stand in signoff/pending with their reason. Every figure is from the CI run on a clean clone named in section 6 (records in build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated in bench pll, except the combiner's rows. Those come from the combiner with a gate filter for each pair's tails, in the runs that the table names, and the whole circuit has not been run with that combiner.
 
 | Row | Limit | Worst figure | Corner | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
@@ -35,13 +35,14 @@ The table gives every row of the specification with its worst figure over the fo
 | supply_power | at most 30 mW at typ | 16.7 mW | typ | extracted combiner | bench pll | met |
 | spur_2f2_f1_stretch | at most -60 dBc | -54.3 dBc | typ | extracted combiner | bench pll | stretch, unmet |
 | spur_2f1_f2_stretch | at most -60 dBc | -50.8 dBc | slow_cold | extracted combiner | bench pll | stretch, unmet |
-| combiner_im3 | at most -65 dBc | -76.6 dBc | slow_cold | extracted combiner | bench combiner | met |
-| combiner_im3_mismatch | at most -65 dBc, 10 samples | -72.7 dBc | slow_cold | extracted combiner | bench combiner | met |
+| combiner_im3 | at most -65 dBc | -75.6 dBc | slow_cold | extracted combiner | bench combiner, run build/sim/combiner-slow_cold-tailf | met |
+| combiner_im3_mismatch | at most -65 dBc, 10 samples | -74.0 dBc | slow_cold | extracted combiner | bench combiner, run build/sim/combiner-slow_cold-tailf | met |
+| combiner_cm (the project's row) | at most -64 dBc | -78.8 dBc | slow_hot | extracted combiner | bench combiner_cm, run build/sim/combiner_cm-slow_hot-r3 | met |
 | vco_fmin | at most 0.97 GHz | 0.9585 GHz | slow_hot | schematic | bench vco | met |
 | vco_fmax | at least 1.03 GHz | 1.0352 GHz | fast_cold | schematic | bench vco | met |
 | vco_startup | at most 200 ns | 41.1 ns | slow_cold | schematic | bench vco | met |
 | phase_margin | at least 45 degrees | 54.8 degrees | slow_hot | schematic, pin resistor as drawn | bench loop | met |
-| combiner_im3_extracted (signoff/combiner.toml) | at most -65 dBc | -76.6 dBc | slow_cold | extracted combiner | bench combiner | met; DRC clean and LVS matched |
+| combiner_im3_extracted (signoff/combiner.toml) | at most -65 dBc | -75.6 dBc | slow_cold | extracted combiner | bench combiner, `signoff run signoff/combiner.toml` in a work tree | met; DRC clean and LVS matched |
 | model_lock_time | at most 20% | 9.1% | slow_hot | model against transistors | bench pll | met |
 | lockdet_bench | 0 failures | 0 | one corner | RTL around the model | bench lockdet | met |
 | lockdet_reset | 0 unknown outputs | 0 | one corner | RTL and mapped netlist | bench lockdet | met |
@@ -64,7 +65,7 @@ The pll figures per corner are given in the following table (bench pll in the CI
 | sim_cpu_min | 26.71 | 24.52 | 27.01 | 34.58 |
 | model_lock_error_pct | 0.00 | 9.09 | 8.33 | 6.25 |
 
-Lock time is read on a 100 ns grid of 200 ns windows; with the preset released 25, 50 and 75 ns later in the reference period it reads 2.2 us at slow_cold (`make -j 3 phases CORNER=slow_cold`, runs build/sim/phase225-slow_cold, phase250-slow_cold and phase275-slow_cold). Each VCO feeds its tank from its own supply filter, because the tanks' second harmonics on a shared vdd moved both tanks at twice the beat (doc/failures.rst, 1.10). The spur at 2f1-f2 is now set by the combiner, which mixes the tanks' common mode at twice the tone with the other tone; at slow_cold it is 0.8 dB inside its limit. The acquisition at typ is plotted in doc/lock_typ.png and the output spectrum in doc/spectrum_typ.png, both from run build/sim/pll-typ-vddt (`python3 doc/plots.py build/sim/pll-typ-vddt/spec/pll/typ`).
+Lock time is read on a 100 ns grid of 200 ns windows; with the preset released 25, 50 and 75 ns later in the reference period it reads 2.2 us at slow_cold (`make -j 3 phases CORNER=slow_cold`, runs build/sim/phase225-slow_cold, phase250-slow_cold and phase275-slow_cold). Each VCO feeds its tank from its own supply filter, because the tanks' second harmonics on a shared vdd moved both tanks at twice the beat (doc/failures.rst, 1.10). In that run the spur at 2f1-f2 was set by the combiner, whose two pairs then shared one tail gate line, so that each tank's common mode at twice its tone moved the other pair's tails; at slow_cold it is 0.8 dB inside its limit. Each pair's tails now have a gate filter of their own (bench combiner_cm, section 5), and bench pll has not been run since. The acquisition at typ is plotted in doc/lock_typ.png and the output spectrum in doc/spectrum_typ.png, both from run build/sim/pll-typ-vddt (`python3 doc/plots.py build/sim/pll-typ-vddt/spec/pll/typ`).
 
 ## 3. Commands
 
@@ -129,7 +130,7 @@ The benches of the locked rows are listed in the following table. Each is run by
 
 signoff/combiner.toml judges the drawn combiner alone: DRC, LVS against cells/combiner.sp, and its IM3 row on the extraction. Four planted faults are patches in tests/faults/ that signoff applies to a copy: a wrong pump mirror ratio (caught by phase_margin; it also moves the model's lock time from 2.0 to 1.1 us at typ, make model-fault, doc/model.rst), swapped fixed capacitors in the VCO (caught by vco_fmin), a missing via in the combiner's layout (caught by LVS), and miss sampled on the reference edge in the lock detector (caught by lockdet_bench).
 
-Spacing and lock time come from meas/spacing.py (interpolated zero crossings, 200 ns windows sliding by 100 ns), tones and spurs from meas/spectrum.py (cubic resampling and a Blackman-Harris window). Both have pytest suites on synthetic cases in tests/cases/, and so have the model's parameter fits and record readers (model/fit.py, model/records.py, tests/test_model.py). The design benches beatpath (fb edges a beat cycle at 2, 10 and 120 MHz), gear (pump and filter around one slip) and pulling (both VCOs open loop 10 MHz apart, vctrl through the loop filter) carry no locked row. The datasheet, with the figures of every corner and the curves, is doc/datasheet.rst. The crossings and mismatch runs are given in doc/corners.rst, the review's findings in doc/design_review.rst and the failures met on the way in doc/failures.rst.
+Spacing and lock time come from meas/spacing.py (interpolated zero crossings, 200 ns windows sliding by 100 ns), tones and spurs from meas/spectrum.py (cubic resampling and a Blackman-Harris window). Both have pytest suites on synthetic cases in tests/cases/, and so have the model's parameter fits and record readers (model/fit.py, model/records.py, tests/test_model.py). meas/tankmode.py, which reads a tank's difference at its tone and its common mode at twice the tone, is tested on synthetic tanks (tests/test_tankmode.py). The design benches beatpath (fb edges a beat cycle at 2, 10 and 120 MHz), gear (pump and filter around one slip) and pulling (both VCOs open loop 10 MHz apart, vctrl through the loop filter) carry no locked row. Bench combiner_cm (bench/combiner_cm.tcl) carries the project's row combiner_cm in signoff/amatone.toml, at most -64 dBc at every corner. It trims both tanks of the tank fixture to 0.99 and 1.00 GHz, reads each tank's differential amplitude and its common mode at twice the tone with meas/tankmode.py, and then drives the extracted combiner as bench combiner does, with that common mode added to both sides of each input and the combiner's reference taken from the bias block as in the top level. The datasheet, with the figures of every corner and the curves, is doc/datasheet.rst. The crossings and mismatch runs are given in doc/corners.rst, the review's findings in doc/design_review.rst and the failures met on the way in doc/failures.rst.
 
 The datasheet's plots (doc/lock_typ.png, doc/spectrum_typ.png and the others that doc/datasheet.rst shows) are generated by doc/plots.py from the run folders named at its top or on its command line (it needs matplotlib), and doc/combiner_layout.png by doc/layout_png.py from the drawn GDS.
 
@@ -137,4 +138,4 @@ The datasheet's plots (doc/lock_typ.png, doc/spectrum_typ.png and the others tha
 
 In the clean-clone CI run of this revision with empty HOME on this machine of eight cores (`bash .ci/run`, commit 4ba69ea, log not committed), bench pll took 26.71, 24.52, 27.01 and 34.58 minutes of ngspice analysis time at typ, slow_hot, slow_cold and fast_cold (sim_cpu_min, printed by the bench) beside the other benches; the rows of signoff/amatone.toml took 2210 s and its three faults 2212 s (SIGNOFF PASS, 22 of 22 rows met), signoff/combiner.toml gave SIGNOFF PASS, and `.ci/run` ended after 74.8 minutes. fast_cold sets the length of CI, and bench pll's run time there, over the 30 minute target of the specification, stands in signoff/pending as pll-run-time. The earlier bench pll runs without the lock detector took 29.52, 28.80, 30.84 and 39.16 minutes (runs build/sim/pll-CORNER-vddt, with eight ngspice runs sharing the eight cores), and with the detector as transistor-level cells the run at typ took 51.5 minutes (run build/sim/pll-cells-typ, doc/lockdet.rst section 6).
 
-The run is at reltol 1e-4: reltol 3e-5 cut VCO2's simulated pin current from about 50 to 9 nA at typ but doubled the CPU time, and did not lower the spur while the +-20 MHz lines of failure 1.10 set it (before each VCO got its own supply filter; not run again since). A 20 ps step changes the spurs by 4 dB or more against a 5 ps run and is not used (doc/corners.rst, section 3). The trim of vtune1 runs 150 ns of both tanks a step with vtune1 driven through 10 ohm, where it ran 450 ns before; the earlier trim took 6.7 minutes a step at slow_cold.
+The run is at reltol 1e-4: reltol 3e-5 cut VCO2's simulated pin current from about 50 to 9 nA at typ but doubled the CPU time, and did not lower the spur while the +-20 MHz lines of failure 1.10 set it (before each VCO got its own supply filter; not run again since). A 20 ps step changes the spurs by 4 dB or more against a 5 ps run and is not used (doc/corners.rst, section 3). The trim of vtune1 runs 150 ns of both tanks a step with vtune1 driven through 10 ohm, where it ran 450 ns before; the earlier trim took 6.7 minutes a step at slow_cold. Bench combiner_cm, added since that run, took 3.8, 5.0, 5.7 and 6.1 minutes of CPU at typ, slow_hot, slow_cold and fast_cold (runs build/sim/combiner_cm-CORNER-r3, with a load average near 5 on the eight cores): two or three runs of 200 ns of the tank fixture in the trim (60 to 105 s each), then the combiner alone for 130 and 430 ns (about 65 s).
