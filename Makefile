@@ -13,7 +13,7 @@ FLOW_HOME  ?= /opt/orfs/flow
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export FLOW_HOME
 
-.PHONY: deps plots crossings mismatch gds layout stimulus lockdet-cells pll5ps pll20ps phases phase225 phase250 phase275 bench beatpath gear pulling unit signoff test clean
+.PHONY: deps plots crossings mismatch gds layout stimulus lockdet-cells pll5ps pll20ps phases phase225 phase250 phase275 bench beatpath gear pulling ripple tuning unit signoff test clean
 
 # tools and Python packages, the packages installed where missing
 PIP := -m pip install --quiet --disable-pip-version-check
@@ -73,8 +73,15 @@ bench: layout
 beatpath gear:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1 --out build/sim/$@-$(CORNER)
 
-pulling: layout
-	signoff sim $(CONFIG) pulling --corner $(CORNER) -j 1 --out build/sim/pulling-$(CORNER)
+pulling ripple: layout
+	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1 --out build/sim/$@-$(CORNER)
+
+# nine-point tuning sweep of both VCOs at the four corners, as doc/plots.py
+# reads it
+TUNING_CORNERS ?= typ,slow_hot,slow_cold,fast_cold
+
+tuning: layout
+	signoff sim $(CONFIG) tuning --corner $(TUNING_CORNERS) -j $(JOBS) --out build/sim/tuning
 
 # each block's shortest bench at the crossings of bench/crossings.toml, and
 # ten fixed-seed mismatch samples of the beat path and the pump at typ and

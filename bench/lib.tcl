@@ -8,12 +8,12 @@ set netlist $env(SIGNOFF_NETLIST)
 set dir     $env(SIGNOFF_DIR)
 set vdd     $env(SIGNOFF_VDD)
 
-# Integration accuracy of the runs with oscillating tanks in benches loop and
-# pulling; bench pll sets 1e-4 for its CPU time. At reltol 1e-4 and a 10 ps
-# step the varactor channels rectify their own truncation error into about
-# 50 nA out of vctrl (typ), which the pump then replaces in one pulse a
-# period. At 3e-5 that falls to about 9 nA (bench loop, typ). The physical
-# current is a few nA of gate tunnelling.
+# Integration accuracy of the runs with oscillating tanks in benches ripple
+# and pulling; bench pll sets 1e-4 for its CPU time, and so does the lock
+# point below. At reltol 1e-4 and a 10 ps step the varactor channels rectify
+# their own truncation error into about 50 nA out of vctrl (typ), which the
+# pump then replaces in one pulse a period. At 3e-5 that falls to about 9 nA
+# (bench ripple, typ). The physical current is a few nA of gate tunnelling.
 set reltol [expr {[info exists env(AMATONE_RELTOL)] ? $env(AMATONE_RELTOL) : "3e-5"}]
 
 proc write_deck {path title body} {
@@ -36,12 +36,19 @@ proc ngspice {deck log} {
     return [ngspice_log $deck $log]
 }
 
+# Each log's analysis time, where the deck prints it, adds to analysis_seconds
+set analysis_seconds 0.0
+
 proc ngspice_log {deck log} {
+    global analysis_seconds
     set file [open $log]
     set text [read $file]
     close $file
     if {[regexp -line {^(Error|ERROR).*$|simulation\(s\) aborted|Timestep too small} $text found]} {
         error "ngspice failed in $deck: $found"
+    }
+    foreach {- seconds} [regexp -all -inline {Total analysis time \(seconds\) = (\S+)} $text] {
+        set analysis_seconds [expr {$analysis_seconds + $seconds}]
     }
     return $text
 }
@@ -226,3 +233,260 @@ let f2 = 40 / (b2 - a2)
 print f1 f2
 }]
 }
+
+# ---------------------------------------------------------------------------
+# VCO2 at its lock point
+# ---------------------------------------------------------------------------
+# Both tanks in the tank fixture with VCO1 at the bottom of its window, about
+# 60 MHz below VCO2's lock point, so that the tanks do not pull each other
+# while f2 is counted. The bank bias taps dip as the tanks start and settle
+# over some 0.4 us, so f2 drifts down by about 0.5 MHz after 100 ns. Every
+# figure is therefore read at the same time after the start, f2 over 40
+# cycles from 100 ns. The runs take reltol 1e-4, as bench pll does; against
+# 3e-5 they read f2 0.4 MHz lower, Kvco 0.3% lower and cvar 0.6% higher
+# (typ).
+
+set lock_reltol 1e-4
+
+# A 1 fF coupling of a 1 V edge onto each tank, some ten times the tank's
+# thermal noise. Without it the tanks start from numerical noise, some
+# 25 to 32 ns into the run, and that start moved cvar by 3% between two runs
+# that differed only in the nodes they saved (slow_cold).
+proc tank_kick {at} {
+    return "\nvkick kick 0 pulse(0 1 $at 1n 1n 5n 1)\nckick1 kick t1p 1f\nckick2 kick t2p 1f\n"
+}
+
+# f2 on a staircase of vctrl in one run: a quarter of the window while the
+# tanks start from a kick, then the middle, three quarters and the top of
+# the window, 35 ns each. vvar lags a step by some 25 mV when it is counted,
+# so each level is read at its mean vvar. The bank bias taps also follow vvar
+# by about 4% and settle over 0.4 us (doc/failures.rst 8.1), so the levels
+# read f2 off the curve of the runs from rest, the more the further they lie
+# from the first. The staircase therefore only places the runs of vco2_lock.
+# Returns the mean vvar and f2 of each level over its last 12 cycles.
+proc vco2_staircase {} {
+    global dir vdd lock_reltol
+    set levels {}
+    foreach fraction {0.25 0.5 0.75 1.0} {
+        lappend levels [expr {0.25 + $fraction * ($vdd - 0.5)}]
+    }
+    set points "0 [lindex $levels 0]"
+    set counts {40e-9}
+    set t 55e-9
+    foreach v [lrange $levels 1 end] {
+        append points [format " %.4e %s %.4e %s" $t [lindex $points end] [expr {$t + 1e-9}] $v]
+        lappend counts [expr {$t + 20e-9}]
+        set t [expr {$t + 35e-9}]
+    }
+    set body [tank_fixture 0.25 "pwl($points)"]
+    append body [tank_kick 1n]
+    append body [string map [list @RELTOL@ $lock_reltol @STOP@ $t] {
+.control
+set num_threads=1
+save t2p t2n xv2.vvar
+option reltol=@RELTOL@
+tran 10p @STOP@ 0 10p
+let d2 = v(t2p) - v(t2n)
+}]
+    set k 0
+    foreach start $counts {
+        append body [string map [list @K@ $k @T@ $start] {
+meas tran a@K@ when d2=0 rise=1 td=@T@
+meas tran b@K@ when d2=0 rise=13 td=@T@
+meas tran vvar@K@ avg xv2.vvar from=a@K@ to=b@K@
+let f@K@ = 12 / (b@K@ - a@K@)
+print f@K@ vvar@K@
+}]
+        incr k
+    }
+    append body "rusage time\n.endc\n"
+    write_deck $dir/vco2_steps.sp "vco2 on a staircase of vctrl" $body
+    set text [ngspice $dir/vco2_steps.sp $dir/vco2_steps.log]
+    set result {}
+    for {set k 0} {$k < [llength $counts]} {incr k} {
+        lappend result [value $text vvar$k] [value $text f$k]
+    }
+    return $result
+}
+
+# Quadratic through the three points nearest a target frequency. Returns the
+# voltage at the target and the slope there.
+proc quadratic_root {points target} {
+    set sorted [lsort -real -index 1 [lmap {v f} $points { list $v [expr {abs($f - $target)}] $f }]]
+    lassign [lmap point [lrange $sorted 0 2] { lindex $point 0 }] x0 x1 x2
+    lassign [lmap point [lrange $sorted 0 2] { lindex $point 2 }] y0 y1 y2
+    set d01 [expr {($y1 - $y0) / ($x1 - $x0)}]
+    set d12 [expr {($y2 - $y1) / ($x2 - $x1)}]
+    set a [expr {($d12 - $d01) / ($x2 - $x0)}]
+    set b [expr {$d01 - $a * ($x0 + $x1)}]
+    set c [expr {$y0 - $a * $x0 * $x0 - $b * $x0}]
+    if {abs($a) < 1e-9 * abs($b)} {
+        set root [expr {($target - $c) / $b}]
+    } else {
+        set discriminant [expr {$b * $b - 4 * $a * ($c - $target)}]
+        if {$discriminant < 0} { error "no crossing of [expr {$target / 1e6}] MHz near $x0 V" }
+        set root1 [expr {(-$b + sqrt($discriminant)) / (2 * $a)}]
+        set root2 [expr {(-$b - sqrt($discriminant)) / (2 * $a)}]
+        set root [expr {abs($root1 - $x0) < abs($root2 - $x0) ? $root1 : $root2}]
+    }
+    return [list $root [expr {2 * $a * $root + $b}]]
+}
+
+# f2 over 40 cycles from 100 ns after the operating point, the tanks kicked
+# at 10 ns, and with ramp set the mean current of a 20 mV ramp of vctrl from
+# 150 to 250 ns, which gives the varactor capacitance that the filter sees.
+# The current that the taps draw as they settle from the start falls from
+# about 100 to 15 nA over the ramp's windows and adds some 0.4 pF to cvar
+# (typ); the loop model's fit of a settled hold reads 4.1 pF (doc/model.rst).
+proc vco2_point_deck {name vctrl {ramp 0}} {
+    global dir lock_reltol
+    if {$ramp} {
+        set source "pwl(0 $vctrl 150n $vctrl 250n [expr {$vctrl + 0.02}])"
+        set stop 250n
+        set capacitance {
+meas tran ibase avg vctl#branch from=100n to=150n
+meas tran iramp avg vctl#branch from=170n to=250n
+let cvar = -(iramp - ibase) / (0.02 / 100n)
+print cvar}
+    } else {
+        set source $vctrl
+        set stop 150n
+        set capacitance ""
+    }
+    set body [tank_fixture 0.25 $source]
+    append body [tank_kick 10n]
+    append body [string map [list @RELTOL@ $lock_reltol @STOP@ $stop @C@ $capacitance] {
+.control
+set num_threads=1
+save t2p t2n vctl#branch
+option reltol=@RELTOL@
+tran 10p @STOP@ 0 10p
+let d2 = v(t2p) - v(t2n)
+meas tran a2 when d2=0 rise=1 td=100n
+meas tran b2 when d2=0 rise=41 td=100n
+let f2 = 40 / (b2 - a2)
+print f2
+@C@
+rusage time
+.endc
+}]
+    write_deck $dir/$name.sp "vco2 from rest at $vctrl V" $body
+    return $dir/$name.sp
+}
+
+# Lock point, Kvco and varactor capacitance of VCO2 for a frequency, from
+# runs from rest. Two 30 mV either side of the staircase's estimate, side by
+# side, place the lock point, and a third there carries the ramp, since cvar
+# varies by up to 10 pF/V. The lock point and Kvco come from the quadratic
+# through the three, whose slope at the lock point is the slope over +-30 mV
+# about it. A step of vctrl in a running tank would read Kvco some 4% low
+# while the taps follow it.
+proc vco2_lock {f_lock} {
+    global dir vdd
+    lassign [quadratic_root [vco2_staircase] $f_lock] v_guess
+    set v_guess [expr {min($vdd - 0.28, max(0.28, $v_guess))}]
+
+    set runs {}
+    foreach {name offset} {vco2_down -0.03 vco2_up 0.03} {
+        set v [expr {$v_guess + $offset}]
+        set deck [vco2_point_deck $name $v]
+        lappend runs $v $deck $name [ngspice_start $deck $dir/$name.log]
+    }
+    set points {}
+    foreach {v deck name channel} $runs {
+        lappend points $v [value [ngspice_wait $channel $deck $dir/$name.log] f2]
+    }
+    lassign $points v_down f_down v_up f_up
+    set v_centre [expr {$v_down + ($f_lock - $f_down) * ($v_up - $v_down) / ($f_up - $f_down)}]
+    set v_centre [expr {min($vdd - 0.25, max(0.25, $v_centre))}]
+
+    set text [ngspice [vco2_point_deck vco2_lock $v_centre 1] $dir/vco2_lock.log]
+    lappend points $v_centre [value $text f2]
+    set c_var [value $text cvar]
+
+    lassign [quadratic_root $points $f_lock] v_lock kvco
+    if {$v_lock < 0.25 || $v_lock > $vdd - 0.25} {
+        error "VCO2 does not reach $f_lock Hz inside the tuning window (f2 from rest: $points)"
+    }
+    return [list $v_lock $kvco $c_var $v_guess]
+}
+
+# ---------------------------------------------------------------------------
+# Pump and filter seen from vctrl
+# ---------------------------------------------------------------------------
+
+# VCO2's pin as drawn: its series resistor, read from the netlist, between
+# vctrl and vvar
+proc vtune_resistor {} {
+    global netlist
+    set file [open $netlist]
+    set lines [split [read $file] \n]
+    close $file
+    set in_vco 0
+    foreach line $lines {
+        if {[regexp -nocase {^\.subckt\s+vco\s} $line]} { set in_vco 1 }
+        if {[regexp -nocase {^\.ends} $line]} { set in_vco 0 }
+        if {$in_vco && [regexp -nocase {^x\S*\s+vtune\s+(\S+)\s+\S+\s+rppd\s+(.*)$} $line -> - sizes]} {
+            return "xriso vctrl vvar 0 rppd $sizes"
+        }
+    }
+    error "no rppd in series with the vtune pin of vco"
+}
+
+# Pump and filter with the varactors as their capacitance behind the pin's
+# series resistor. acq is overdriven through 100 ohm, since the gear timer
+# holds it low when no slip comes. hold ties vctrl to the source vhold.
+proc filter_deck {acq v c_var hold control} {
+    global vdd
+    set acq_level [expr {$acq ? $vdd : 0}]
+    return [string map [list @VDD@ $vdd @V@ $v @C@ $c_var @A@ $acq_level @RISO@ [vtune_resistor] \
+        @HOLD@ $hold @CONTROL@ $control] {
+vdd   vdd 0 @VDD@
+iib   vdd ib 25u
+vup   up  0 0
+vupb  upb 0 @VDD@
+vdn   dn  0 0
+vdnb  dnb 0 @VDD@
+vsu   su  0 0
+vsd   sd  0 0
+vpre  pre 0 0
+xcp   vdd 0 ib up upb dn dnb su sd vctrl aid acq gear chargepump
+xlf   vdd 0 pre vctrl aid acq gear loopfilter
+vacq  acqs 0 @A@
+racq  acqs acq 100
+@RISO@
+cvar  vvar  0 @C@
+vhold hold 0 @V@
+@HOLD@
+iac   0 vctrl dc 0 ac 1
+.control
+set num_threads=1
+@CONTROL@
+rusage time
+.endc
+}]
+}
+
+# Up and down currents of the pump steered fully, vctrl held at v through
+# 1 ohm
+proc pump_currents {acq v c_var} {
+    global dir vdd
+    set deck $dir/pump_$acq.sp
+    write_deck $deck "pump currents" [filter_deck $acq $v $c_var {rhold hold vctrl 1} [string map [list @VDD@ $vdd] {
+alter vup dc=@VDD@
+alter vupb dc=0
+op
+let iup = i(vhold)
+print iup
+alter vup dc=0
+alter vupb dc=@VDD@
+alter vdn dc=@VDD@
+alter vdnb dc=0
+op
+let idn = -i(vhold)
+print idn
+}]]
+    set text [ngspice $deck $dir/pump_$acq.log]
+    return [list [value $text iup] [value $text idn]]
+}
+

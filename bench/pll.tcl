@@ -20,7 +20,7 @@ set step [expr {[info exists env(AMATONE_STEP)] ? $env(AMATONE_STEP) : "10p"}]
 set lockdet_view [expr {[info exists env(AMATONE_LOCKDET)] ? $env(AMATONE_LOCKDET) : "cosim"}]
 
 # The whole circuit runs at reltol 1e-4, at about half the CPU time of 3e-5.
-# VCO2's pin then draws an integration artefact of some 50 nA (bench loop,
+# VCO2's pin then draws an integration artefact of some 50 nA (bench ripple,
 # vctrl_pin_coarse_na), which raises tank2's +-10 MHz lines. The spur at
 # 2f2-f1 is set as much by +-20 MHz lines on both tanks, which do not move
 # between 10 and 5 ps (doc/failures.rst, 1.10); the 5 ps run reads it 1 dB

@@ -1,6 +1,6 @@
 vco tuning range, start-up, Kvco, swing and vtune load of both loadings
 * ---------------------------------------------------------------------------
-* vco.sp    tuning sweep and lock-point run of VCO1 and VCO2
+* vco.sp    tuning range and lock-point run of VCO1 and VCO2
 * ---------------------------------------------------------------------------
 
 .include ../cells/coil.sp
@@ -12,7 +12,7 @@ vco tuning range, start-up, Kvco, swing and vtune load of both loadings
 * Each oscillator has its own supply so that idd is one VCO's current. The
 * bias and the blocks on the tanks share a third. The control block sets the
 * pulses to a step from 0 V for the start-up run, and to a constant vdd for
-* the sweep, which then starts from the operating point.
+* the other runs, which then start from the operating point.
 
 vsup1   vsrc1  0      pulse(0 {vdd} 0 10n 10n 1 2)
 rsup1   vsrc1  vddl1  0.5
@@ -37,14 +37,15 @@ xbias   vdd3   0      iref   ib_vco1 ib_vco2 ib_mixer ib_limiter ib_pump
 * ---------------------------------------------------------------------------
 * Control voltages
 * ---------------------------------------------------------------------------
-* Both through 10 kohm, the pin's source resistance. vstep adds 20 mV to VCO2 at 200 ns of the lock-point
-* run, for Kvco and the charge drawn by the vtune pin.
+* Both through 10 kohm, the pin's source resistance. vstep adds 20 mV to VCO2
+* at 150 ns of the lock-point run, for Kvco and the charge drawn by the vtune
+* pin.
 
 vtune1  vtsrc1 0      0.6
 rtune1  vtsrc1 vtune1 10k
 
 vtune2  vtsrc2 0      0.6
-vstep2  vtstep vtsrc2 pwl(0 0 200n 0 201n 20m)
+vstep2  vtstep vtsrc2 pwl(0 0 150n 0 151n 20m)
 rtune2  vtstep vtune2 10k
 
 * ---------------------------------------------------------------------------
@@ -98,14 +99,17 @@ save xvco1.g1p xvco1.g1n xvco1.g2p xvco1.g2n xvco1.g3p xvco1.g3n xvco1.g4p xvco1
 save xvco2.g1p xvco2.g1n xvco2.g2p xvco2.g2n xvco2.g3p xvco2.g3n xvco2.g4p xvco2.g4n
 
 * ---------------------------------------------------------------------------
-* Tuning sweep
+* Range points
 * ---------------------------------------------------------------------------
-* Nine points across the window 0.25 V to vdd - 0.25 V and one at vdd, each
-* from the operating point at full supply. The oscillation draws about 0.1 pC
-* out of the varactor channels as it starts, which through 10 kohm would hold
-* vtune some 25 mV high for 300 ns. The sweep and the lock-point run therefore
-* drive vtune through 10 ohm. The tuning curve has no DC current to depend on
-* the source resistance.
+* Both ends of the window 0.25 V to vdd - 0.25 V, its middle and vdd, each
+* from the operating point at full supply. The oscillation draws about
+* 0.1 pC out of the varactor channels as it starts, which through 10 kohm
+* would hold vtune some 25 mV high for 300 ns, so these runs and the
+* lock-point run drive vtune through 10 ohm. The tuning curve has no DC
+* current to depend on the source resistance. Each frequency is counted over
+* 20 cycles from 80 ns. The bank bias taps are still settling from the start
+* there, and the count reads up to 0.35 MHz above that over 30 cycles from
+* 110 ns (bench tuning, middle of the window, at the four corners).
 
 alter rtune1 = 10
 alter rtune2 = 10
@@ -113,13 +117,17 @@ alter @vsup1[pulse] = [ $&vdd $&vdd 0 10n 10n 1 2 ]
 alter @vsup2[pulse] = [ $&vdd $&vdd 0 10n 10n 1 2 ]
 alter @vsup3[pulse] = [ $&vdd $&vdd 0 10n 10n 1 2 ]
 
-let npoint = 10
-let vsweep = vector(npoint) * 0
-let fsweep1 = vector(npoint) * 0
-let fsweep2 = vector(npoint) * 0
-let vstep = (vdd - 0.5) / 8
+let npoint = 4
+let vpoint = vector(npoint)
+let vpoint[0] = 0.25
+let vpoint[1] = vdd / 2
+let vpoint[2] = vdd - 0.25
+let vpoint[3] = vdd
+let fpoint1 = vector(npoint) * 0
+let fpoint2 = vector(npoint) * 0
 
 * figures of the later runs, kept in the constant plot
+let lock_v = 0
 let kvco_mhz_v = 0
 let swing_vpk = 0
 let swing1_vpk = 0
@@ -130,31 +138,27 @@ let oxide2_v = 0
 
 let k = 0
 while k < npoint
-  let vnow = 0.25 + k * vstep
-  if k = npoint - 1
-    let vnow = vdd
-  end
+  let vnow = vpoint[k]
   alter vtune1 dc = vnow
   alter vtune2 dc = vnow
-  tran 10p 150n 100n 10p
+  tran 10p 105n 70n 10p
 
   let vd1 = v(tank1p) - v(tank1n)
   let vd2 = v(tank2p) - v(tank2n)
   let ta = 0
   let tb = 0
-  meas tran ta when vd1=0 rise=1 td=110n
-  meas tran tb when vd1=0 rise=31 td=110n
-  let fnow1 = 30 / (tb - ta) / 1e9
+  meas tran ta when vd1=0 rise=1 td=80n
+  meas tran tb when vd1=0 rise=21 td=80n
+  let fnow1 = 20 / (tb - ta) / 1e9
   let ta = 0
   let tb = 0
-  meas tran ta when vd2=0 rise=1 td=110n
-  meas tran tb when vd2=0 rise=31 td=110n
-  let fnow2 = 30 / (tb - ta) / 1e9
+  meas tran ta when vd2=0 rise=1 td=80n
+  meas tran tb when vd2=0 rise=21 td=80n
+  let fnow2 = 20 / (tb - ta) / 1e9
 
-  let vsweep[k] = vnow
-  let fsweep1[k] = fnow1
-  let fsweep2[k] = fnow2
-  echo "sweep vtune $&vnow V  vco1 $&fnow1 GHz  vco2 $&fnow2 GHz"
+  let fpoint1[k] = fnow1
+  let fpoint2[k] = fnow2
+  echo "point vtune $&vnow V  vco1 $&fnow1 GHz  vco2 $&fnow2 GHz"
   destroy all
   let k = k + 1
 end
@@ -162,24 +166,26 @@ end
 * ---------------------------------------------------------------------------
 * Range figures
 * ---------------------------------------------------------------------------
+* Lowest and highest of the three points inside the window, worse of the two
+* loadings
 
-let fmin1 = fsweep1[0]
-let fmin2 = fsweep2[0]
-let fmax1 = fsweep1[0]
-let fmax2 = fsweep2[0]
+let fmin1 = fpoint1[0]
+let fmin2 = fpoint2[0]
+let fmax1 = fpoint1[0]
+let fmax2 = fpoint2[0]
 let k = 1
 while k < npoint - 1
-  if fsweep1[k] < fmin1
-    let fmin1 = fsweep1[k]
+  if fpoint1[k] < fmin1
+    let fmin1 = fpoint1[k]
   end
-  if fsweep2[k] < fmin2
-    let fmin2 = fsweep2[k]
+  if fpoint2[k] < fmin2
+    let fmin2 = fpoint2[k]
   end
-  if fsweep1[k] > fmax1
-    let fmax1 = fsweep1[k]
+  if fpoint1[k] > fmax1
+    let fmax1 = fpoint1[k]
   end
-  if fsweep2[k] > fmax2
-    let fmax2 = fsweep2[k]
+  if fpoint2[k] > fmax2
+    let fmax2 = fpoint2[k]
   end
   let k = k + 1
 end
@@ -192,90 +198,134 @@ let fmax_ghz = fmax1
 if fmax2 < fmax1
   let fmax_ghz = fmax2
 end
-let f_vdd_ghz = fsweep1[npoint - 1]
-if fsweep2[npoint - 1] > f_vdd_ghz
-  let f_vdd_ghz = fsweep2[npoint - 1]
+let f_vdd_ghz = fpoint1[npoint - 1]
+if fpoint2[npoint - 1] > f_vdd_ghz
+  let f_vdd_ghz = fpoint2[npoint - 1]
 end
 
 * ---------------------------------------------------------------------------
 * Lock point
 * ---------------------------------------------------------------------------
 * vtune of each oscillator at its tone in the loop, VCO1 at 0.99 GHz and VCO2
-* at 1.00 GHz, interpolated on the sweep. Where the tone lies outside the
-* window the nearer end is taken.
+* at 1.00 GHz, by bisection on the cubic through the four points. Where the
+* tone lies outside the window the nearer end is taken.
 
-let vlock1 = 0.25
-let vlock = 0.25
-if fsweep1[npoint - 2] < 0.99
-  let vlock1 = vsweep[npoint - 2]
-end
-if fsweep2[npoint - 2] < 1
-  let vlock = vsweep[npoint - 2]
-end
-let k = 0
-while k < npoint - 2
-  if fsweep1[k] <= 0.99
-    if fsweep1[k + 1] > 0.99
-      let vlock1 = vsweep[k] + (0.99 - fsweep1[k]) * vstep / (fsweep1[k + 1] - fsweep1[k])
+let v0 = vpoint[0]
+let v1 = vpoint[1]
+let v2 = vpoint[2]
+let v3 = vpoint[3]
+let vlock1 = 0
+let vlock = 0
+foreach osc 1 2
+  if $osc = 1
+    let fp = fpoint1
+    let target = 0.99
+  else
+    let fp = fpoint2
+    let target = 1
+  end
+  let w0 = fp[0] / ((v0 - v1) * (v0 - v2) * (v0 - v3))
+  let w1 = fp[1] / ((v1 - v0) * (v1 - v2) * (v1 - v3))
+  let w2 = fp[2] / ((v2 - v0) * (v2 - v1) * (v2 - v3))
+  let w3 = fp[3] / ((v3 - v0) * (v3 - v1) * (v3 - v2))
+  let lo = v0
+  let hi = v2
+  let x = lo
+  if fp[0] < target
+    let x = hi
+    if fp[2] > target
+      let k = 0
+      while k < 24
+        let x = (lo + hi) / 2
+        let px = w0 * (x - v1) * (x - v2) * (x - v3) + w1 * (x - v0) * (x - v2) * (x - v3) + w2 * (x - v0) * (x - v1) * (x - v3) + w3 * (x - v0) * (x - v1) * (x - v2)
+        if px < target
+          let lo = x
+        else
+          let hi = x
+        end
+        let k = k + 1
+      end
     end
   end
-  if fsweep2[k] <= 1
-    if fsweep2[k + 1] > 1
-      let vlock = vsweep[k] + (1 - fsweep2[k]) * vstep / (fsweep2[k + 1] - fsweep2[k])
-    end
+  if $osc = 1
+    let vlock1 = x
+  else
+    let vlock = x
   end
-  let k = k + 1
 end
-let lock_v = vlock
 echo "lock point vtune1 $&vlock1 V  vtune2 $&vlock V"
 
 * ---------------------------------------------------------------------------
 * Lock-point run
 * ---------------------------------------------------------------------------
 * Both oscillators at their lock points, 10 MHz apart as in the loop, from
-* the operating point. VCO2 gets the 20 mV step at 200 ns. Each frequency is
-* counted over 100 cycles, one period of the beat, so that the pulling
-* between the tanks averages out of Kvco.
+* the operating point. VCO2 gets the 20 mV step at 150 ns. Each frequency is
+* counted over 50 cycles, half a period of the beat, over which the pulling
+* between the tanks moves it by about 0.02 MHz. Both tanks drift down alike,
+* by about 0.4 MHz between 100 and 300 ns, as their bank bias taps settle from
+* the start, so VCO1, which takes no step, gives the drift that Kvco leaves
+* out. Read without it, Kvco came out 226 MHz/V at typ with 100-cycle windows
+* at 95 and 290 ns, and 219 to 231 with other windows.
 
 alter vtune1 dc = vlock1
 alter vtune2 dc = vlock
-tran 10p 400n 0 10p
+tran 10p 275n 0 10p
 
 let vd1 = v(tank1p) - v(tank1n)
 let vd2 = v(tank2p) - v(tank2n)
 
 let top = 0
 let bottom = 0
-meas tran top max vd2 from=100n to=195n
-meas tran bottom min vd2 from=100n to=195n
+meas tran top max vd2 from=100n to=145n
+meas tran bottom min vd2 from=100n to=145n
 let swing_vpk[0] = (top - bottom) / 2
 let top = 0
 let bottom = 0
-meas tran top max vd1 from=100n to=195n
-meas tran bottom min vd1 from=100n to=195n
+meas tran top max vd1 from=100n to=145n
+meas tran bottom min vd1 from=100n to=145n
 let swing1_vpk[0] = (top - bottom) / 2
 
-* Kvco from the frequency before and after the step
+* Kvco from the frequencies before and 70 ns after the step
 let ta = 0
 let tb = 0
 meas tran ta when vd2=0 rise=1 td=95n
-meas tran tb when vd2=0 rise=101 td=95n
-let fbefore = 100 / (tb - ta)
+meas tran tb when vd2=0 rise=51 td=95n
+let f2before = 50 / (tb - ta)
 let ta = 0
 let tb = 0
-meas tran ta when vd2=0 rise=1 td=290n
-meas tran tb when vd2=0 rise=101 td=290n
-let fafter = 100 / (tb - ta)
-let kvco_mhz_v[0] = (fafter - fbefore) / 0.02 / 1e6
+meas tran ta when vd2=0 rise=1 td=220n
+meas tran tb when vd2=0 rise=51 td=220n
+let f2after = 50 / (tb - ta)
+let ta = 0
+let tb = 0
+meas tran ta when vd1=0 rise=1 td=95n
+meas tran tb when vd1=0 rise=51 td=95n
+let f1before = 50 / (tb - ta)
+let ta = 0
+let tb = 0
+meas tran ta when vd1=0 rise=1 td=220n
+meas tran tb when vd1=0 rise=51 td=220n
+let f1after = 50 / (tb - ta)
+let kvco_mhz_v[0] = ((f2after - f2before) - (f1after - f1before)) / 0.02 / 1e6
 
-* charge into the vtune pin of VCO2 over the step
+* VCO2's lock point, moved by its frequency before the step where it lies
+* inside the window. The cubic places it within 15 mV (against the nine-point
+* sweep of bench tuning at the four corners), and this within 2 mV.
+let lock_v[0] = vlock
+if vlock > v0
+  if vlock < v2
+    let lock_v[0] = vlock + (1e9 - f2before) / (kvco_mhz_v * 1e6)
+  end
+end
+
+* charge into the vtune pin of VCO2 over 125 ns after the step
 let charge = 0
-meas tran charge integ i(vstep2) from=195n to=395n
+meas tran charge integ i(vstep2) from=145n to=275n
 let cvtune_pf[0] = abs(charge) / 0.02 * 1e12
 
 * supply current of VCO2
 let isupply = 0
-meas tran isupply avg i(vsup2) from=100n to=195n
+meas tran isupply avg i(vsup2) from=100n to=145n
 let idd_ma[0] = abs(isupply) * 1e3
 
 * gate oxide
@@ -290,14 +340,14 @@ foreach k 1 2
 
   let dv = abs(v($tankp) - v($tankn))
   let peak = 0
-  meas tran peak max dv from=100n to=400n
+  meas tran peak max dv from=100n to=275n
   let worst = peak
 
   foreach side $tankp $tankn
     foreach node tail vfix
       let dv = abs(v($side) - v(xvco{$k}.$node))
       let peak = 0
-      meas tran peak max dv from=100n to=400n
+      meas tran peak max dv from=100n to=275n
       if peak > worst
         let worst = peak
       end
@@ -307,7 +357,7 @@ foreach k 1 2
   foreach gate g1p g1n g2p g2n g3p g3n g4p g4n
     let dv = abs(v(xvco{$k}.$gate) - v(xvco{$k}.vvar))
     let peak = 0
-    meas tran peak max dv from=100n to=400n
+    meas tran peak max dv from=100n to=275n
     if peak > worst
       let worst = peak
     end
@@ -324,29 +374,31 @@ end
 * Start-up run
 * ---------------------------------------------------------------------------
 * Supply ramp from 0 V in 10 ns, both oscillators at the lock point. The
-* settled amplitude is taken at 150 to 200 ns.
+* settled amplitude is taken at 110 to 150 ns. The amplitude overshoots by
+* about 12% after the start and is still 1% high there, which moves the
+* start-up time by under 0.05 ns (typ, against 150 to 200 ns).
 
 alter rtune1 = 10k
 alter rtune2 = 10k
 alter @vsup1[pulse] = [ 0 $&vdd 0 10n 10n 1 2 ]
 alter @vsup2[pulse] = [ 0 $&vdd 0 10n 10n 1 2 ]
 alter @vsup3[pulse] = [ 0 $&vdd 0 10n 10n 1 2 ]
-tran 10p 200n 0 10p
+tran 10p 150n 0 10p
 
 let vd1 = v(tank1p) - v(tank1n)
 let vd2 = v(tank2p) - v(tank2n)
 
 let top = 0
 let bottom = 0
-meas tran top max vd1 from=150n to=200n
-meas tran bottom min vd1 from=150n to=200n
+meas tran top max vd1 from=110n to=150n
+meas tran bottom min vd1 from=110n to=150n
 let level = 0.45 * (top - bottom)
 let tup1 = 0
 meas tran tup1 when vd1=level cross=1
 let top = 0
 let bottom = 0
-meas tran top max vd2 from=150n to=200n
-meas tran bottom min vd2 from=150n to=200n
+meas tran top max vd2 from=110n to=150n
+meas tran bottom min vd2 from=110n to=150n
 let level = 0.45 * (top - bottom)
 let tup2 = 0
 meas tran tup2 when vd2=level cross=1
@@ -354,6 +406,7 @@ let startup_ns = tup1 * 1e9
 if tup2 > tup1
   let startup_ns = tup2 * 1e9
 end
+rusage time
 
 * ---------------------------------------------------------------------------
 * Figures

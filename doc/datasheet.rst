@@ -451,15 +451,16 @@ Both VCOs carry the same circuit with different loads. VCO1 drives the
 mixer's LO pair and the combiner, and VCO2 the mixer's RF input on tank2p and
 the combiner. The curves of both at the four corners are shown in the
 following figure, with the band of 0.97 to 1.03 GHz that each must cover
-(bench vco, CI run of signoff/amatone.toml, sweep points printed in
-spec/vco/CORNER/run.log). The lower panel gives the frequency of VCO2 less
-that of VCO1 at the same vtune.
+(design bench tuning, `make tuning`, run build/sim/tuning, sweep points
+printed in spec/tuning/CORNER/run.log). The lower panel gives the frequency
+of VCO2 less that of VCO1 at the same vtune.
 
 .. image:: tuning_curves.png
    :alt: VCO1 and VCO2 frequency against vtune at four corners
 
-The lock points interpolated on these curves are given in the following
-table (bench vco, CI run of signoff/amatone.toml).
+The lock points interpolated on these curves (bench tuning, same run) and
+Kvco at the lock point (bench vco, runs build/sim/vco-CORNER) are given in
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -481,16 +482,21 @@ table (bench vco, CI run of signoff/amatone.toml).
      - 0.426
      - 0.850
    * - Kvco at the lock point, VCO2 (MHz/V)
-     - 225.9
-     - 221.8
-     - 240.4
-     - 193.0
+     - 241.1
+     - 233.4
+     - 255.2
+     - 198.1
 
-Bench vco steps vtune by 20 mV and counts 100 cycles with the other tank
-10 MHz away. Bench loop steps it by 30 mV either side and counts 40 cycles
-with VCO1 60 MHz away (doc/failures.rst, 3.2). Its Kvco of section 4 lies 6
-to 11 % above these figures, and the cause of the difference has not been
-run down. The phase-noise bench of section 10 reads 237.6 MHz/V at typ.
+Bench vco steps vtune by 20 mV in a running tank, with the other tank 10 MHz
+away, and counts 50 cycles before the step and 70 ns after it. Both tanks
+drift down by about 0.4 MHz over the first 300 ns as their bank bias taps
+settle from the start, so VCO1's drift over the same windows is taken out.
+Without that the drift took some 18 MHz/V off Kvco (226 against 244 MHz/V
+at typ with 100-cycle windows 195 ns apart). Bench loop runs VCO2 from rest
+at its lock point and 30 mV either side of it and counts 40 cycles with VCO1
+60 MHz away (doc/failures.rst, 3.2). Its Kvco of section 4 lies 3 to 6% above
+these figures, about what the taps take off a step while they follow vvar.
+The phase-noise bench of section 10 reads 237.6 MHz/V at typ.
 
 8. Combiner linearity
 =====================

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 """Writes the PNGs of doc/datasheet.rst, which are generated files.
 
-python3 doc/plots.py [--pll DIR] [--vco DIR] [--sweep DIR] [--supply DIR] [--noise DIR] [CURVE ...]
+python3 doc/plots.py [--pll DIR] [--tuning DIR] [--sweep DIR] [--supply DIR] [--noise DIR] [CURVE ...]
 python3 doc/plots.py PLL_RUN_DIR
 
 Each option overrides one entry of RUNS. A run folder that a curve needs and
@@ -29,12 +29,12 @@ import spectrum  # noqa: E402
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-# Folders relative to the project's root. vco holds one folder a corner, as
-# signoff run leaves them.
+# Folders relative to the project's root. tuning holds one folder a corner,
+# as make tuning leaves them.
 
 RUNS = {
     "pll":    "build/sim/pll-typ-vddt/spec/pll/typ",
-    "vco":    "build/signoff/amatone/spec/vco",
+    "tuning": "build/sim/tuning/spec/tuning",
     "sweep":  "build/sim/ds-combiner_sweep-typ/spec/combiner_sweep/typ",
     "supply": "build/sim/ds-supply-typ/spec/supply/typ",
     "noise":  "build/sim/ds-noise-typ/spec/noise/typ",
@@ -113,7 +113,7 @@ def spectrum_curve(run, out):
 
 
 # ---------------------------------------------------------------------------
-# Tuning curves, bench vco
+# Tuning curves, design bench tuning
 # ---------------------------------------------------------------------------
 
 SWEEP_LINE = re.compile(r"^sweep vtune (\S+) V\s+vco1 (\S+) GHz\s+vco2 (\S+) GHz")
@@ -137,7 +137,7 @@ def tuning_curves(run, out):
         axis.plot(vtune, vco2, "--", color=colour, linewidth=0.8, label=f"{corner}, VCO2")
         apart.plot(vtune, (vco2 - vco1) * 1e3, "-o", color=colour, markersize=3)
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Tuning curves of both loadings, bench vco (schematic)")
+    axis.set_title("Tuning curves of both loadings, bench tuning (schematic)")
     axis.grid(True)
     axis.legend(fontsize=7, ncol=2)
     apart.set_xlabel("vtune (V)")
@@ -239,7 +239,7 @@ def phase_noise(run, out):
 CURVES = {
     "lock":     ("pll", lock_curve, "lock_typ.png"),
     "spectrum": ("pll", spectrum_curve, "spectrum_typ.png"),
-    "tuning":   ("vco", tuning_curves, "tuning_curves.png"),
+    "tuning":   ("tuning", tuning_curves, "tuning_curves.png"),
     "im3":      ("sweep", combiner_im3, "combiner_im3_typ.png"),
     "supply":   ("supply", supply_current, "supply_typ.png"),
     "noise":    ("noise", phase_noise, "phase_noise_typ.png"),

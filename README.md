@@ -84,7 +84,8 @@ Other targets, each writing its runs under build/sim/:
 |---|---|
 | `make layout` | draws the combiner (layout/combiner.tcl), adds the resistors' EXTBlock and extracts it; `make gds` stops before the extraction |
 | `make bench BENCH=vco CORNER=slow_hot` | one bench at one corner |
-| `make beatpath`, `make gear`, `make pulling` | the design benches without a locked row, at `CORNER` |
+| `make beatpath`, `make gear`, `make pulling`, `make ripple` | the design benches without a locked row, at `CORNER` |
+| `make tuning` | the nine-point tuning sweep of both VCOs at the four corners (`TUNING_CORNERS`), which doc/plots.py draws |
 | `make pll5ps`, `make pll20ps` | the whole circuit at a 5 or 20 ps maximum step, at `CORNER` |
 | `make -j 3 phases CORNER=slow_cold` | the whole circuit with the preset released 25, 50 and 75 ns later in the reference period |
 | `make -j 2 crossings` | each block's shortest bench at the four crossings of bench/crossings.toml |
@@ -121,15 +122,15 @@ The benches of the locked rows are listed in the following table. Each is run by
 | Bench | Form | What it does |
 |---|---|---|
 | pll | bench/pll.tcl | trims vtune1 to 0.99 GHz within 1 MHz, runs the whole circuit for 3.7 us at a 10 ps maximum step and reltol 1e-4 with the preset released at 0.2 us and the lock detector co-simulated (d_cosim), and measures lock (which also requires valid high over the record), spacing, tones, spurs and supply power; beside it, the model's parameters from block runs of the corner, and the model's lock time against the transistors' |
-| vco | bench/vco.sp | sweeps vtune over 0.25 V to vdd - 0.25 V with both loadings (real mixer, limiter and combiner), start-up from a supply ramp, and the largest gate-oxide voltage in each VCO at the lock point |
+| vco | bench/vco.sp | both VCOs with both loadings (real mixer, limiter and combiner) at the ends and the middle of the window 0.25 V to vdd - 0.25 V and at vdd; at the lock point placed on those points, Kvco, swing, vtune load, supply current and the largest gate-oxide voltage in each VCO; start-up from a supply ramp |
 | combiner | bench/combiner.sp | drives both inputs through 50 ohm, trims to -30 dBm a tone, IM3 from meas/spectrum.py, ten mismatch samples a corner |
 | lockdet | bench/lockdet.tcl | the lock detector around the loop model (normal acquisition, a beat stuck at 9 MHz, a dead beat, the preset again after lock) and its reset test on the RTL and the mapped netlist, in Icarus, at one corner |
 | flow | bench/flow.tcl | the stock ORFS flow of the lock detector at the slow and fast corners with a 5% derate: router violations and the worst slack of each corner |
-| loop | bench/loop.tcl | Kvco and varactor capacitance of VCO2 at 1.00 GHz, VCO2's pin current while it oscillates, pump up and down currents across the tuning window, the filter's impedance with VCO2's pin resistor, phase margin with the half-period delay in both gears, and the PFD's miss window against the static up pulse |
+| loop | bench/loop.tcl | estimates VCO2's lock point at 1.00 GHz on a staircase of vctrl, then runs VCO2 from rest 30 mV either side of the estimate and at the lock point they give, for the lock point, Kvco and the varactor capacitance; pump up and down currents across the tuning window, the filter's impedance with VCO2's pin resistor, and phase margin with the half-period delay in both gears |
 
 signoff/combiner.toml judges the drawn combiner alone: DRC, LVS against cells/combiner.sp, and its IM3 row on the extraction. Four planted faults are patches in tests/faults/ that signoff applies to a copy: a wrong pump mirror ratio (caught by phase_margin; it also moves the model's lock time from 2.0 to 1.1 us at typ, make model-fault, doc/model.rst), swapped fixed capacitors in the VCO (caught by vco_fmin), a missing via in the combiner's layout (caught by LVS), and miss sampled on the reference edge in the lock detector (caught by lockdet_bench).
 
-Spacing and lock time come from meas/spacing.py (interpolated zero crossings, 200 ns windows sliding by 100 ns), tones and spurs from meas/spectrum.py (cubic resampling and a Blackman-Harris window). Both have pytest suites on synthetic cases in tests/cases/, and so have the model's parameter fits and record readers (model/fit.py, model/records.py, tests/test_model.py). The design benches beatpath (fb edges a beat cycle at 2, 10 and 120 MHz), gear (pump and filter around one slip) and pulling (both VCOs open loop 10 MHz apart, vctrl through the loop filter) carry no locked row. The datasheet, with the figures of every corner and the curves, is doc/datasheet.rst. The crossings and mismatch runs are given in doc/corners.rst, the review's findings in doc/design_review.rst and the failures met on the way in doc/failures.rst.
+Spacing and lock time come from meas/spacing.py (interpolated zero crossings, 200 ns windows sliding by 100 ns), tones and spurs from meas/spectrum.py (cubic resampling and a Blackman-Harris window). Both have pytest suites on synthetic cases in tests/cases/, and so have the model's parameter fits and record readers (model/fit.py, model/records.py, tests/test_model.py). The design benches beatpath (fb edges a beat cycle at 2, 10 and 120 MHz), gear (pump and filter around one slip), pulling (both VCOs open loop 10 MHz apart, vctrl through the loop filter), ripple (VCO2's pin current at its lock point at reltol 3e-5 and 1e-4, and the PFD's miss window against the static up pulse) and tuning (the nine-point tuning sweep of both VCOs) carry no locked row. The datasheet, with the figures of every corner and the curves, is doc/datasheet.rst. The crossings and mismatch runs are given in doc/corners.rst, the review's findings in doc/design_review.rst and the failures met on the way in doc/failures.rst.
 
 The datasheet's plots (doc/lock_typ.png, doc/spectrum_typ.png and the others that doc/datasheet.rst shows) are generated by doc/plots.py from the run folders named at its top or on its command line (it needs matplotlib), and doc/combiner_layout.png by doc/layout_png.py from the drawn GDS.
 
