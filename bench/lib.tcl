@@ -333,20 +333,22 @@ proc quadratic_root {points target} {
 }
 
 # f2 over 40 cycles from 100 ns after the operating point, the tanks kicked
-# at 10 ns, and with ramp set the mean current of a 20 mV ramp of vctrl from
-# 150 to 250 ns, which gives the varactor capacitance that the filter sees.
-# The current that the taps draw as they settle from the start falls from
-# about 100 to 15 nA over the ramp's windows and adds some 0.4 pF to cvar
-# (typ); the loop model's fit of a settled hold reads 4.1 pF (doc/model.rst).
+# at 10 ns, and with ramp set the charge of a 20 mV ramp of vctrl from 300 to
+# 400 ns, taken until 550 ns, which gives the capacitance that the filter
+# sees. The varactor node settles through the pin resistor with about 36 ns,
+# so the mean current over the ramp alone read 23% low. The ramp waits for
+# the charge that the channels release as the tank starts, 0.47 uA through
+# the pin at 125 ns, to die away; the taps' slower settling, some 15 nA, is
+# taken out with the mean before the ramp.
 proc vco2_point_deck {name vctrl {ramp 0}} {
     global dir lock_reltol
     if {$ramp} {
-        set source "pwl(0 $vctrl 150n $vctrl 250n [expr {$vctrl + 0.02}])"
-        set stop 250n
+        set source "pwl(0 $vctrl 300n $vctrl 400n [expr {$vctrl + 0.02}])"
+        set stop 550n
         set capacitance {
-meas tran ibase avg vctl#branch from=100n to=150n
-meas tran iramp avg vctl#branch from=170n to=250n
-let cvar = -(iramp - ibase) / (0.02 / 100n)
+meas tran ibase avg vctl#branch from=250n to=300n
+meas tran qramp integ vctl#branch from=300n to=550n
+let cvar = -(qramp - ibase * 250n) / 0.02
 print cvar}
     } else {
         set source $vctrl
