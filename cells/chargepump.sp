@@ -36,31 +36,49 @@ xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 .subckt chargepump vdd vss ibias up upb dn dnb slipup slipdn out aid acq gear
 
-* nmos references from the 25 uA input
-xnd   ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=5       ; 25 uA diode, five 5 uA fingers
-xnp   pd    ibias vss vss sg13_lv_nmos w=4u l=1u ng=5       ; 25 uA into the pmos diode
-xppd  pd    pd    vdd vdd sg13_lv_pmos w=8u l=1u ng=5       ; five 5 uA fingers
+* references from the 25 uA input
+* Low-voltage cascode mirrors. The input current sets the cascode gate
+* (ibias) and, 0.26 V lower through xrn, the mirror gate nb, so every
+* reference drain sits at the mirrors' own Vds of about 0.16 V. The pmos
+* reference does the same through xrp. A diode at Vgs left the quiet
+* mirrors 6 to 11% low against it.
+xrn   ibias nb    vss rppd w=0.5u l=20u b=0                 ; 10 kohm, mirror Vds near 0.16 V
+xnd   nr    nb    vss vss sg13_lv_nmos w=80u l=4u   ng=5    ; five 5 uA fingers
+xndc  nb    ibias nr  vss sg13_lv_nmos w=20u l=0.5u ng=5    ; five times xnca
+xnp   np    nb    vss vss sg13_lv_nmos w=80u l=4u   ng=5    ; 25 uA into the pmos reference
+xnpc  nc    ibias np  vss sg13_lv_nmos w=20u l=0.5u ng=5
+xrp   pd    nc    vss rppd w=0.5u l=15u b=0                 ; 7.8 kohm, mirror Vsd near 0.2 V
+xppd  pr    pd    vdd vdd sg13_lv_pmos w=80u l=2u   ng=5    ; five 5 uA fingers
+xppc  pd    nc    pr  vdd sg13_lv_pmos w=40u l=0.5u ng=5    ; five times xpca
 
-* cascode gate voltages from 5 uA stacks
-xnc0  nc    ibias vss vss sg13_lv_nmos w=0.8u l=1u ng=1     ; one finger, 5 uA
-xpcd  nc    nc    vdd vdd sg13_lv_pmos w=0.4u l=2u ng=1     ; low pmos cascode gate
-xpc0  pc    pd    vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1     ; one finger, 5 uA
-xncd  pc    pc    vss vss sg13_lv_nmos w=0.4u l=2u ng=1     ; high nmos cascode gate
+* aid and hold gates
+* Diodes of the former 0.8 and 1.6 um fingers at 5 uA, so the aid pump and
+* the hold bleed keep their currents. The capacitors hold these gates while
+* the aid's drains jump at a slip flag. Without them each flag carried 30%
+* more charge.
+xnf   nf    nb    vss vss sg13_lv_nmos w=16u l=4u   ng=1
+xnfc  pag   ibias nf  vss sg13_lv_nmos w=4u  l=0.5u ng=1
+xpag  pag   pag   vdd vdd sg13_lv_pmos w=1.6u l=1u  ng=1
+xpf   pf    pd    vdd vdd sg13_lv_pmos w=16u l=2u   ng=1
+xpfc  nag   nc    pf  vdd sg13_lv_pmos w=8u  l=0.5u ng=1
+xnag  nag   nag   vss vss sg13_lv_nmos w=0.8u l=1u  ng=1
+xcna  nag   vss   cap_cmim w=45u l=45u                       ; 3 pF
+xcpa  pag   vdd   cap_cmim w=45u l=45u                       ; 3 pF
 
 * sink, 5 uA always and 35 uA more in the gear
 * The gear current joins below the cascode. Through the 5 uA cascode it
 * pushed both mirrors into triode and gave 31 uA at slow_cold, and its output
 * resistance matters only in the quiet gear.
-xnm   ns    ibias vss vss sg13_lv_nmos w=0.8u l=1u ng=1     ; one finger
-xna1  na    ibias vss vss sg13_lv_nmos w=6.4u l=1u ng=8     ; eight fingers, 38 uA at slow_cold
+xnm   ns    nb    vss vss sg13_lv_nmos w=16u l=4u   ng=1    ; one finger, 64 um2 for matching
+xna1  na    nb    vss vss sg13_lv_nmos w=112u l=4u  ng=7    ; seven fingers at a higher Vds, 34 uA at slow_cold
 xnae  nsc   gearon na  vss sg13_lv_nmos w=2u    l=0.13u ng=1
-xnca  nsc   pc    ns  vss sg13_lv_nmos w=4u    l=0.5u ng=1
+xnca  nsc   ibias ns  vss sg13_lv_nmos w=4u    l=0.5u ng=1  ; small, its drain is charged at each steering edge
 xndo  out   dn    nsc vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 xndd  dump  dnb   nsc vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * source, matched to the sink
-xpm   ps    pd    vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1
-xpa1  pa    pd    vdd vdd sg13_lv_pmos w=12.8u l=1u ng=8
+xpm   ps    pd    vdd vdd sg13_lv_pmos w=16u l=2u   ng=1    ; one finger
+xpa1  pa    pd    vdd vdd sg13_lv_pmos w=112u l=2u  ng=7    ; seven fingers
 xpae  psc   gearoff pa vdd sg13_lv_pmos w=4u    l=0.13u ng=1
 xpca  psc   nc    ps  vdd sg13_lv_pmos w=8u    l=0.5u ng=1
 xpuo  out   upb   psc vdd sg13_lv_pmos w=1u    l=0.13u ng=1
@@ -71,9 +89,9 @@ xdmp  dump  dump  vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xdmn  dump  dump  vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * aid pump, 480 uA for each 17 ns slip flag, about 8 pC into C1
-xnaid nai   ibias vss vss sg13_lv_nmos w=76.8u l=1u ng=96   ; 96 fingers, 480 uA
+xnaid nai   nag   vss vss sg13_lv_nmos w=76.8u l=1u ng=96   ; 96 fingers, 480 uA
 xnaw  aid   slipdn nai vss sg13_lv_nmos w=10u l=0.13u ng=2
-xpaid pai   pd    vdd vdd sg13_lv_pmos w=153.6u l=1u ng=96
+xpaid pai   pag   vdd vdd sg13_lv_pmos w=153.6u l=1u ng=96
 xpaw  aid   slipupb pai vdd sg13_lv_pmos w=20u l=0.13u ng=4
 xisu  vdd vss slipup slipupb cp_inv
 
@@ -81,7 +99,7 @@ xisu  vdd vss slipup slipupb cp_inv
 * 1.3 us after the last slip
 xslp  vdd vss slipup slipdn anyb cp_nor2
 xph   hold  anyb  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xnh   hold  ibias vss vss sg13_lv_nmos w=0.3u l=2u ng=1     ; about 1 uA
+xnh   hold  nag   vss vss sg13_lv_nmos w=0.3u l=2u ng=1     ; about 1 uA
 xch   hold  vss   cap_cmim w=43u l=43u                       ; 2.8 pF
 xia   vdd vss hold  acqb0 cp_inv
 xib   vdd vss acqb0 acq   cp_inv
