@@ -14,13 +14,14 @@ set model_dir [file join $root model]
 # circuit (doc/failures.rst, 1.5).
 
 # One run of both tanks as loaded in the top level, with the beat path
-# running. vctrl is held at vdd while the tanks start, falls to 0.3 V below
-# the lock point within 120 ns, stays there for 20 ns and rises back to it
-# within 40 ns, much as in acquisition, and is then held for 860 ns, over
+# running. vctrl is held at vdd while the tanks start, falls to 0.15 V below
+# the lock point within 120 ns, stays there for 40 ns and rises back to it
+# within 20 ns, much as in acquisition, and is then held for 860 ns, over
 # which VCO2 drifts as its bank bias taps settle. The tuning table is read on
 # the varactor node, which lags vctrl by about 36 ns through the pin
-# resistor; with a swing of 0.15 V it never fell below the lock point at the
-# slow corners. The lock point is guessed as 40 mV above
+# resistor: without the 40 ns at the bottom it never fell below the lock
+# point at the slow corners, and a swing of 0.3 V disturbed the taps so far
+# that the table's fit grew tenfold worse (typ). The lock point is guessed as 40 mV above
 # vtune1, VCO1's trim, since the two VCOs are alike and 10 MHz apart.
 # After the hold vctrl ramps by 20 mV, whose charge gives the capacitance
 # at the pin, and vtune1 steps by 10 mV, which gives VCO1's slope. Both are
@@ -29,11 +30,11 @@ set model_dir [file join $root model]
 proc model_tank_run {vtune1} {
     global dir vdd
     set v_guess [expr {$vtune1 + 0.04}]
-    set v_low   [expr {max(0.05, $v_guess - 0.3)}]
+    set v_low   [expr {$v_guess - 0.15}]
     set ramp    [expr {$v_guess + 0.02}]
     set step    [expr {$vtune1 + 0.01}]
     set body [tank_fixture "pwl(0 $vtune1 1100n $vtune1 1101n $step)" \
-        "pwl(0 $vdd 60n $vdd 180n $v_low 200n $v_low 240n $v_guess 1100n $v_guess 1180n $ramp)" 0 10]
+        "pwl(0 $vdd 60n $vdd 180n $v_low 220n $v_low 240n $v_guess 1100n $v_guess 1180n $ramp)" 0 10]
     append body [string map [list @DIR@ $dir] {
 .control
 set num_threads=1

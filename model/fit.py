@@ -74,7 +74,12 @@ def lowpass(time, signal, lag):
 # varactors, which adds c_relax (k1 (v - LP_1) / t1 + k2 (v - LP_2) / t2) to
 # the pin's own DC current.
 
-SLOW_LAGS = (50e-9, 100e-9, 200e-9, 400e-9, 800e-9, 1600e-9)
+# No lag longer than the hold (810 ns in bench model's tank run): over the
+# hold such a lag is a straight drift, which the pin current's fit then
+# cannot tell from a DC current (1.6 us gave 35 nA and 13 pF of relaxing
+# charge at fast_cold, and a hand-over bump of -63 kHz against -40 kHz on
+# transistors).
+SLOW_LAGS = (50e-9, 100e-9, 200e-9, 400e-9, 800e-9)
 FAST_LAGS = np.arange(0.0, 20.5e-9, 0.5e-9)
 
 
