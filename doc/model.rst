@@ -44,7 +44,8 @@ in seconds.
      - up rises at each falling ref edge and dn at each falling fb edge; both
        clear reset_delay after the later one. An edge that finds its own
        output high raises slipup or slipdn for slip_width, unless that flag
-       is already high. miss rises when up or dn has been high for
+       is already high; an edge that finds its own output low ends that
+       flag at once, as the slip flip-flop samples it low. miss rises when up or dn has been high for
        miss_delay and falls with the last of them
    * - Main pump
      - i_cp = iup up - idn dn, with the quiet or gear currents, and at each

@@ -288,6 +288,9 @@ module amatone_model (input logic preset, output logic refclk, output logic fb, 
     was_busy = up || dn;
     if (up) slip(at, 1);
     else begin
+      // the slip flip-flop samples up low at this edge: its flag falls
+      // before the one-shot ends it
+      slipup = 0;
       up = 1;
       if (dn) reset_at = at + reset_delay;
     end
@@ -299,6 +302,7 @@ module amatone_model (input logic preset, output logic refclk, output logic fb, 
     was_busy = up || dn;
     if (dn) slip(at, 0);
     else begin
+      slipdn = 0;
       dn = 1;
       if (up) reset_at = at + reset_delay;
     end
