@@ -113,8 +113,18 @@ if {[regexp {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
 
 set measured [exec python3 $root/meas/spacing.py $dir/tanks.txt --release $release --start $record_from --stop $record_to --valid $dir/valid.txt --vdd $vdd]
 puts $measured
-puts [exec python3 $root/meas/spectrum.py $dir/rfout.txt --f1 0.99e9 --f2 1.00e9 --start $record_from --stop $record_to]
-puts [exec python3 $root/meas/lines.py $dir/tanks.txt $dir/loop.txt --f1 0.99e9 --f2 1.00e9 --start $record_from --stop $record_to]
+
+# The tones are sought where the tanks run over the record: under mismatch
+# the trim's fixture draws its own mismatch, and VCO1 may then run several
+# MHz from 0.99 GHz, beyond the search of a quarter of the spacing.
+if {![regexp -line {^tank1_mhz = (\S+)} $measured -> f_tank1] ||
+    ![regexp -line {^tank2_mhz = (\S+)} $measured -> f_tank2]} {
+    error "spacing.py printed no tank frequencies"
+}
+set f_tank1 [expr {$f_tank1 * 1e6}]
+set f_tank2 [expr {$f_tank2 * 1e6}]
+puts [exec python3 $root/meas/spectrum.py $dir/rfout.txt --f1 $f_tank1 --f2 $f_tank2 --start $record_from --stop $record_to]
+puts [exec python3 $root/meas/lines.py $dir/tanks.txt $dir/loop.txt --f1 $f_tank1 --f2 $f_tank2 --start $record_from --stop $record_to]
 
 # ---------------------------------------------------------------------------
 # Model against the transistors

@@ -97,7 +97,12 @@ def figures(time, first, second, release, record_start, record_stop, target=10e6
     if record_stop > time[-1] or record_start < time[0] or record_start >= record_stop:
         raise RecordError(f"record {record_start:g} to {record_stop:g} s lies outside the run")
     mean = spacing(edges1, edges2, record_start, record_stop)
+    at = np.array([record_start, record_stop])
     result = {
+        # each tank's mean frequency over the record, where the spectrum's
+        # tones are sought
+        "tank1_mhz": float(np.diff(phase(edges1, at))[0] / (record_stop - record_start)) / 1e6,
+        "tank2_mhz": float(np.diff(phase(edges2, at))[0] / (record_stop - record_start)) / 1e6,
         "spacing_mhz": mean / 1e6,
         "spacing_error_khz": abs(mean - target) / 1e3,
         "upper_side": int(mean > 0),

@@ -44,6 +44,19 @@ def test_figures(case):
         assert result["lock_time_us"] == pytest.approx(case["lock_time_us"], abs=1e-6)
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_tank_frequencies_over_the_record(swap):
+    # tank2's kick in the settling case has decayed to a few hertz by the
+    # record, so each tank reads its own frequency
+    case = next(case for case in SET["cases"] if case["name"] == "settling")
+    result = spacing.figures(*tanks(case, swap), RELEASE, START, STOP)
+    first, second = case["f1"], case["f1"] + case["offset"]
+    if swap:
+        first, second = second, first
+    assert result["tank1_mhz"] * 1e6 == pytest.approx(first, abs=2e3)
+    assert result["tank2_mhz"] * 1e6 == pytest.approx(second, abs=2e3)
+
+
 def test_settling_lock_time_is_first_good_window():
     # the 200 ns mean of the kick is within 20 kHz from the window starting
     # at 1.3 us after release, and not from the one before
