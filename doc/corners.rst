@@ -243,6 +243,38 @@ typ), so the mismatch adds to a systematic offset of the up side. Its
 static phase offset stays below 0.05 ns, small against the 3 ns margin of
 the miss window.
 
+The pump rows above are of the pump before its low-voltage cascode
+references (doc/failures.rst, 1.15). With them, ten samples of bench
+pumpmatch ran again at slow_cold (run build/sim/match-pump in a work tree at
+commit d4cfb55, the pump as committed); typ was not run again. The
+following table gives those figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 32
+
+   * - Figure (pumpmatch, slow_cold)
+     - Bound
+     - range of ten samples (sigma)
+   * - up less down current against their mean, quiet 5 uA, %
+     - -20 to 20
+     - -3.73 to 0.83 (1.55)
+   * - the same in the 40 uA gear, %
+     - -20 to 20
+     - -0.11 to 3.97 (1.12)
+   * - static phase offset, quiet, ns
+     - -0.1 to 0.1
+     - -0.016 to 0.003
+   * - the same in the gear, ns
+     - -0.1 to 0.1
+     - -0.0004 to 0.016
+
+The systematic offset of the up side is gone: bench loop gives up and down
+within 0.72 to 1.44% of each other across the tuning window at the four
+corners (1.15, 1.44, 0.72 and 1.26% at typ, slow_hot, slow_cold and
+fast_cold, runs build/sim/loop-CORNER in the same work tree), and the
+spread is now mismatch alone.
+
 3. Step size of the whole circuit
 =================================
 
@@ -298,3 +330,223 @@ and the rejected points make the run dearer than at 10 ps, so CI keeps
 spur_2f1_f2 0.4 dB below it; lock time agrees and the tones agree within 0.02 dB. A
 run at 3e-5 and 20 ps gave -48.70 and -54.42 dBc in 54.53 minutes (run
 build/sim/pll-typ-20p).
+
+4. Integration tolerance of the whole circuit
+=============================================
+
+Bench pll ran at typ and slow_cold at reltol 1e-4 as in CI and at reltol
+3e-5 (`make pll3e5`), each with the 10 ps maximum step, and at 1e-4 with a
+5 ps maximum step (`make pll5ps`), with the circuit as committed and eight
+to fourteen ngspice runs sharing the eight cores (runs build/sim/pll-typ of
+commit 6964809, build/sim/pll-slow_cold, pll3e5-typ, pll3e5-slow_cold,
+pll5ps-typ and pll5ps-slow_cold of commit 28e4d25; the two commits differ
+only in the model's tank run). Each run trims vtune1 at its own tolerance.
+The lines are each tank's sidebands at -+10 and -+20 MHz from its tone,
+in dBc, and vctrl's ripple at 10 MHz (meas/lines.py).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - typ 1e-4
+     - typ 3e-5
+     - typ 5 ps
+     - slow_cold 1e-4
+     - slow_cold 3e-5
+     - slow_cold 5 ps
+   * - lock_time_us
+     - 2.0
+     - 2.0
+     - 2.0
+     - 2.5
+     - 2.4
+     - 2.4
+   * - spacing_error_khz
+     - 9.64
+     - 9.28
+     - 8.95
+     - 7.80
+     - 7.55
+     - 8.00
+   * - tone1_dbm, tone2_dbm
+     - -30.30, -30.17
+     - -30.30, -30.17
+     - -30.29, -30.17
+     - -30.59, -30.45
+     - -30.59, -30.45
+     - -30.58, -30.45
+   * - spur_2f2_f1_dbc
+     - -60.9
+     - -76.8
+     - -65.1
+     - -57.8
+     - -65.1
+     - -59.8
+   * - spur_2f1_f2_dbc
+     - -70.3
+     - -61.1
+     - -71.5
+     - -74.7
+     - -60.0
+     - -73.4
+   * - tank2 at f2 -+10 MHz
+     - -61.5, -61.3
+     - -64.6, -64.5
+     - -65.8, -65.6
+     - -59.0, -58.7
+     - -60.9, -60.6
+     - -61.5, -61.2
+   * - tank1 at f1 -+10 MHz
+     - -81.7, -81.6
+     - -78.6, -78.8
+     - -83.3, -82.8
+     - -78.0, -78.0
+     - -77.0, -77.1
+     - -77.7, -77.7
+   * - tank1 at f1 -+20 MHz
+     - -72.4, -80.1
+     - -61.1, -63.4
+     - -89.6, -87.7
+     - -75.1, -86.9
+     - -61.6, -64.6
+     - -91.8, -89.2
+   * - tank2 at f2 -+20 MHz
+     - -77.0, -75.0
+     - -62.6, -64.7
+     - -76.6, -74.3
+     - -77.8, -71.7
+     - -62.3, -64.7
+     - -72.6, -71.1
+   * - vctrl ripple at 10 MHz, mV
+     - 0.205
+     - 0.143
+     - 0.129
+     - 0.310
+     - 0.253
+     - 0.240
+   * - sim_cpu_min
+     - 41.1
+     - 77.6
+     - 71.4
+     - 48.2
+     - 72.0
+     - 72.9
+
+Lock time agrees within one window and the tones within 0.01 dB. The spurs
+do not agree within 2 dB: between 1e-4 and 3e-5 spur_2f2_f1 moves by 15.9
+and 7.3 dB and spur_2f1_f2 by 9.2 and 14.7 dB at typ and slow_cold. The
+lines show why. At 3e-5 both tanks carry lines 20 MHz from their tones of
+-61 to -65 dBc, against -72 to -87 dBc at 1e-4; they lie on the
+intermodulation products (tank1's upper one on 2f2-f1, tank2's lower one on
+2f1-f2), set spur_2f1_f2 at 3e-5, and at 2f2-f1 partly cancel tank2's
+upper sideband. Failure 1.13 traces them to the integration step, which at
+3e-5 follows both tanks' phases: two VCOs with no connection at all carry
+them. Tank2's sidebands at -+10 MHz, the circuit's own reference lines,
+read 3.2 dB lower at 3e-5 at typ and 1.9 dB lower at slow_cold, with
+vctrl's ripple 30% and 18% lower: the simulated pin current still adds to
+the ripple at 1e-4. The 5 ps runs, whose step is fixed by the limit
+rather than by the tolerance, carry neither artefact: the lines 20 MHz out
+fall to -71 to -92 dBc, tank2's sidebands read -65.6 dBc at typ and
+-61.2 dBc at slow_cold, 4.3 and 2.5 dB below the 1e-4 run of CI, vctrl's
+ripple is 0.129 and 0.240 mV, and the spurs read -65.1 and -71.5 dBc at
+typ and -59.8 and -73.4 dBc at slow_cold. Against them the 1e-4 run of CI
+reads spur_2f2_f1 4.2 and 2.0 dB high and spur_2f1_f2 1.2 dB high and
+1.3 dB low, and the 3e-5 run misses by up to 13 dB. The CI run is thus
+pessimistic on tank2's lines and on spur_2f2_f1, which they set. The 5 ps
+records hold six repeated time points each, on which meas/spacing.py stops
+(failure 3.16): the figures above were read with meas/spacing.py,
+meas/spectrum.py and meas/lines.py from copies of the records without
+them, and sim_cpu_min is the analysis time of the run's log.
+
+The aim of the spurs within 2 dB between the two tolerances is missed and
+stands in signoff/pending (tolerance-aim).
+
+5. Whole circuit under mismatch
+===============================
+
+Bench pll ran at slow_cold with five fixed-seed mismatch samples
+(`make pll-mismatch`, bench/pll_mismatch.toml, run build/sim/pll-mismatch
+of commit 28e4d25, five runs at once on the eight cores beside six
+others). The bench then sought the tones within
+2.5 MHz of 0.99 and 1.00 GHz. vtune1 is trimmed in the tank fixture, which
+draws its own mismatch, so VCO1 ran up to 8.8 MHz from 0.99 GHz in the
+whole circuit, and in samples 2 and 4 the spectrum found no tone there and
+the bench stopped (failure 3.15). Bench pll now seeks the tones where the
+tanks run over the record; the figures of samples 2 and 4 below are read
+from their records with meas/spacing.py, meas/spectrum.py and
+meas/lines.py as the bench now calls them, and the model's lock time of
+every sample from the model as committed on that sample's parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - sample 1
+     - sample 2
+     - sample 3
+     - sample 4
+     - sample 5
+   * - tank1 over the record, MHz
+     - 987.99
+     - 998.78
+     - 990.08
+     - 985.42
+     - 988.27
+   * - locked, spacing_error_khz
+     - 1, 5.60
+     - 1, 1.68
+     - 1, 14.38
+     - 1, 0.32
+     - 1, 7.85
+   * - lock_time_us
+     - 2.4
+     - 2.5
+     - 2.7
+     - 2.5
+     - 2.4
+   * - tone1_dbm, tone2_dbm
+     - -30.35, -30.47
+     - -30.36, -30.55
+     - -30.78, -30.61
+     - -30.79, -29.96
+     - -30.43, -30.45
+   * - spur_2f2_f1_dbc
+     - -59.1
+     - -60.7
+     - -57.3
+     - -59.8
+     - -57.6
+   * - spur_2f1_f2_dbc
+     - -73.1
+     - -67.9
+     - -73.1
+     - -76.5
+     - -70.8
+   * - tank2 at f2 -+10 MHz, worse side
+     - -60.7
+     - -61.6
+     - -57.9
+     - -62.0
+     - -58.5
+   * - model lock time, us (error %)
+     - 2.1 (12.5)
+     - 2.0 (20.0)
+     - 2.3 (14.8)
+     - 2.8 (12.0)
+     - 2.4 (0.0)
+   * - sim_cpu_min
+     - 49.4
+     - 51.3
+     - 49.6
+     - 50.2
+     - 58.2
+
+Every sample locks on the upper side with its tones within 0.8 dB of
+-30 dBm and both spurs below -57 dBc. Lock time reaches 2.7 us in sample
+3, over the 2.5 us limit that the corners meet: at slow_cold without
+mismatch it is 2.5 us, and the swing after the gear's hand-over sets it
+(failures 1.6, 1.7 and 1.9). This stands in signoff/pending
+(lock-time-mismatch). The model's error reaches 20.0% in sample 2, at the
+row's limit.

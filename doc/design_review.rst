@@ -270,3 +270,182 @@ doc/failures.rst.
        to 7.67 ns (clean-clone CI run at commit 4ba69ea); up and down
        currents differ by 7.3 to 18.5 percent (pump_mismatch_pct), with the
        up current the larger.
+
+4. Review of the signed-off circuit
+===================================
+
+The records of the clean-clone CI run at commit d3b9de8 (SIGNOFF PASS, 22 of
+22 locked rows) were analysed apart from meas/, the netlists and benches
+were read at the limits and mode changes, and a few short runs were made in
+scratch copies. The table gives each finding with its failing case, its
+severity, the fix or the reason for none, and the run or row that covers
+it. Findings marked open belong to the sequencer and the drawn VCO of the
+architecture (sections 1, 4 and 6), which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Tank2 carried -51.3 and -51.0 dBc at f2 -+10 MHz at typ, and a
+       combiner product of opposite phase cancelled part of it at rfout's
+       2f2-f1; rfout's 2f1-f2 (-50.8 dBc at slow_cold) had no source on
+       either tank.
+     - serious
+     - Each line apart: 10 pF on VCO2's varactor node with C2 moved behind
+       the pin resistor (failure 1.12), and a tail gate filter for each
+       pair of the combiner (failure 6.6). Bench pll prints each tank's
+       lines at -+10 and -+20 MHz and vctrl's ripple (meas/lines.py).
+     - Bench pll at reltol 1e-4 (runs build/sim/pll-CORNER of the
+       circuit as committed): tank2's lines -61.3, -58.3, -58.7 and
+       -66.5 dBc, spur_2f2_f1 -60.9, -57.5, -57.8 and -71.8 dBc and
+       spur_2f1_f2 -70.3, -70.4, -74.7 and -60.3 dBc at typ, slow_hot,
+       slow_cold and fast_cold. The lines' aim of -64 dBc and the stretch
+       row at the slow corners stand in signoff/pending (tank-line-aim,
+       spur-stretch).
+   * - G2
+     - VCO2's pin drew 53.9 nA at reltol 1e-4 and 9.7 nA at 3e-5, and the
+       static up pulse that replaced it set the ripple and most of the
+       hand-over bump.
+     - serious
+     - xcvar holds the varactor node at twice the tone and filters the
+       ripple before the banks: 19.2 and 1.5 nA at typ (failure 1.12). The
+       3e-5 run carries an intermodulation of its own at twice the spacing
+       (failure 1.13), so a 5 ps run with fixed steps is compared as well.
+     - Bench pll at typ and slow_cold at reltol 1e-4 and 3e-5 with
+       the 10 ps step and at 1e-4 with a 5 ps step (doc/corners.rst,
+       section 4): lock time and tones agree, tank2's lines read -61.3,
+       -64.5 and -65.6 dBc at typ and -58.7, -60.6 and -61.2 dBc at
+       slow_cold; the spurs differ by up to 16 dB between the tolerances,
+       so the aim stands in signoff/pending (tolerance-aim).
+   * - G3
+     - Bench combiner drove pure differential tones and missed the
+       mechanism of the whole circuit's 2f1-f2.
+     - serious
+     - Bench combiner_cm drives the extracted combiner with each tank's
+       common mode at twice the tone, measured in the tank fixture at the
+       corner, with the reference from the bias block; the shared tail gate
+       line it found now has a filter for each pair (failures 3.11, 6.6).
+     - Project row combiner_cm, at most -64 dBc: -83.0, -78.8, -79.9 and
+       -88.2 dBc at typ, slow_hot, slow_cold and fast_cold (bench
+       combiner_cm); -56.0 and -53.4 dBc at typ and slow_cold before the
+       filter. In the whole circuit spur_2f1_f2 moved from -52.9, -53.0,
+       -50.8 and -55.5 dBc (clean-clone CI run at commit d3b9de8) to
+       -70.3, -70.4, -74.7 and -60.3 dBc (bench pll, same runs as G1); at
+       fast_cold tank2's own line at f2-20 MHz now sets it.
+   * - G4
+     - The gear's hold, a 1 uA bleed into 2.8 pF, set lock time and moved
+       one for one with ibias.
+     - serious
+     - Open: the hold counted in reference periods by the sequencer.
+     - Not covered yet.
+   * - G5
+     - valid rose up to 0.9 us before lock_time.
+     - serious
+     - Open: valid cleared while acq is high, N_valid periods after it
+       falls, in the sequencer.
+     - Not covered yet; bench pll prints valid_time_us beside lock_time_us.
+   * - G6
+     - Nothing recovers a loop on the lower side.
+     - serious
+     - Open: the sequencer's watchdog.
+     - Not covered yet.
+   * - G7
+     - vco_startup takes its level from the same run's settled swing, so a
+       VCO that never starts passes.
+     - serious
+     - Open: an absolute level and a supply ramp of 10 us.
+     - Not covered yet.
+   * - G8
+     - Bank 1's oxide with the control at 0 V was estimated at 1.61 to
+       1.65 V at fast_cold; bench vco checks oxide only at the lock point.
+     - moderate
+     - Open: oxide at both ends of the window.
+     - Not covered yet.
+   * - G9
+     - CI ran for 122.7 minutes on a slower machine of this kind; the faults
+       reran bench loop with its pin-current runs and bench vco's whole
+       sweep at every corner.
+     - serious
+     - Bench loop keeps the phase margin from runs from rest at the lock
+       point, and its pin-current and miss-window runs moved to design
+       bench ripple; bench vco measures the window's ends, middle and vdd,
+       and its nine-point sweep moved to design bench tuning.
+     - The VCO fault is now the fixed capacitors typed too wide,
+       which fails vco_fmax in 3.7 minutes of CPU a corner (failure
+       3.14). The clean-clone CI run's time and its faults' time stand in
+       README, section 6.
+   * - G10
+     - vco_fmax had 5 MHz of margin at fast_cold on the schematic with
+       30 fF of estimated wiring a side.
+     - serious for the drawn VCO
+     - Open: room for the drawn tank, judged on its extraction.
+     - Not covered yet; the drawn VCO stands in signoff/pending.
+   * - G11
+     - At a condition that no bench runs, the transistors drifted by
+       +22 kHz for about 1 us after the hand-over while the model locked
+       at 1.4 us (42% against 20%).
+     - serious
+     - Open: the drift's cause on transistors and the model against them
+       at the crossings.
+     - Not covered yet.
+
+5. Review of the plan's changes
+===============================
+
+One reviewer read the changed plan (the sequencer, the spur allocation and
+the drawn VCO) against the landed design. The table gives the findings in
+the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With the gear off at 1.8 us and eight periods after it, valid would
+       rise near 2.7 us, after bench pll's record starts.
+     - serious
+     - Open: lock_time at most 1.8 us and valid between lock_time and
+       2.3 us, with a staged or offset-holding hand-over.
+     - Not covered yet.
+   * - P2
+     - In a 5 MHz mode the static up pulse fills the miss window and the
+       gear keeps about 24 degrees.
+     - serious, later mode
+     - Open: compare both beat edges or switch the filter with the pump.
+     - Not covered yet.
+   * - P3
+     - Intervals counted in 10 MHz periods end before a 5 MHz acquisition,
+       and a 4 MHz aid step leaves a beat below the beat path's floor.
+     - serious, later mode
+     - Open: count comparison periods, scale the aid, re-acquire on a
+       mode change.
+     - Not covered yet.
+   * - P4
+     - The simulator's 50 nA pin current alone gives about -55 dBc at
+       2f2-f1, so the stretch rows were out of reach in CI.
+     - serious
+     - The circuit's sensitivity to the pin current was cut (G2), and each
+       line is printed apart, with the tolerance and step comparison of
+       doc/corners.rst, section 4.
+     - Per-line figures at the four corners (bench pll) and the
+       tolerance and step comparison (doc/corners.rst, section 4): the 5 ps
+       runs read spur_2f2_f1 -65.1 and -59.8 dBc at typ and slow_cold,
+       2.0 to 4.2 dB below CI's 1e-4 run; signoff/pending rows
+       spur-stretch, tank-line-aim and tolerance-aim.
+   * - P5
+     - The drawn VCO in bench pll would add about 3 minutes a corner.
+     - moderate
+     - Open: capacitance only, fingers merged, dummies tied off, the cost
+       reported.
+     - Not covered yet.

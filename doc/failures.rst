@@ -241,6 +241,110 @@ gmin stepping then completes at all four corners with the trimmed vtune1 of
 each (development decks cut to 2 ns). Options itl1 1000, gminsteps and
 srcsteps 50, gmin 1e-11 and the trapezoidal method did not help.
 
+1.12 Reference lines from the pin current, three attempts
+---------------------------------------------------------
+Symptom: tank2 carried -51.3 and -51.0 dBc at f2 -+10 MHz at typ, the FM of
+0.30 mV of reference ripple on vctrl, and rfout's 2f2-f1 read -54.3 dBc
+(clean-clone CI run at commit d3b9de8). The ripple is the pump's static up
+pulse that replaces VCO2's pin current, 53.9 nA at reltol 1e-4 and 9.7 nA
+at 3e-5 (bench loop, typ).
+Attempts, each a run of bench loop at typ (pin current at reltol 1e-4 and
+3e-5, phase margin) and then of bench pll:
+
+1. 6 pF of MIM from the varactor node vvar to vss, with C2 cut from 4.5 to
+   1 pF: 22.6 and 2.7 nA, 54.0 degrees (scratch copy).
+2. 10 pF, C2 0.5 pF: 19.2 and 1.5 nA, 52.6 degrees. 20 pF: 12.4 and
+   -4.0 nA, but the margin fell to 47.2 degrees once the capacitance was
+   read correctly (failure 3.9), and the pin resistor halved to keep the
+   pole gave 17.6 nA (scratch copies).
+3. 10 pF kept (xcvar). vvar's swing at twice the tone fell from 11.6 to
+   1.2 mV (VCO2 alone, typ, development deck). Bench pll at typ: tank2's
+   lines -61.7 and -61.5 dBc, vctrl's ripple 0.20 mV at 10 MHz,
+   spur_2f2_f1 -59.0 dBc (reltol 1e-4, commit 5fb1363).
+
+Cause of what remains: at reltol 3e-5 the same circuit gave -64.6 and
+-64.4 dBc with a pin current of about 1.5 nA, so the pin current no longer
+sets the lines alone. The mean current through R over the record was about
+40 nA at both tolerances: the quiet loop is still settling after the gear's
+hand-over, C1 charges, and the pump delivers that current as a static pulse
+(failure 1.14). A linear filter cannot do much more: for a crossover near
+0.75 MHz and at least 47 degrees, a third-order filter with C1 kept at
+250 pF attenuates the 10 MHz line by at most about 4 dB more than the
+present one (phase-domain calculation, development script).
+Fix: xcvar stays, and the loop filter's C2 moved behind the pin resistor.
+The aim of -64 dBc on tank2's lines is listed in signoff/pending with its
+figures.
+
+1.13 Lines at twice the spacing from the integration step
+---------------------------------------------------------
+Symptom: at reltol 3e-5 both tanks carried lines 20 MHz from their tones
+of -61 to -64 dBc, against -72 to -80 dBc at 1e-4, and spur_2f2_f1 read
+-54.6 dBc against -59.0 dBc (bench pll, typ, commit 5fb1363). The tank
+fixture gave -64 to -67 dBc at 3e-5 and -67 to -69 dBc at 1e-5.
+Cause: the simulator, not the circuit. The lines stayed at -61 to -66 dBc
+with the tanks' shared loads, supply and bias replaced in turn and then all
+together by ideal parts, and two VCOs in one netlist with no connection at
+all gave -62 to -66 dBc at 3e-5, -82 to -87 dBc at 1e-4, and -114 to
+-120 dBc at either tolerance with a 5 ps maximum step (development decks,
+typ). Where the tolerance rather than the maximum step sets the time
+step, the step follows both tanks' phases, and its truncation error is
+modulated at twice the spacing, which lies on the intermodulation
+products.
+Fix: none in the circuit. The whole circuit is compared at 1e-4 and 3e-5
+with the 10 ps step and at 1e-4 with a 5 ps step, whose steps are fixed
+(doc/corners.rst).
+
+1.14 Static pulse of the settling loop
+--------------------------------------
+Symptom: vctrl carried a pulse of about 4 mV at each comparison in the
+record, and its 10 MHz line changed only from 0.20 to 0.14 mV between
+reltol 1e-4 and 3e-5 (bench pll, typ, commit 5fb1363).
+Cause: with C2 behind the pin resistor, the pump's pulse lands on 0.5 pF.
+Its charge, 6.5 fC at 1e-4 and 4.5 fC at 3e-5 a period, is the pin
+current and about 40 nA that still charges C1 while the quiet loop settles
+after the hand-over. The slow closed-loop pole of failure 1.1 sets that
+tail.
+Fix: none here. The hand-over and the settling after it belong to the
+acquisition's sequencing.
+
+
+1.15 Pump's down current low
+----------------------------
+Symptom: up and down currents differed by 7 to 18% across the tuning window
+(bench loop, all four corners, clean-clone CI run at commit d3b9de8), with
+the down current 6 to 9% low at the lock point.
+Cause: the diode references sat at a Vds of one Vgs, the mirrors at a
+fraction of it, and the pmos cascodes left saturation at the window's top.
+Fix: low-voltage cascode references whose drains sit at the mirrors' own
+Vds (the input leg's resistor drops the cascode gate to the mirror gate),
+and longer mirror units, 16/4 um nmos and 16/2 um pmos. 0.72 to 1.44% over
+the four corners (bench loop), and a ten-sample spread at slow_cold of
+1.55% (bench/mismatch.toml pumpmatch) against 4.58% before.
+
+1.16 Cascode gates from a replica leg
+-------------------------------------
+Symptom: the pmos cascode-gate leg ran 54% high at slow_hot (development
+deck of the pump alone).
+Cause: the replica device's output conductance at 0.65 V across it.
+Cascoding the leg made a loop that needed a start-up device and source
+stepping.
+Fix: the resistor moved into the input leg (failure 1.15).
+
+1.17 Steering charge of wide cascodes
+-------------------------------------
+Symptom: output cascodes of 32/2 and 64/2 um matched the currents within
+1.1% but moved 2.3 fC at each steering edge against 0.8 fC (development
+decks).
+Fix: the cascodes keep their earlier sizes.
+
+1.18 Aid charge with bare diode gates
+-------------------------------------
+Symptom: with the aid pump's gates on bare 5 uA diodes, each slip flag
+carried 11.7 pC in place of 8.9 pC at typ (development deck).
+Cause: the drain's jump coupled into a 24 kohm gate node.
+Fix: 3 pF of MIM on each of the two gates.
+
+
 2. Whole-circuit run time
 =========================
 
@@ -318,6 +422,111 @@ sweep that took about 7.5 minutes.
 Cause: after reset, ngspice's total analysis time covers only the last
 analysis.
 Fix: the bench prints its elapsed time, sim_elapsed_min.
+
+
+3.6 Lock point read from steps in a running tank
+------------------------------------------------
+Symptom: the shortened bench loop read Kvco about 4% low, and its lock
+point 9 to 29 mV off, at fast_cold (first run of the shortened bench).
+Cause: after a step of vctrl the bank-bias taps follow it by about 4% for
+0.4 us, and vvar lags it by about 25 mV.
+Fix: a staircase run only estimates the lock point; every figure comes from
+runs from rest.
+
+3.7 Varactor capacitance between two points
+-------------------------------------------
+Symptom: cvar read 2.9% high at slow_cold when taken between the runs 30 mV
+either side of the lock point.
+Cause: cvar changes with vctrl near the lock point.
+Fix: a separate ramp run at the lock point.
+
+3.8 Tanks started from numerical noise
+--------------------------------------
+Symptom: two decks that differed only in the nodes they saved gave cvar of
+4.713 and 4.841 pF at slow_cold.
+Cause: the tanks started 25 to 32 ns into the run from numerical noise.
+Fix: a fixed kick at 10 ns.
+
+3.9 Varactor capacitance read from the ramp's current
+-----------------------------------------------------
+Symptom: with 10 pF on vvar, bench loop read cvar of 13.6 pF where 14.6 pF
+sits behind the pin resistor, and with 20 pF it read 17.6 pF (typ, scratch
+copies); a charge taken right after the start read 19.8 pF.
+Cause: the node settles through the resistor with about 36 ns, so the mean
+current over a 100 ns ramp reads about 23% low, and the channels release
+0.47 uA through the pin for some 200 ns after the tank starts.
+Fix: the capacitance comes from the charge of a ramp that starts at 300 ns
+and is taken until 550 ns, 14.49 pF at typ.
+
+3.10 Middle point of bench vco counted too early
+------------------------------------------------
+Symptom: the window's middle point read 0.53 MHz above the nine-point sweep
+(typ, first run of the shortened bench).
+Fix: the count starts at 80 ns.
+
+3.11 Bench combiner_cm blind to the shared tail gate
+----------------------------------------------------
+Symptom: bench combiner_cm read -71.7 dBc at typ where the tank fixture's
+rfout read -54 dBc.
+Cause: its reference came from an ideal source with 1 pF across it, which
+held the combiner's shared tail gate line still (failure 6.6).
+Fix: the bench takes the combiner's reference from the bias block.
+
+3.12 Tank fixture that never started
+------------------------------------
+Symptom: the second fixture run of bench combiner_cm's trim never
+oscillated at typ.
+Cause: the fixture is exactly symmetric at its operating point.
+Fix: an initial condition puts each tank's n side 50 mV below vdd.
+
+
+3.13 CPU time and a scalar in the shortened benches
+---------------------------------------------------
+Symptom: bench loop printed sim_cpu_min of 0, and bench vco stopped on
+"indexing a scalar" at kvco_mhz_v[0] (first runs of the shortened benches,
+typ).
+Cause: rusage totaltime prints nothing after a transient, and kvco_mhz_v
+had become a scalar.
+Fix: rusage time, and the figure is set as a scalar.
+
+
+3.14 VCO fault that slowed its bench
+------------------------------------
+Symptom: the faults of signoff/amatone.toml took 1030 s in the clean-clone
+CI run at commit d2ab049, over their 10 minute budget.
+Cause: the planted VCO fault, fixed capacitors with gate and channel
+exchanged, moved both tanks to 1.2 to 1.65 GHz, and bench vco then took
+8.4 minutes of CPU a corner against 3.3 to 4.4 on the circuit.
+Fix: the fault is now the fixed capacitors typed 875 um wide in place of
+675 um (tests/faults/vco_fixed_cap_wide.patch), which keeps the tanks near
+0.8 to 1 GHz and fails vco_fmax: 0.9624 GHz at typ and 0.9393 GHz at
+fast_cold, 3.7 minutes of CPU a corner (bench vco in a patched scratch
+copy).
+
+
+3.15 Tones sought at fixed frequencies under mismatch
+-----------------------------------------------------
+Symptom: two of five mismatch samples of bench pll at slow_cold stopped on
+"no tone found within 2.5e+06 Hz of 9.9e+08 Hz" and "no carrier found",
+and one printed tone1 at -98.5 dBm while both tanks ran at full swing
+(make pll-mismatch, run build/sim/pll-mismatch of commit 28e4d25).
+Cause: vtune1 is trimmed in the tank fixture, which draws its own mismatch,
+so in the whole circuit VCO1 ran at 998.8 and 985.4 MHz, and the spectrum
+sought the tones within a quarter of the spacing of 0.99 and 1.00 GHz.
+Fix: spacing.py prints each tank's mean frequency over the record, and
+bench pll seeks the tones and lines there.
+
+
+3.16 Repeated time points at a 5 ps step
+----------------------------------------
+Symptom: make pll5ps at typ and slow_cold stopped in meas/spacing.py with
+"time does not increase" after 71 and 73 minutes of CPU (runs
+build/sim/pll5ps-typ and pll5ps-slow_cold of commit 28e4d25).
+Cause: each record holds six time points written twice, with equal time;
+which step of the simulator writes them was not traced.
+Fix: none in the scripts yet; the readers still stop on them, which the
+10 ps runs of CI never met. The figures of doc/corners.rst, section 4, were
+read from copies of the records without the repeated points.
 
 
 4. VCO
@@ -459,6 +668,28 @@ instance with m, 32 instances, which gives exactly the tone and IM3 of the
 ng fingers gave 1.5 dB more gain, because the kit's model then scales the
 finger geometry, and was not kept.
 
+6.6 Shared tail gate line of the two pairs
+------------------------------------------
+Symptom: the combiner made rfout's line at 2f1-f2, -50.8 dBc at slow_cold
+in the whole circuit, which neither tank carried (failure 1.10), and bench
+combiner_cm read -56.0 dBc at typ and -53.4 dBc at slow_cold.
+Cause: failure 1.10 took it for the pairs' own common-mode gain. It was the
+tail sinks' gate line, which both pairs shared: each pair's sources follow
+their tank's common mode at twice the tone, the sinks' Cgd put it on that
+line, and it moved the other pair's tail current, which mixed it with that
+pair's tone.
+Fix: a 10 kohm and 0.6 pF filter on each pair's tail gate. -83.0, -78.8,
+-79.9 and -88.2 dBc at typ, slow_hot, slow_cold and fast_cold (bench
+combiner_cm). One filter shared by both pairs gave -68.5 dBc (development
+deck, typ). IM3 of the pure two-tone drive moved from -80.1 to -78.4 dBc
+at typ and its worst mismatch sample from -76.5 to -77.3 dBc.
+
+6.7 Notch on the redrawn gate strap
+-----------------------------------
+Symptom: DRC rule M2.b at the new tail-gate straps of the first redraw.
+Fix: the strap runs on the resistor's terminal line with a 0.36 um bar.
+
+
 7. Lock detector
 ================
 
@@ -569,3 +800,79 @@ Cause: the lagged tank voltages were interpolated within the fit window
 alone, so the first 20 to 30 samples of each held the window's first value.
 Fix: the lagged voltages are read from the whole record. model/typ.params
 keeps the coefficients of the earlier fit (doc/model.rst, section 6).
+
+8.6 Model parameters with a capacitor on the varactor node
+----------------------------------------------------------
+Symptom: model_lock_error_pct read 40% at typ, the model locking at 1.2 us
+against 2.0 us on transistors (bench pll, typ, commit 5fb1363).
+Cause: the tank run read the pin's capacitance from the mean current of an
+80 ns ramp, 10.2 pF of 14.6 pF, VCO1's slope 24 ns after its step (164 in
+place of 238 MHz/V), and the pin-current fit took the charging of the
+10 pF through the pin resistor for pin current (-69 nA).
+Fix: the capacitance from the settled charge of the ramp, VCO1's slope
+150 ns after its step, and the fit takes the capacitance's charging out of
+the measured current (tests/test_model.py checks it on a synthetic
+record). 14.3 pF, 238 MHz/V, 20.5 nA, and a model lock time of 2.0 us at
+typ (make model-lock, commit 63b7e3c).
+
+8.7 Swing of the model's tank run, three attempts
+-------------------------------------------------
+Symptom: with the capacitance on the varactor node, the model's tank run
+stopped at slow_hot and slow_cold with "VCO2 does not reach 998.59 MHz on
+its tuning curve", and bench pll gave no figure there (runs
+build/sim/pll-slow_hot and pll-slow_cold at commit 6964809).
+Cause: the table is read on the varactor node, which lags vctrl by about
+36 ns through the pin resistor; vctrl fell 0.15 V below the guessed lock
+point and turned back after 20 ns, so the node never passed the lock
+point at the slow corners.
+Attempts:
+
+1. A swing of 0.3 V (commit d2ab049): the model locked at fast_cold, but at
+   typ the table's fit grew from 56 to 583 kHz, the model did not lock, and
+   the clean-clone CI run of that commit ended with SIGNOFF FAIL on its spec
+   check (make model-lock at typ stopped with "the model does not lock").
+2. A swing of 0.15 V held 40 ns at the bottom: the fit reads 55, 39, 88
+   and 100 kHz at typ, slow_hot, slow_cold and fast_cold and the table
+   reaches the lock point at every corner (make model-lock, runs
+   build/sim/model-lock-CORNER); model lock times 2.0, 2.8, 2.2 and 2.3 us.
+3. At fast_cold the model's bump after the hand-over, -63 kHz against
+   -40 kHz on transistors, set 2.3 us against 1.7 us: failure 8.8.
+
+Fix: the 0.15 V swing with the 40 ns hold.
+
+8.8 A drift lag longer than the hold
+------------------------------------
+Symptom: at fast_cold the model's VCO2 drifted by -63 kHz after the
+hand-over against -40 kHz on transistors, and locked at 2.3 us against
+1.7 us (make model-lock at fast_cold against bench pll at fast_cold).
+Cause: the drift fit chose one lag of 1.6 us, twice the 810 ns hold over
+which it is fitted, where it is a straight drift; the pin current's fit
+then took 35 nA and 13 pF of relaxing charge where the end of the hold
+read 10 nA. Changing the pin current alone in the model moved nothing;
+the long lag did.
+Fix: no lag longer than 800 ns. On the same tank record the fit chose
+50 and 400 ns, and the model locked at 1.9 us (the model alone, rerun on
+the refitted parameters).
+
+8.9 Slip flags that lasted past the reset
+-----------------------------------------
+Symptom: at slow_hot the model locked at 2.8 us against 2.3 us on
+transistors, 21.7% against the row's 20% (bench pll at slow_hot, run
+build/sim/pll-slow_hot at commit 6964809 with the model of 28e4d25); in the
+first 0.4 us after the release its beat fell from 92 to 13 MHz where the
+transistors' fell to 21 MHz, and C1 lost 14 to 29% more charge a period.
+Cause: in the PFD the slip flag is a flip-flop that samples its own output
+at each edge of its input, so an edge that comes after the reset finds that
+output low and ends the flag before its one-shot does. The model held every
+flag for its whole width. With fb at 60 MHz the transistor PFD and pump at
+slow_hot held slipdn for 60.3% of the time, against 65.4% in the model and
+59.8% with the flag ended at that edge (development deck of pfd, pump and
+filter, and the model's rule in a script).
+Fix: the model ends the flag at that edge. Model lock times on the same
+parameters: 2.0, 2.2, 2.1 and 1.9 us at typ, slow_hot, slow_cold and
+fast_cold against 2.0, 2.3, 2.5 and 1.7 us on transistors, 0, 4.3, 16.0
+and 11.8% (the model alone, rerun on each corner's parameter file). What
+remains is a second effect of the one-shot: at 85 MHz a flag that sets
+about 1.3 ns after the one-shot ended lasts only about 12 ns, and the
+transistors hold slipdn 69.2% of the time against 81.6% by the model's rule;
+the model does not carry it.

@@ -142,8 +142,10 @@ all from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the extracted combiner:
 - model_tanks.sp: both tanks in the top level's loading (tank_fixture of
   bench/lib.tcl) with mixer, limiter and combiner, vtune1 at its trim through
   10 ohm and vctrl from a source. vctrl is held at vdd for 60 ns, falls to
-  0.15 V below the lock point by 200 ns, rises to it by 240 ns, is held to
-  1.1 us and then ramps by 20 mV, while vtune1 steps by 10 mV. The lock
+  0.15 V below the lock point by 180 ns, stays there to 220 ns, so that the
+  varactor node behind the pin resistor passes the lock point, rises to it
+  by 240 ns, is held to 1.1 us and then ramps by 20 mV, while vtune1 steps
+  by 10 mV (doc/failures.rst 8.7). The lock
   point is guessed as vtune1 + 40 mV, since the two VCOs are alike. Reltol
   1e-4, as in bench pll, so that the pin current carries the same
   integration artefact (doc/failures.rst, 1.5). 1.18 us, about 5.2 minutes
@@ -268,9 +270,13 @@ tank run, and go beside the whole circuit in bench pll:
 4. Agreement with the transistors
 =================================
 
-Lock time from a release at 0.2 us is compared with bench pll's runs
-build/sim/pll-CORNER-vddt. The model ran with the vtune1 of those runs
-(MODEL_VTUNE1) in runs build/sim/model-phases-CORNER, phase 0.
+Lock time from a release at 0.2 us is compared with bench pll's runs at
+reltol 1e-4 of the circuit as committed (build/sim/pll-typ and pll-fast_cold
+of commit 6964809, build/sim/pll-slow_hot and pll-slow_cold of commit
+28e4d25). The model as committed ran on the parameter file of each (at
+fast_cold on that of make model-lock, run build/sim/model-lock-fast_cold of
+commit 28e4d25, whose drift fit has no lag longer than the hold; doc/failures.rst
+8.8), outside the bench with lock_tb.sv.
 
 .. list-table::
    :header-rows: 1
@@ -285,17 +291,25 @@ build/sim/pll-CORNER-vddt. The model ran with the vtune1 of those runs
      - 2.0
      - 0
    * - slow_hot
+     - 2.3
      - 2.2
-     - 2.0
-     - 9.1
+     - 4.3
    * - slow_cold
-     - 2.4
-     - 2.2
-     - 8.3
+     - 2.5
+     - 2.1
+     - 16.0
    * - fast_cold
-     - 1.6
      - 1.7
-     - 6.3
+     - 1.9
+     - 11.8
+
+At the slow corners the model still slews faster than the transistors in
+the first 0.4 us after the release (beat 13 against 21 MHz at 0.4 us at
+slow_cold), because at beats above about 60 MHz the PFD's one-shot cuts
+short a flag that sets right after the previous one ended, which the model
+does not carry (doc/failures.rst 8.9). The tables below are of the earlier
+circuit, before the capacitor on VCO2's varactor node and the pump's
+cascode references, and were not made again.
 
 The spacing, vctrl, aid and acq of the transistor records
 (build/sim/pll-CORNER-vddt/spec/pll/CORNER, tanks.txt and loop.txt) were
@@ -477,9 +491,10 @@ the closed-loop pole near the filter's zero (doc/failures.rst, 1.1).
 ``make model-fault`` copies the tree without build/ and .git into
 build/scratch/model/fault-tree, adds the extracted combiner, applies
 tests/faults/pump_mirror_ratio.patch there and runs the lock target at typ
-(run build/sim/model-fault-typ, MODEL_VTUNE1 0.5834). The block runs of the
-patched tree give a quiet pump of 25.15 uA up and 22.42 uA down, against
-5.15 and 4.71 uA.
+(run build/sim/model-fault-typ of commit e1c9194; the design column is
+the model on the parameters of bench pll's run at typ). The block runs of the
+patched tree give a quiet pump of 22.04 uA up and 22.40 uA down, against
+5.05 and 5.05 uA.
 
 .. list-table::
    :header-rows: 1
@@ -490,18 +505,18 @@ patched tree give a quiet pump of 25.15 uA up and 22.42 uA down, against
      - With the fault
    * - Model lock time (us)
      - 2.0
-     - 1.1
+     - 1.2
    * - Bump after gear-off (kHz)
-     - -63.5
-     - -4.0
+     - -39.8
+     - -3.0
 
 With five times the quiet pump current the static phase offset that the
 drift and the pin current ask for shrinks fivefold, so the bump after
-gear-off disappears and the lock time falls to 1.1 us, set by the capture
+gear-off disappears and the lock time falls to 1.2 us, set by the capture
 itself. The spacing then rings by about 45 kHz in 50 ns windows, the sign of
 the lower phase margin that bench loop reports for this fault (its
 phase_margin row; bench loop was not run here). The fault moves the model's
-lock time by 45 %.
+lock time by 40 %.
 
 6. Limits
 =========

@@ -88,6 +88,8 @@ Other targets, each writing its runs under build/sim/:
 | `make beatpath`, `make gear`, `make pulling`, `make ripple` | the design benches without a locked row, at `CORNER` |
 | `make tuning` | the nine-point tuning sweep of both VCOs at the four corners (`TUNING_CORNERS`), which doc/plots.py draws |
 | `make pll5ps`, `make pll20ps` | the whole circuit at a 5 or 20 ps maximum step, at `CORNER` |
+| `make pll3e5` | the whole circuit at reltol 3e-5 against CI's 1e-4, at `CORNER` |
+| `make pll-mismatch` | the whole circuit at slow_cold with five fixed-seed mismatch samples (bench/pll_mismatch.toml) |
 | `make -j 3 phases CORNER=slow_cold` | the whole circuit with the preset released 25, 50 and 75 ns later in the reference period |
 | `make -j 2 crossings` | each block's shortest bench at the four crossings of bench/crossings.toml |
 | `make model-lock`, `make model-phases`, `make model-spectrum`, `make model-step`, `make model-fault` | the loop model at `CORNER` on its block runs: lock time, ten release phases, a 20 us spectrum, a 10 mV step of vtune1, and the pump fault (doc/model.rst) |
@@ -114,7 +116,7 @@ Each block is one hand-written subcircuit in cells/, on sg13_lv devices with the
 | lockdet | rtl/lockdet.sv | refclk (ref) miss preset valid | 16 cells of sg13g2_stdcell, switching only |
 | amatone | cells/amatone.sp | vdd vss ibias ref vtune1 preset rfout valid | top level |
 
-The loop runs at 5 uA with R = 4 kohm, C1 = 250 pF and C2 = 4.5 pF beside about 5 pF of VCO2's varactors, which puts the crossover near 0.75 MHz with 54 degrees of margin counting the half-period sampling delay. Each cycle slip fires a 17 ns flag and the aid pump puts 8.2 pC into C1, about 8 MHz of f2. While a slip has come within the last 1.5 us the pump runs 30 uA and a transmission gate drops R to about 1.2 kohm. The acq port between pump and filter is an addition to the plan's port list, made for that gear. So is the VCO's vddt, its tank supply behind 5 ohm and 100 pF, which takes the coil's centre tap so that neither tank's second harmonic reaches the other through vdd. The lock detector counts reference edges while miss is low and asserts valid after eight clean periods; miss or preset clears it at once (doc/lockdet.rst). The PFD's miss window is about 5.5 ns at typ and 4.3 ns at fast_cold (failure 7.1).
+The loop runs at 5 uA with R = 4 kohm and C1 = 250 pF. C2 is 0.5 pF at vctrl, and 10 pF of MIM sits on VCO2's varactor node behind its 2.5 kohm pin resistor: it holds that node still at twice the tone, where the varactors' charge left it swinging by about 12 mV, and with the resistor it filters the pump's ripple ahead of the varactors (a pole near 4.4 MHz). The crossover lies near 0.75 MHz with 53.5 to 54.9 degrees of margin counting the half-period sampling delay (bench loop). The pump's mirrors are low-voltage cascodes whose references sit at the mirrors' own Vds, so that up and down agree within 0.72 to 1.44% across the tuning window at the four corners. Each cycle slip fires a 17 ns flag and the aid pump puts about 9 pC into C1, some 8 MHz of f2. While a slip has come within the last 1.5 us the pump runs about 40 uA and a transmission gate drops R to about 1.2 kohm (33 to 35 degrees of margin in that gear). The acq port between pump and filter is an addition to the plan's port list, made for that gear. So is the VCO's vddt, its tank supply behind 5 ohm and 100 pF, which takes the coil's centre tap so that neither tank's second harmonic reaches the other through vdd. Each of the combiner's two pairs has its own 10 kohm and 0.6 pF filter on its tail gate, so that one tank's common mode at twice its tone cannot move the other pair's tails. The lock detector counts reference edges while miss is low and asserts valid after eight clean periods; miss or preset clears it at once (doc/lockdet.rst). The PFD's miss window is about 5.5 ns at typ and 4.3 ns at fast_cold (failure 7.1).
 
 ## 5. Verification
 
@@ -122,16 +124,16 @@ The benches of the locked rows are listed in the following table. Each is run by
 
 | Bench | Form | What it does |
 |---|---|---|
-| pll | bench/pll.tcl | trims vtune1 to 0.99 GHz within 1 MHz, runs the whole circuit for 3.7 us at a 10 ps maximum step and reltol 1e-4 with the preset released at 0.2 us and the lock detector co-simulated (d_cosim), and measures lock (which also requires valid high over the record), spacing, tones, spurs and supply power; beside it, the model's parameters from block runs of the corner, and the model's lock time against the transistors' |
+| pll | bench/pll.tcl | trims vtune1 to 0.99 GHz within 1 MHz, runs the whole circuit for 3.7 us at a 10 ps maximum step and reltol 1e-4 with the preset released at 0.2 us and the lock detector co-simulated (d_cosim), and measures lock (which also requires valid high over the record), spacing, tones, spurs and supply power, and each line apart: both tanks' sidebands 10 and 20 MHz from their tones and vctrl's ripple at 10 and 20 MHz (meas/lines.py); beside it, the model's parameters from block runs of the corner, and the model's lock time against the transistors' |
 | vco | bench/vco.sp | both VCOs with both loadings (real mixer, limiter and combiner) at the ends and the middle of the window 0.25 V to vdd - 0.25 V and at vdd; at the lock point placed on those points, Kvco, swing, vtune load, supply current and the largest gate-oxide voltage in each VCO; start-up from a supply ramp |
 | combiner | bench/combiner.sp | drives both inputs through 50 ohm, trims to -30 dBm a tone, IM3 from meas/spectrum.py, ten mismatch samples a corner |
 | lockdet | bench/lockdet.tcl | the lock detector around the loop model (normal acquisition, a beat stuck at 9 MHz, a dead beat, the preset again after lock) and its reset test on the RTL and the mapped netlist, in Icarus, at one corner |
 | flow | bench/flow.tcl | the stock ORFS flow of the lock detector at the slow and fast corners with a 5% derate: router violations and the worst slack of each corner |
 | loop | bench/loop.tcl | estimates VCO2's lock point at 1.00 GHz on a staircase of vctrl, then runs VCO2 from rest 30 mV either side of the estimate and at the lock point they give, for the lock point, Kvco and the varactor capacitance; pump up and down currents across the tuning window, the filter's impedance with VCO2's pin resistor, and phase margin with the half-period delay in both gears |
 
-signoff/combiner.toml judges the drawn combiner alone: DRC, LVS against cells/combiner.sp, and its IM3 row on the extraction. Four planted faults are patches in tests/faults/ that signoff applies to a copy: a wrong pump mirror ratio (caught by phase_margin; it also moves the model's lock time from 2.0 to 1.1 us at typ, make model-fault, doc/model.rst), swapped fixed capacitors in the VCO (caught by vco_fmin), a missing via in the combiner's layout (caught by LVS), and miss sampled on the reference edge in the lock detector (caught by lockdet_bench).
+signoff/combiner.toml judges the drawn combiner alone: DRC, LVS against cells/combiner.sp, and its IM3 row on the extraction. Four planted faults are patches in tests/faults/ that signoff applies to a copy: a wrong pump mirror ratio (caught by phase_margin; it also moves the model's lock time from 2.0 to 1.2 us at typ, make model-fault, doc/model.rst), the VCO's fixed capacitors typed 875 um wide in place of 675 um (caught by vco_fmax), a missing via in the combiner's layout (caught by LVS), and miss sampled on the reference edge in the lock detector (caught by lockdet_bench).
 
-Spacing and lock time come from meas/spacing.py (interpolated zero crossings, 200 ns windows sliding by 100 ns), tones and spurs from meas/spectrum.py (cubic resampling and a Blackman-Harris window). Both have pytest suites on synthetic cases in tests/cases/, and so have the model's parameter fits and record readers (model/fit.py, model/records.py, tests/test_model.py). meas/tankmode.py, which reads a tank's difference at its tone and its common mode at twice the tone, is tested on synthetic tanks (tests/test_tankmode.py). The design benches beatpath (fb edges a beat cycle at 2, 10 and 120 MHz), gear (pump and filter around one slip) pulling (both VCOs open loop 10 MHz apart, vctrl through the loop filter), ripple (VCO2's pin current at its lock point at reltol 3e-5 and 1e-4, and the PFD's miss window against the static up pulse) and tuning (the nine-point tuning sweep of both VCOs) carry no locked row. Bench combiner_cm (bench/combiner_cm.tcl) carries the project's row combiner_cm in signoff/amatone.toml, at most -64 dBc at every corner. It trims both tanks of the tank fixture to 0.99 and 1.00 GHz, reads each tank's differential amplitude and its common mode at twice the tone with meas/tankmode.py, and then drives the extracted combiner as bench combiner does, with that common mode added to both sides of each input and the combiner's reference taken from the bias block as in the top level. The datasheet, with the figures of every corner and the curves, is doc/datasheet.rst. The crossings and mismatch runs are given in doc/corners.rst, the review's findings in doc/design_review.rst and the failures met on the way in doc/failures.rst.
+Spacing and lock time come from meas/spacing.py (interpolated zero crossings, 200 ns windows sliding by 100 ns), tones and spurs from meas/spectrum.py (cubic resampling and a Blackman-Harris window). Both have pytest suites on synthetic cases in tests/cases/, and so have the model's parameter fits and record readers (model/fit.py, model/records.py, tests/test_model.py). meas/lines.py, which reads each tank's sidebands and vctrl's ripple lines from the run's records with the resampling and Blackman-Harris window of meas/spectrum.py, is tested on synthetic FM tanks and ripple (tests/test_lines.py). meas/tankmode.py, which reads a tank's difference at its tone and its common mode at twice the tone, is tested on synthetic tanks (tests/test_tankmode.py). The design benches beatpath (fb edges a beat cycle at 2, 10 and 120 MHz), gear (pump and filter around one slip) pulling (both VCOs open loop 10 MHz apart, vctrl through the loop filter), ripple (VCO2's pin current at its lock point at reltol 3e-5 and 1e-4, and the PFD's miss window against the static up pulse) and tuning (the nine-point tuning sweep of both VCOs) carry no locked row. Bench combiner_cm (bench/combiner_cm.tcl) carries the project's row combiner_cm in signoff/amatone.toml, at most -64 dBc at every corner. It trims both tanks of the tank fixture to 0.99 and 1.00 GHz, reads each tank's differential amplitude and its common mode at twice the tone with meas/tankmode.py, and then drives the extracted combiner as bench combiner does, with that common mode added to both sides of each input and the combiner's reference taken from the bias block as in the top level. The datasheet, with the figures of every corner and the curves, is doc/datasheet.rst. The crossings and mismatch runs are given in doc/corners.rst, the review's findings in doc/design_review.rst and the failures met on the way in doc/failures.rst.
 
 The datasheet's plots (doc/lock_typ.png, doc/spectrum_typ.png and the others that doc/datasheet.rst shows) are generated by doc/plots.py from the run folders named at its top or on its command line (it needs matplotlib), and doc/combiner_layout.png by doc/layout_png.py from the drawn GDS.
 
@@ -139,4 +141,4 @@ The datasheet's plots (doc/lock_typ.png, doc/spectrum_typ.png and the others tha
 
 In the clean-clone CI run of this revision with empty HOME on this machine of eight cores (`bash .ci/run`, commit 4ba69ea, log not committed), bench pll took 26.71, 24.52, 27.01 and 34.58 minutes of ngspice analysis time at typ, slow_hot, slow_cold and fast_cold (sim_cpu_min, printed by the bench) beside the other benches; the rows of signoff/amatone.toml took 2210 s and its three faults 2212 s (SIGNOFF PASS, 22 of 22 rows met), signoff/combiner.toml gave SIGNOFF PASS, and `.ci/run` ended after 74.8 minutes. fast_cold sets the length of CI, and bench pll's run time there, over the 30 minute target of the specification, stands in signoff/pending as pll-run-time. The earlier bench pll runs without the lock detector took 29.52, 28.80, 30.84 and 39.16 minutes (runs build/sim/pll-CORNER-vddt, with eight ngspice runs sharing the eight cores), and with the detector as transistor-level cells the run at typ took 51.5 minutes (run build/sim/pll-cells-typ, doc/lockdet.rst section 6).
 
-The run is at reltol 1e-4: reltol 3e-5 cut VCO2's simulated pin current from about 50 to 9 nA at typ but doubled the CPU time, and did not lower the spur while the +-20 MHz lines of failure 1.10 set it (before each VCO got its own supply filter; not run again since). A 20 ps step changes the spurs by 4 dB or more against a 5 ps run and is not used (doc/corners.rst, section 3). The trim of vtune1 runs 150 ns of both tanks a step with vtune1 driven through 10 ohm, where it ran 450 ns before; the earlier trim took 6.7 minutes a step at slow_cold. Bench combiner_cm, added since that run, took 3.8, 5.0, 5.7 and 6.1 minutes of CPU at typ, slow_hot, slow_cold and fast_cold (runs build/sim/combiner_cm-CORNER-r3, with a load average near 5 on the eight cores): two or three runs of 200 ns of the tank fixture in the trim (60 to 105 s each), then the combiner alone for 130 and 430 ns (about 65 s).
+The run is at reltol 1e-4. At 3e-5 it takes 1.5 to 1.9 times the CPU, and its spurs are not a better figure: with the 10 ps step the integration step then puts lines of -61 to -65 dBc 20 MHz from each tone, on the intermodulation products, where 1e-4 gives -72 to -87 dBc; lock time, tones and spacing agree, tank2's own sidebands read 2 to 3 dB lower, and the spurs differ by 7 to 16 dB (doc/corners.rst, section 4, doc/failures.rst 1.13). A 20 ps step changes the spurs by 4 dB or more against a 5 ps run and is not used (doc/corners.rst, section 3). The trim of vtune1 runs 150 ns of both tanks a step with vtune1 driven through 10 ohm, where it ran 450 ns before; the earlier trim took 6.7 minutes a step at slow_cold. Bench combiner_cm, added since that run, took 3.8, 5.0, 5.7 and 6.1 minutes of CPU at typ, slow_hot, slow_cold and fast_cold (runs build/sim/combiner_cm-CORNER-r3, with a load average near 5 on the eight cores): two or three runs of 200 ns of the tank fixture in the trim (60 to 105 s each), then the combiner alone for 130 and 430 ns (about 65 s).
