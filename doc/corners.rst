@@ -342,7 +342,8 @@ commit 6964809, build/sim/pll-slow_cold, pll3e5-typ, pll3e5-slow_cold,
 pll5ps-typ and pll5ps-slow_cold of commit 28e4d25; the two commits differ
 only in the model's tank run). Each run trims vtune1 at its own tolerance.
 The lines are each tank's sidebands at -+10 and -+20 MHz from its tone,
-in dBc, and vctrl's ripple at 10 MHz (meas/lines.py).
+in dBc, and vctrl's ripple at 10 MHz (meas/lines.py). The clean-clone CI run at
+commit 8f343b8 gave the same figures as the 1e-4 columns.
 
 .. list-table::
    :header-rows: 1

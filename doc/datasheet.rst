@@ -137,16 +137,12 @@ The following table gives every figure at every corner. The netlist column
 says what was simulated: "extracted" is the transistor circuit with the
 combiner's extraction (layout/combiner.tcl, make layout) and every other block
 from its schematic, and "schematic" is the transistor schematics alone. The
-model's lock time is given in section 4.1. Every figure of the table
-is from the CI run of signoff/amatone.toml at commit 4ba69ea on a clean clone
-(records in build/signoff/amatone/spec/BENCH/CORNER), with the lock detector
-co-simulated in bench pll, except the combiner's rows. Those come from the
-combiner with a gate filter for each pair's tails, in runs
-build/sim/combiner-CORNER-tailf (`make bench BENCH=combiner CORNER=CORNER`)
-and build/sim/combiner_cm-CORNER-r3 (bench combiner_cm, `signoff sim
-signoff/amatone.toml combiner_cm --corner CORNER --samples 0 -j 1`). The
-limit of -64 dBc on bench combiner_cm is the project's own row. The whole
-circuit has not been run with that combiner.
+model's lock time is given in section 4.1. Every figure of the table is from
+the clean-clone CI run of signoff/amatone.toml at commit 8f343b8 (records in
+build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated
+in bench pll. The limit of -64 dBc on bench combiner_cm is the project's own
+row. The PFD's miss window is now printed by the design bench ripple, which
+CI does not run.
 
 .. list-table::
    :header-rows: 1
@@ -171,57 +167,57 @@ circuit has not been run with that combiner.
    * - lock time from preset release (us)
      - at most 2.5
      - 2.0
-     - 2.2
-     - 2.4
-     - 1.6
+     - 2.3
+     - 2.5
+     - 1.7
      - extracted
      - pll
    * - valid rises, from preset release (us)
      -
-     - 1.50
-     - 1.70
-     - 1.50
+     - 1.80
+     - 2.10
+     - 2.00
      - 1.70
      - extracted
      - pll
    * - tone spacing error (kHz)
      - at most 20
-     - 8.09
-     - 9.55
-     - 5.25
-     - 4.85
+     - 9.64
+     - 12.55
+     - 7.80
+     - 4.16
      - extracted
      - pll
    * - tone1 power (dBm)
      - -32 to -28
-     - -30.24
-     - -31.09
-     - -30.56
-     - -29.23
+     - -30.30
+     - -31.12
+     - -30.59
+     - -29.36
      - extracted
      - pll
    * - tone2 power (dBm)
      - -32 to -28
-     - -30.08
-     - -30.93
-     - -30.39
-     - -29.07
+     - -30.17
+     - -30.98
+     - -30.45
+     - -29.23
      - extracted
      - pll
    * - spur at 2f2-f1 (dBc)
      - at most -50
-     - -54.3
-     - -54.7
-     - -56.5
-     - -68.2
+     - -60.9
+     - -57.5
+     - -57.8
+     - -71.8
      - extracted
      - pll
    * - spur at 2f1-f2 (dBc)
      - at most -50
-     - -52.9
-     - -53.0
-     - -50.8
-     - -55.6
+     - -70.3
+     - -70.4
+     - -74.7
+     - -60.3
      - extracted
      - pll
    * - supply power (mW)
@@ -245,15 +241,15 @@ circuit has not been run with that combiner.
      - -77.3
      - -77.0
      - -74.0
-     - -76.4
+     - -76.3
      - extracted
      - combiner
    * - combiner IM3 with the tanks' common mode at twice the tone (dBc)
      - at most -64
-     - -83.0
-     - -78.8
-     - -79.9
-     - -88.2
+     - -79.2
+     - -77.0
+     - -77.5
+     - -82.5
      - extracted
      - combiner_cm
    * - combiner supply current (mA)
@@ -266,26 +262,26 @@ circuit has not been run with that combiner.
      - combiner
    * - VCO lowest frequency, the higher of both loadings (GHz)
      - at most 0.97
-     - 0.9164
-     - 0.9585
-     - 0.9579
-     - 0.8816
+     - 0.9180
+     - 0.9596
+     - 0.9591
+     - 0.8820
      - schematic
      - vco
    * - VCO highest frequency in the window, the lower of both loadings (GHz)
      - at least 1.03
-     - 1.0598
-     - 1.0821
-     - 1.0737
-     - 1.0352
+     - 1.0592
+     - 1.0814
+     - 1.0734
+     - 1.0347
      - schematic
      - vco
    * - VCO start-up from a supply ramp (ns)
      - at most 200
-     - 29.6
-     - 39.0
-     - 41.1
-     - 23.3
+     - 30.4
+     - 42.9
+     - 43.5
+     - 23.5
      - schematic
      - vco
    * - VCO supply current, each (mA)
@@ -298,89 +294,135 @@ circuit has not been run with that combiner.
      - vco
    * - VCO2 tank swing, differential peak (V)
      -
-     - 0.785
-     - 0.736
-     - 0.729
-     - 0.838
+     - 0.777
+     - 0.730
+     - 0.722
+     - 0.828
      - schematic
      - vco
    * - largest gate-oxide voltage in a VCO (V)
      -
-     - 1.24
-     - 1.22
-     - 1.30
-     - 1.26
+     - 1.23
+     - 1.21
+     - 1.29
+     - 1.25
      - schematic
      - vco
    * - phase margin (degrees)
      - at least 45
-     - 55.2
-     - 54.8
-     - 54.9
-     - 54.9
+     - 51.9
+     - 51.1
+     - 50.7
+     - 52.0
      - schematic
      - loop
    * - crossover (MHz)
      -
-     - 0.746
-     - 0.779
-     - 0.791
-     - 0.594
+     - 0.699
+     - 0.738
+     - 0.767
+     - 0.558
      - schematic
      - loop
    * - phase margin in the acquisition gear (degrees)
      -
-     - 32.5
+     - 34.1
      - 36.5
-     - 34.2
-     - 32.6
+     - 35.1
+     - 32.3
      - schematic
      - loop
    * - Kvco of VCO2 at 1.00 GHz (MHz/V)
      -
-     - 247.9
-     - 247.0
-     - 264.4
-     - 205.4
+     - 241.1
+     - 241.1
+     - 256.8
+     - 199.9
      - schematic
      - loop
    * - pump current, mean of up and down (uA)
      -
-     - 4.93
-     - 4.76
-     - 4.57
+     - 5.05
+     - 5.04
+     - 5.00
      - 5.06
      - schematic
      - loop
-   * - miss window of the PFD (ns)
+   * - up against down pump current, worst across the tuning window (%)
      -
-     - 5.51
-     - 7.16
-     - 7.67
-     - 4.17
+     - 1.15
+     - 1.44
+     - 0.72
+     - 1.26
      - schematic
      - loop
 
-The spurs miss the stretch limit of -60 dBc at every corner except 2f2-f1 at
-fast_cold, and that row gates nothing. The following items are open and stand
-in signoff/pending with their reasons.
+The stretch limit of -60 dBc is met by 2f1-f2 at every corner and by 2f2-f1
+at typ and fast_cold; at slow_hot and slow_cold 2f2-f1 reads -57.5 and
+-57.8 dBc, set by tank2's upper sideband at f2+10 MHz. The stretch rows gate
+nothing. The following table gives each line of the whole circuit apart
+(meas/lines.py, in dBc against its tank's tone; vctrl's ripple in mV).
 
-- The design aim of -56 dBc for both spurs at every corner is missed
-  (spur-aim).
-- The design aim of a 2.0 us lock time at every corner is missed
-  (lock-time-aim).
-- Bench pll took 24.5 to 34.6 minutes of ngspice CPU in the CI run, over the
-  30 minute target at fast_cold (pll-run-time).
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Line
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - tank2 at f2 - 10 MHz, f2 + 10 MHz
+     - -61.5, -61.3
+     - -58.5, -58.3
+     - -59.0, -58.7
+     - -66.7, -66.5
+   * - tank1 at f1 - 10 MHz, f1 + 10 MHz
+     - -81.7, -81.6
+     - -79.3, -79.1
+     - -78.0, -78.0
+     - -75.9, -76.2
+   * - tank2 at f2 - 20 MHz (on 2f1-f2), f2 + 20 MHz
+     - -77.0, -75.0
+     - -70.5, -69.6
+     - -77.8, -71.7
+     - -61.6, -65.5
+   * - tank1 at f1 - 20 MHz, f1 + 20 MHz (on 2f2-f1)
+     - -72.4, -80.1
+     - -84.0, -91.3
+     - -75.1, -86.9
+     - -61.2, -64.4
+   * - vctrl ripple at 10 MHz, at 20 MHz
+     - 0.20, 0.19
+     - 0.35, 0.34
+     - 0.31, 0.29
+     - 0.10, 0.09
+
+These are the figures of CI's reltol 1e-4 and 10 ps step. Against a 5 ps
+step they read tank2's sidebands 4.3 dB high at typ and 2.5 dB high at
+slow_cold (doc/corners.rst, section 4). The following items are open and
+stand in signoff/pending with their reasons.
+
+- spur_2f2_f1_stretch at slow_hot and slow_cold (spur-stretch), and tank2's
+  sidebands, aimed at -64 dBc, at typ, slow_hot and slow_cold
+  (tank-line-aim).
+- The design aim of a 2.0 us lock time at every corner (lock-time-aim), and
+  lock time under mismatch at slow_cold, 2.7 us in one of five samples
+  (lock-time-mismatch).
+- The spurs at reltol 1e-4 and 3e-5 within 2 dB (tolerance-aim).
+- Bench pll's CPU time, over the 30 minute target at every corner
+  (pll-run-time).
+- .ci/run took 68.6 minutes on a clean clone, over the 60 minute aim
+  (ci-time).
+- The drawn VCO (vco-layout).
 
 4.1 Model and lock detector
 ---------------------------
 
 The phase-domain model (doc/model.rst) takes its parameters from block runs
 at the same corner and is compared with the transistors on lock time, as
-given in the following table (make model-phases, runs
-build/sim/model-phases-CORNER, against the bench pll runs pll-CORNER-vddt).
-Bench pll of the CI run at commit 4ba69ea printed the same lock times and
-errors at every corner.
+given in the following table (bench pll in the clean-clone CI run at commit
+8f343b8).
 
 .. list-table::
    :header-rows: 1
@@ -393,19 +435,19 @@ errors at every corner.
      - fast_cold
    * - model lock time, us
      - 2.0
-     - 2.0
      - 2.2
-     - 1.7
+     - 2.1
+     - 1.9
    * - transistor lock time, us
      - 2.0
-     - 2.2
-     - 2.4
-     - 1.6
+     - 2.3
+     - 2.5
+     - 1.7
    * - model_lock_error_pct
      - 0
-     - 9.1
-     - 8.3
-     - 6.3
+     - 4.3
+     - 16.0
+     - 11.8
 
 The lock detector's rows are met at one corner, as the following table shows
 (bench lockdet and bench flow, run build/sim/lockdet-rows-report).
@@ -440,7 +482,8 @@ The loop is preset with vctrl at vdd, which starts VCO2 above VCO1 with a beat
 faster than the reference. After the release the slips drive the aid pump and
 the acquisition gear until the beat is captured, and the quiet loop then
 settles the spacing. The acquisition at typ is shown in the following figure
-(bench pll, run pll-typ-vddt). The lock time is the start of the first 200 ns
+(bench pll at typ in the clean-clone CI run at commit 8f343b8). The lock
+time is the start of the first 200 ns
 window, on a 100 ns grid, from which every window to the end of the record
 holds the spacing within 20 kHz (meas/spacing.py).
 
@@ -451,7 +494,7 @@ holds the spacing within 20 kHz (meas/spacing.py).
 ==================
 
 The spectrum of rfout at typ over the 1 us record from 2.5 us after the
-release is shown in the following figure (bench pll, run pll-typ-vddt,
+release is shown in the following figure (bench pll at typ in the same run,
 Blackman-Harris window). The figures of section 4 come from the same record
 through meas/spectrum.py.
 
@@ -759,9 +802,13 @@ It is asserted after eight consecutive reference comparisons without a miss
 pulse, and it is cleared at once by miss or by preset. The PFD raises miss for
 any up or down pulse longer than its miss window (section 4). A cycle slip or
 a phase error beyond the window therefore clears valid within one reference
-period. In the whole circuit at typ valid rose 1.50 us after the release
-and stayed high to the end of the run (bench pll, typ, run
-build/sim/pll-typ-ld), and pll.locked requires it high over the record.
+period. In the whole circuit valid rose 1.80, 2.10, 2.00 and 1.70 us after
+the release at typ, slow_hot, slow_cold and fast_cold and stayed high to the
+end of the run (bench pll in the clean-clone CI run at commit 8f343b8), and
+pll.locked requires it high over the record. At slow_hot and slow_cold it
+rose 0.2 and 0.5 us before the lock time, through the swing after the
+gear's hand-over. The
+detector as transistor-level cells below ran with the earlier circuit.
 With the detector as the kit's transistor-level cells in place of the
 co-simulated netlist, valid rose 1.501 us after the release and every row
 of bench pll was met at typ (make lockdet-cells, run build/sim/pll-cells-typ,

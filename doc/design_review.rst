@@ -301,8 +301,8 @@ architecture (sections 1, 4 and 6), which are not built yet.
        the pin resistor (failure 1.12), and a tail gate filter for each
        pair of the combiner (failure 6.6). Bench pll prints each tank's
        lines at -+10 and -+20 MHz and vctrl's ripple (meas/lines.py).
-     - Bench pll at reltol 1e-4 (runs build/sim/pll-CORNER of the
-       circuit as committed): tank2's lines -61.3, -58.3, -58.7 and
+     - Bench pll at reltol 1e-4 (clean-clone CI run at commit
+       8f343b8): tank2's lines -61.3, -58.3, -58.7 and
        -66.5 dBc, spur_2f2_f1 -60.9, -57.5, -57.8 and -71.8 dBc and
        spur_2f1_f2 -70.3, -70.4, -74.7 and -60.3 dBc at typ, slow_hot,
        slow_cold and fast_cold. The lines' aim of -64 dBc and the stretch
@@ -331,10 +331,10 @@ architecture (sections 1, 4 and 6), which are not built yet.
        common mode at twice the tone, measured in the tank fixture at the
        corner, with the reference from the bias block; the shared tail gate
        line it found now has a filter for each pair (failures 3.11, 6.6).
-     - Project row combiner_cm, at most -64 dBc: -83.0, -78.8, -79.9 and
-       -88.2 dBc at typ, slow_hot, slow_cold and fast_cold (bench
-       combiner_cm); -56.0 and -53.4 dBc at typ and slow_cold before the
-       filter. In the whole circuit spur_2f1_f2 moved from -52.9, -53.0,
+     - Project row combiner_cm, at most -64 dBc: -79.2, -77.0, -77.5 and
+       -82.5 dBc at typ, slow_hot, slow_cold and fast_cold (clean-clone
+       CI run at commit 8f343b8); -56.0 and -53.4 dBc at typ and slow_cold
+       before the filter. In the whole circuit spur_2f1_f2 moved from -52.9, -53.0,
        -50.8 and -55.5 dBc (clean-clone CI run at commit d3b9de8) to
        -70.3, -70.4, -74.7 and -60.3 dBc (bench pll, same runs as G1); at
        fast_cold tank2's own line at f2-20 MHz now sets it.
@@ -378,8 +378,10 @@ architecture (sections 1, 4 and 6), which are not built yet.
        and its nine-point sweep moved to design bench tuning.
      - The VCO fault is now the fixed capacitors typed too wide,
        which fails vco_fmax in 3.7 minutes of CPU a corner (failure
-       3.14). The clean-clone CI run's time and its faults' time stand in
-       README, section 6.
+       3.14). Clean-clone CI run at commit 8f343b8: 68.6 minutes in all,
+       the faults 537 s; bench pll 40.6 to 54.2 minutes of CPU a corner.
+       The faults meet their 10 minutes; CI misses the 60 minute aim and
+       stands in signoff/pending (ci-time, pll-run-time).
    * - G10
      - vco_fmax had 5 MHz of margin at fast_cold on the schematic with
        30 fF of estimated wiring a side.

@@ -680,7 +680,8 @@ line, and it moved the other pair's tail current, which mixed it with that
 pair's tone.
 Fix: a 10 kohm and 0.6 pF filter on each pair's tail gate. -83.0, -78.8,
 -79.9 and -88.2 dBc at typ, slow_hot, slow_cold and fast_cold (bench
-combiner_cm). One filter shared by both pairs gave -68.5 dBc (development
+combiner_cm). The clean-clone CI run at commit 8f343b8 read -79.2, -77.0, -77.5 and
+-82.5 dBc. One filter shared by both pairs gave -68.5 dBc (development
 deck, typ). IM3 of the pure two-tone drive moved from -80.1 to -78.4 dBc
 at typ and its worst mismatch sample from -76.5 to -77.3 dBc.
 
@@ -871,7 +872,8 @@ filter, and the model's rule in a script).
 Fix: the model ends the flag at that edge. Model lock times on the same
 parameters: 2.0, 2.2, 2.1 and 1.9 us at typ, slow_hot, slow_cold and
 fast_cold against 2.0, 2.3, 2.5 and 1.7 us on transistors, 0, 4.3, 16.0
-and 11.8% (the model alone, rerun on each corner's parameter file). What
+and 11.8% (the model alone, rerun on each corner's parameter file, and
+the same in the clean-clone CI run at commit 8f343b8). What
 remains is a second effect of the one-shot: at 85 MHz a flag that sets
 about 1.3 ns after the one-shot ended lasts only about 12 ns, and the
 transistors hold slipdn 69.2% of the time against 81.6% by the model's rule;

@@ -33,7 +33,7 @@ import spectrum  # noqa: E402
 # as make tuning leaves them.
 
 RUNS = {
-    "pll":    "build/sim/pll-typ-vddt/spec/pll/typ",
+    "pll":    "build/signoff/amatone/spec/pll/typ",   # bench pll of a CI run
     "tuning": "build/sim/tuning/spec/tuning",
     "sweep":  "build/sim/ds-combiner_sweep-typ-tailf/spec/combiner_sweep/typ",
     "supply": "build/sim/ds-supply-typ/spec/supply/typ",

@@ -19,53 +19,58 @@ The tones come from an offset PLL. VCO1 runs open loop at the pin voltage vtune1
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll and combiner simulate its extraction, the other blocks their transistor schematics, and the lock detector runs as its mapped netlist co-simulated in Icarus. model_lock_time compares the phase-domain model (model/) with the transistors, and phase_margin comes from the loop bench's small-signal model. Rows marked pending stand in signoff/pending with their reason. Every figure is from the CI run on a clean clone named in section 6 (records in build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated in bench pll, except the combiner's rows. Those come from the combiner with a gate filter for each pair's tails, in the runs that the table names, and the whole circuit has not been run with that combiner.
+The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll, combiner and combiner_cm simulate its extraction, the other blocks their transistor schematics, and the lock detector runs as its mapped netlist co-simulated in Icarus. model_lock_time compares the phase-domain model (model/) with the transistors, and phase_margin comes from the loop bench's small-signal model. Every figure is from the clean-clone CI run of section 6 (commit 8f343b8, records in build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated in bench pll. Aims that are not met stand in signoff/pending with their figures.
 
 | Row | Limit | Worst figure | Corner | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| stimulus_locks_typ | locked | 1 (spacing error 8.09 kHz) | typ | extracted combiner | bench pll | met |
+| stimulus_locks_typ | locked | 1 (spacing error 9.64 kHz) | typ | extracted combiner | bench pll | met |
 | stimulus_locks | locked at every corner | 1 | all four | extracted combiner | bench pll | met |
-| lock_time | at most 2.5 us | 2.4 us | slow_cold | extracted combiner | bench pll | met; aim of 2.0 us pending |
-| tone_spacing | at most 20 kHz | 9.55 kHz | slow_hot | extracted combiner | bench pll | met |
+| lock_time | at most 2.5 us | 2.5 us | slow_cold | extracted combiner | bench pll | met with no margin; aim of 2.0 us pending (lock-time-aim); 2.7 us in one of five mismatch samples (lock-time-mismatch) |
+| tone_spacing | at most 20 kHz | 12.55 kHz | slow_hot | extracted combiner | bench pll | met |
 | upper_side | 1 | 1 | all four | extracted combiner | bench pll | met |
-| spur_2f2_f1 | at most -50 dBc | -54.3 dBc | typ | extracted combiner | bench pll | met; aim of -56 dBc pending |
-| spur_2f1_f2 | at most -50 dBc | -50.8 dBc | slow_cold | extracted combiner | bench pll | met; aim of -56 dBc pending |
-| tone1_power | -32 to -28 dBm | -31.09 dBm (low), -29.23 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
-| tone2_power | -32 to -28 dBm | -30.93 dBm (low), -29.07 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
+| spur_2f2_f1 | at most -50 dBc | -57.5 dBc | slow_hot | extracted combiner | bench pll | met |
+| spur_2f1_f2 | at most -50 dBc | -60.3 dBc | fast_cold | extracted combiner | bench pll | met |
+| tone1_power | -32 to -28 dBm | -31.12 dBm (low), -29.36 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
+| tone2_power | -32 to -28 dBm | -30.98 dBm (low), -29.23 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
 | supply_power | at most 30 mW at typ | 16.7 mW | typ | extracted combiner | bench pll | met |
-| spur_2f2_f1_stretch | at most -60 dBc | -54.3 dBc | typ | extracted combiner | bench pll | stretch, unmet |
-| spur_2f1_f2_stretch | at most -60 dBc | -50.8 dBc | slow_cold | extracted combiner | bench pll | stretch, unmet |
-| combiner_im3 | at most -65 dBc | -75.6 dBc | slow_cold | extracted combiner | bench combiner, run build/sim/combiner-slow_cold-tailf | met |
-| combiner_im3_mismatch | at most -65 dBc, 10 samples | -74.0 dBc | slow_cold | extracted combiner | bench combiner, run build/sim/combiner-slow_cold-tailf | met |
-| combiner_cm (the project's row) | at most -64 dBc | -78.8 dBc | slow_hot | extracted combiner | bench combiner_cm, run build/sim/combiner_cm-slow_hot-r3 | met |
-| vco_fmin | at most 0.97 GHz | 0.9585 GHz | slow_hot | schematic | bench vco | met |
-| vco_fmax | at least 1.03 GHz | 1.0352 GHz | fast_cold | schematic | bench vco | met |
-| vco_startup | at most 200 ns | 41.1 ns | slow_cold | schematic | bench vco | met |
-| phase_margin | at least 45 degrees | 54.8 degrees | slow_hot | schematic, pin resistor as drawn | bench loop | met |
-| combiner_im3_extracted (signoff/combiner.toml) | at most -65 dBc | -75.6 dBc | slow_cold | extracted combiner | bench combiner, `signoff run signoff/combiner.toml` in a work tree | met; DRC clean and LVS matched |
-| model_lock_time | at most 20% | 9.1% | slow_hot | model against transistors | bench pll | met |
+| spur_2f2_f1_stretch | at most -60 dBc | -57.5 dBc | slow_hot | extracted combiner | bench pll | stretch, unmet at slow_hot and slow_cold (spur-stretch) |
+| spur_2f1_f2_stretch | at most -60 dBc | -60.3 dBc | fast_cold | extracted combiner | bench pll | stretch, met |
+| combiner_im3 | at most -65 dBc | -75.6 dBc | slow_cold | extracted combiner | bench combiner | met |
+| combiner_im3_mismatch | at most -65 dBc, 10 samples | -74.0 dBc | slow_cold | extracted combiner | bench combiner | met |
+| combiner_cm (the project's row) | at most -64 dBc | -77.0 dBc | slow_hot | extracted combiner | bench combiner_cm | met |
+| vco_fmin | at most 0.97 GHz | 0.9596 GHz | slow_hot | schematic | bench vco | met |
+| vco_fmax | at least 1.03 GHz | 1.0347 GHz | fast_cold | schematic | bench vco | met; the drawn VCO is not built (vco-layout) |
+| vco_startup | at most 200 ns | 43.5 ns | slow_cold | schematic | bench vco | met |
+| phase_margin | at least 45 degrees | 50.7 degrees | slow_cold | schematic, pin resistor and varactor-node capacitor as drawn | bench loop | met |
+| combiner_im3_extracted (signoff/combiner.toml) | at most -65 dBc | -75.6 dBc | slow_cold | extracted combiner | bench combiner, signoff/combiner.toml | met; DRC clean and LVS matched |
+| model_lock_time | at most 20% | 16.0% | slow_cold | model against transistors | bench pll | met |
 | lockdet_bench | 0 failures | 0 | one corner | RTL around the model | bench lockdet | met |
 | lockdet_reset | 0 unknown outputs | 0 | one corner | RTL and mapped netlist | bench lockdet | met |
 | lockdet_route | 0 violations | 0 | slow and fast | routed lock detector | bench flow | met |
 | lockdet_slack_slow, lockdet_slack_fast | at least 0 ns | 0.382 ns, 0.100 ns (hold) | slow, fast | routed lock detector | bench flow | met |
 
-The pll figures per corner are given in the following table (bench pll in the CI run of section 6, beside the other benches on eight cores).
+The pll figures per corner are given in the following table, with each line apart (meas/lines.py: each tank's sidebands in dBc against its tone, vctrl's ripple in mV).
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 |
-| lock_time_us | 2.0 | 2.2 | 2.4 | 1.6 |
-| valid_time_us | 1.50 | 1.70 | 1.50 | 1.70 |
-| spacing_error_khz | 8.09 | 9.55 | 5.25 | 4.85 |
-| tone1_dbm | -30.24 | -31.09 | -30.56 | -29.23 |
-| tone2_dbm | -30.08 | -30.93 | -30.39 | -29.07 |
-| spur_2f2_f1_dbc | -54.3 | -54.7 | -56.5 | -68.2 |
-| spur_2f1_f2_dbc | -52.9 | -53.0 | -50.8 | -55.6 |
+| lock_time_us | 2.0 | 2.3 | 2.5 | 1.7 |
+| valid_time_us | 1.80 | 2.10 | 2.00 | 1.70 |
+| spacing_error_khz | 9.64 | 12.55 | 7.80 | 4.16 |
+| tone1_dbm | -30.30 | -31.12 | -30.59 | -29.36 |
+| tone2_dbm | -30.17 | -30.98 | -30.45 | -29.23 |
+| spur_2f2_f1_dbc | -60.9 | -57.5 | -57.8 | -71.8 |
+| spur_2f1_f2_dbc | -70.3 | -70.4 | -74.7 | -60.3 |
+| tank2 at f2 -10, +10 MHz | -61.5, -61.3 | -58.5, -58.3 | -59.0, -58.7 | -66.7, -66.5 |
+| tank1 at f1 -10, +10 MHz | -81.7, -81.6 | -79.3, -79.1 | -78.0, -78.0 | -75.9, -76.2 |
+| tank2 at f2 -20 (on 2f1-f2), +20 MHz | -77.0, -75.0 | -70.5, -69.6 | -77.8, -71.7 | -61.6, -65.5 |
+| tank1 at f1 -20, +20 MHz (on 2f2-f1) | -72.4, -80.1 | -84.0, -91.3 | -75.1, -86.9 | -61.2, -64.4 |
+| vctrl ripple at 10, 20 MHz (mV) | 0.20, 0.19 | 0.35, 0.34 | 0.31, 0.29 | 0.10, 0.09 |
 | supply_mw | 16.72 | 13.33 | 12.73 | 20.76 |
-| sim_cpu_min | 26.71 | 24.52 | 27.01 | 34.58 |
-| model_lock_error_pct | 0.00 | 9.09 | 8.33 | 6.25 |
+| sim_cpu_min | 44.62 | 40.58 | 43.01 | 54.15 |
+| model lock time (us), model_lock_error_pct | 2.0, 0.00 | 2.2, 4.35 | 2.1, 16.00 | 1.9, 11.76 |
 
-Lock time is read on a 100 ns grid of 200 ns windows; with the preset released 25, 50 and 75 ns later in the reference period it reads 2.2 us at slow_cold (`make -j 3 phases CORNER=slow_cold`, runs build/sim/phase225-slow_cold, phase250-slow_cold and phase275-slow_cold). Each VCO feeds its tank from its own supply filter, because the tanks' second harmonics on a shared vdd moved both tanks at twice the beat (doc/failures.rst, 1.10). In that run the spur at 2f1-f2 was set by the combiner, whose two pairs then shared one tail gate line, so that each tank's common mode at twice its tone moved the other pair's tails; at slow_cold it is 0.8 dB inside its limit. Each pair's tails now have a gate filter of their own (bench combiner_cm, section 5), and bench pll has not been run since. The acquisition at typ is plotted in doc/lock_typ.png and the output spectrum in doc/spectrum_typ.png, both from run build/sim/pll-typ-vddt (`python3 doc/plots.py build/sim/pll-typ-vddt/spec/pll/typ`).
+Lock time is read on a 100 ns grid of 200 ns windows. 2f2-f1 comes from tank2's upper sideband at f2+10 MHz, the FM of vctrl's 10 MHz ripple. That ripple is the pump's static pulse: it carries VCO2's simulated pin current, which 10 pF on the varactor node behind the pin resistor cut from 54 to 19 nA at typ, and the current that still charges C1 while the quiet loop settles after the gear's hand-over (doc/failures.rst 1.12, 1.14); the slow corners, which lock later, carry the most. 2f1-f2 no longer comes from the combiner, whose pairs each have their own tail gate filter (bench combiner_cm, -77.0 dBc or lower); at fast_cold tank2's line 20 MHz below its tone sets it. At CI's reltol 1e-4 and 10 ps step tank2's sidebands read 4.3 dB (typ) and 2.5 dB (slow_cold) higher than with a fixed 5 ps step, and reltol 3e-5 adds lines of its own 20 MHz from each tone (doc/corners.rst, section 4). Under mismatch at slow_cold every sample locks with both spurs below -57 dBc, and lock time reads 2.4 to 2.7 us (doc/corners.rst, section 5). The acquisition at typ is plotted in doc/lock_typ.png and the output spectrum in doc/spectrum_typ.png, both from bench pll at typ in that CI run (`python3 doc/plots.py build/signoff/amatone/spec/pll/typ` in the clone).
 
 ## 3. Commands
 
@@ -139,6 +144,6 @@ The datasheet's plots (doc/lock_typ.png, doc/spectrum_typ.png and the others tha
 
 ## 6. Run time
 
-In the clean-clone CI run of this revision with empty HOME on this machine of eight cores (`bash .ci/run`, commit 4ba69ea, log not committed), bench pll took 26.71, 24.52, 27.01 and 34.58 minutes of ngspice analysis time at typ, slow_hot, slow_cold and fast_cold (sim_cpu_min, printed by the bench) beside the other benches; the rows of signoff/amatone.toml took 2210 s and its three faults 2212 s (SIGNOFF PASS, 22 of 22 rows met), signoff/combiner.toml gave SIGNOFF PASS, and `.ci/run` ended after 74.8 minutes. fast_cold sets the length of CI, and bench pll's run time there, over the 30 minute target of the specification, stands in signoff/pending as pll-run-time. The earlier bench pll runs without the lock detector took 29.52, 28.80, 30.84 and 39.16 minutes (runs build/sim/pll-CORNER-vddt, with eight ngspice runs sharing the eight cores), and with the detector as transistor-level cells the run at typ took 51.5 minutes (run build/sim/pll-cells-typ, doc/lockdet.rst section 6).
+In the clean-clone CI run with empty HOME on this machine of eight cores, alone on it (`bash .ci/run` at commit 8f343b8, log not committed), `.ci/run` ended after 68.6 minutes (4113 s) with SIGNOFF PASS on both configurations: the 82 unit tests took 65 s, the rows of signoff/amatone.toml 3436 s (23 of 23 met) and its three faults 537 s (all caught: vco_fmax 0.9393 to 0.9832 GHz with the VCO fault, phase margin 17.5 to 27.0 degrees with the pump fault, 10 failures of lockdet_bench with the logic fault), and signoff/combiner.toml about 1.5 minutes. That is over the 60 minute aim, and stands in signoff/pending as ci-time. Bench pll sets it: 44.62, 40.58, 43.01 and 54.15 minutes of ngspice analysis time at typ, slow_hot, slow_cold and fast_cold (sim_cpu_min), against 26.71 to 34.58 in the CI run at commit 4ba69ea, before the capacitor on VCO2's varactor node, the pump's cascode references and the combiner's tail filters (which of these slowed it was not traced); it stands over its 30 minute target as pll-run-time. The other benches a corner in the same run, beside bench pll: bench loop 5.7, 5.2, 5.4 and 7.1 minutes of CPU (sim_cpu_min), bench vco 6.1, 4.9, 5.3 and 5.8 (ngspice's total analysis time), bench combiner_cm 4.7, 5.6, 6.3 and 5.3 (the same); bench vco with the VCO fault took 3.7 minutes of CPU a corner in a scratch copy beside other runs.
 
-The run is at reltol 1e-4. At 3e-5 it takes 1.5 to 1.9 times the CPU, and its spurs are not a better figure: with the 10 ps step the integration step then puts lines of -61 to -65 dBc 20 MHz from each tone, on the intermodulation products, where 1e-4 gives -72 to -87 dBc; lock time, tones and spacing agree, tank2's own sidebands read 2 to 3 dB lower, and the spurs differ by 7 to 16 dB (doc/corners.rst, section 4, doc/failures.rst 1.13). A 20 ps step changes the spurs by 4 dB or more against a 5 ps run and is not used (doc/corners.rst, section 3). The trim of vtune1 runs 150 ns of both tanks a step with vtune1 driven through 10 ohm, where it ran 450 ns before; the earlier trim took 6.7 minutes a step at slow_cold. Bench combiner_cm, added since that run, took 3.8, 5.0, 5.7 and 6.1 minutes of CPU at typ, slow_hot, slow_cold and fast_cold (runs build/sim/combiner_cm-CORNER-r3, with a load average near 5 on the eight cores): two or three runs of 200 ns of the tank fixture in the trim (60 to 105 s each), then the combiner alone for 130 and 430 ns (about 65 s).
+The run is at reltol 1e-4. At 3e-5 it takes 1.5 to 1.9 times the CPU, and its spurs are not a better figure: with the 10 ps step the integration step then puts lines of -61 to -65 dBc 20 MHz from each tone, on the intermodulation products, where 1e-4 gives -72 to -87 dBc; lock time, tones and spacing agree, tank2's own sidebands read 2 to 3 dB lower, and the spurs differ by 7 to 16 dB (doc/corners.rst, section 4, doc/failures.rst 1.13). A 20 ps step changes the spurs by 4 dB or more against a 5 ps run and is not used (doc/corners.rst, section 3). The trim of vtune1 runs 150 ns of both tanks a step with vtune1 driven through 10 ohm, where it ran 450 ns before; the earlier trim took 6.7 minutes a step at slow_cold. Bench combiner_cm runs two or three 200 ns runs of the tank fixture in its trim, then the combiner alone for 130 and 430 ns.
