@@ -400,9 +400,9 @@ architecture (sections 1, 4 and 6), which are not built yet.
 5. Review of the plan's changes
 ===============================
 
-One reviewer read the changed plan (the sequencer, the spur allocation and
-the drawn VCO) against the landed design. The table gives the findings in
-the same form.
+The changed plan (the sequencer, the spur allocation and the drawn VCO)
+was reviewed against the landed design. The table gives that review's
+findings in the same form.
 
 .. list-table::
    :header-rows: 1
