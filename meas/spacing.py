@@ -71,11 +71,15 @@ def phase(edges, at):
 # Figures
 # ---------------------------------------------------------------------------
 
+def frequency(edges, start, stop):
+    """Mean frequency of one tank over [start, stop]."""
+    cycles = np.diff(phase(edges, np.array([start, stop])))
+    return float(cycles[0] / (stop - start))
+
+
 def spacing(edges1, edges2, start, stop):
     """Mean f2 - f1 over [start, stop]."""
-    at = np.array([start, stop])
-    advance = np.diff(phase(edges2, at)) - np.diff(phase(edges1, at))
-    return float(advance[0] / (stop - start))
+    return frequency(edges2, start, stop) - frequency(edges1, start, stop)
 
 
 def lock_time(edges1, edges2, release, end, target=10e6, tolerance=20e3, width=200e-9, slide=100e-9):
@@ -96,13 +100,14 @@ def figures(time, first, second, release, record_start, record_stop, target=10e6
     edges1, edges2 = crossings(time, first), crossings(time, second)
     if record_stop > time[-1] or record_start < time[0] or record_start >= record_stop:
         raise RecordError(f"record {record_start:g} to {record_stop:g} s lies outside the run")
-    mean = spacing(edges1, edges2, record_start, record_stop)
-    at = np.array([record_start, record_stop])
+    # each tank's mean frequency over the record, where the spectrum's tones
+    # are sought
+    first_hz = frequency(edges1, record_start, record_stop)
+    second_hz = frequency(edges2, record_start, record_stop)
+    mean = second_hz - first_hz
     result = {
-        # each tank's mean frequency over the record, where the spectrum's
-        # tones are sought
-        "tank1_mhz": float(np.diff(phase(edges1, at))[0] / (record_stop - record_start)) / 1e6,
-        "tank2_mhz": float(np.diff(phase(edges2, at))[0] / (record_stop - record_start)) / 1e6,
+        "tank1_mhz": first_hz / 1e6,
+        "tank2_mhz": second_hz / 1e6,
         "spacing_mhz": mean / 1e6,
         "spacing_error_khz": abs(mean - target) / 1e3,
         "upper_side": int(mean > 0),
