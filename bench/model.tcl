@@ -21,8 +21,9 @@ set model_dir [file join $root model]
 # the varactor node, which lags vctrl by about 36 ns through the pin
 # resistor: without the 40 ns at the bottom it never fell below the lock
 # point at the slow corners, and a swing of 0.3 V disturbed the taps so far
-# that the table's fit grew tenfold worse (typ). The lock point is guessed as 40 mV above
-# vtune1, VCO1's trim, since the two VCOs are alike and 10 MHz apart.
+# that the table's fit grew tenfold worse (typ). The lock point is guessed
+# as 40 mV above vtune1, VCO1's trim, since the two VCOs are alike and
+# 10 MHz apart.
 # After the hold vctrl ramps by 20 mV, whose charge gives the capacitance
 # at the pin, and vtune1 steps by 10 mV, which gives VCO1's slope. Both are
 # read 150 ns after the ramp and the step, since each VCO's varactor node
