@@ -146,10 +146,20 @@ unit: deps
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, all run even after a failure
+# The configurations run side by side, each into its own log, which is then
+# printed whole: the combiner's and the unit tests' few minutes go beside the
+# whole-circuit runs, which leave cores free once the short benches end.
 signoff: layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
-test: deps unit signoff
+test: deps
+	@$(MAKE) --no-print-directory -j 2 unit signoff
 
 clean:
 	rm -rf build

@@ -7,10 +7,7 @@
 .subckt bias vdd vss ibias ib_vco1 ib_vco2 ib_mixer ib_limiter ib_pump ib_combiner
 
 * input diode, four units of 25 uA
-xn_in1  ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1    ; long L for matching and rout
-xn_in2  ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
-xn_in3  ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
-xn_in4  ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
+xn_in   ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=4    ; long L for matching and rout
 
 * one unit into the pmos reference
 xn_ref  pref  ibias vss vss sg13_lv_nmos w=4u l=1u ng=1

@@ -82,7 +82,7 @@ The tests and the sign-off, as CI runs them:
 
     make test
 
-The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every check that failed is on the pending list, signoff/pending. Besides it the project needs ngspice 45, tclsh 8.6, Magic with the kit's set-up under PDK_ROOT, python3 with numpy and pytest, and KLayout's Python module in `$PYTHON_EXE` (python3 by default) for the combiner's layout. Both commands first run `make deps`, which installs tcl with apt-get where tclsh is missing and the missing Python packages with pip, and stops with the name of any other missing tool or of a missing kit set-up. It prints nothing when all are present. `make plots` adds matplotlib and draws the datasheet's curves with doc/plots.py. `make test` runs the unit tests and then `signoff run` on every configuration in signoff/, and ends with each verdict.
+The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every check that failed is on the pending list, signoff/pending. Besides it the project needs ngspice 45, tclsh 8.6, Magic with the kit's set-up under PDK_ROOT, python3 with numpy and pytest, and KLayout's Python module in `$PYTHON_EXE` (python3 by default) for the combiner's layout. Both commands first run `make deps`, which installs tcl with apt-get where tclsh is missing and the missing Python packages with pip, and stops with the name of any other missing tool or of a missing kit set-up. It prints nothing when all are present. `make plots` adds matplotlib and draws the datasheet's curves with doc/plots.py. `make test` runs the unit tests beside `signoff run` on every configuration in signoff/, the configurations side by side, each into its own log under build/logs/; it prints each log whole once all have ended, so that it ends with each verdict.
 
 Other targets, each writing its runs under build/sim/:
 
