@@ -149,10 +149,11 @@ unit: deps
 # The configurations run side by side, each into its own log, which is then
 # printed whole: the combiner's and the unit tests' few minutes go beside the
 # whole-circuit runs, which leave cores free once the short benches end.
+# signoff and what it starts get no MAKEFLAGS from make test's -j 2.
 signoff: layout
 	@mkdir -p build/logs; pids=""; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	    env -u MAKEFLAGS -u MFLAGS signoff run $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \

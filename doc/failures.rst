@@ -368,6 +368,30 @@ Bench pll then took 30.95, 29.33, 32.08 and 58.32 minutes of ngspice CPU
 at typ, slow_hot, slow_cold and fast_cold, with eight to twelve runs sharing
 the eight cores (runs build/sim/pll-CORNER).
 
+A third time, the clean-clone CI run at commit 8f343b8 took 68.6 minutes on
+the eight cores, over its 60 minute aim: bench pll at fast_cold took 54.15
+minutes of CPU after a 2.8 minute trim, and the faults 537 s after the rows.
+Cause: the extracted combiner kept 32 MOS instances where 19 carry it.
+merge.py merged only fingers of equal junctions, so each edge finger, whose
+source is larger, stayed an instance of its own, and three dummies on vss
+alone were evaluated at every point. In the trim's tank fixture at
+fast_cold the combiner took 10.4 of 32.0 s of CPU per 100 ns of run
+(development runs of the fixture's deck to 100 and 200 ns, with and
+without it); at fast_cold, where VCO1 sits at 0.8 V, the step is held by
+the tanks' truncation error, a fifth of the time points are rejected, and
+a step of 8 or 9 ps in place of 10 ps made no fewer Newton iterations (the
+VCO with its bias alone, 100 to 200 ns).
+Fix: merge.py merges fingers of equal sizes on the same four nets whatever
+their junctions, with the mean areas and perimeters, so that m times each
+is the fingers' sum, and leaves out dummies whose four terminals share one
+net: 19 instances. Bench combiner at typ printed the same tones and IM3 to
+the last digit, and the fixture took 25.6 s per 100 ns. The bias block's
+four input units are one device with m=4. make test runs the unit tests
+beside the configurations, and the configurations side by side. Bench pll
+then took 29.25 and 38.25 minutes of CPU at typ and fast_cold with two
+runs on the machine (runs build/sim/pll-typ and pll-fast_cold of commit
+6e27566's tree), and bench loop 4.32 minutes at fast_cold against 7.14.
+
 3. Benches
 ==========
 
@@ -754,6 +778,18 @@ Cause: it compared rising edges of fb and ref, while the PFD compares
 falling edges.
 Fix: the testbench measures lock on falling edges.
 
+7.6 Flow raced under make -j
+----------------------------
+Symptom: lockdet_route and both slack rows gave no value in the clean-clone
+CI run at commit 6e27566: the ORFS flow stopped with no rule for
+2_1_floorplan.sdc.
+Cause: make test now starts the unit tests and the sign-off with make -j 2,
+and the flow's own make took the job server from MAKEFLAGS and ran its
+steps side by side.
+Fix: flow/flow.tcl clears MAKEFLAGS and MFLAGS before it starts the flow,
+and make test starts signoff without them. Bench flow with MAKEFLAGS set
+to -j2 then passed (run build/sim/flow-typ in a copy of the tree).
+
 8. Model
 ========
 
@@ -878,3 +914,27 @@ remains is a second effect of the one-shot: at 85 MHz a flag that sets
 about 1.3 ns after the one-shot ended lasts only about 12 ns, and the
 transistors hold slipdn 69.2% of the time against 81.6% by the model's rule;
 the model does not carry it.
+
+8.10 Drift lags chosen by a hair
+--------------------------------
+Symptom: model_lock_time failed at fast_cold, 23.5% against 20% (model
+2.1 us, transistors 1.7 us), in the clean-clone CI run at commit 6e27566,
+where the same circuit at commit 8f343b8 had read 1.9 us and 11.8%, and a
+run of the tree of 6e27566 alone 2.0 us.
+Cause: the three runs' tank records drift alike over the hold (224, 264,
+194, 131, 80, 46 and 19 kHz in 100 ns windows from 290 ns at commit
+6e27566), but the fit took one lag of 800 ns in one run and lags of 50 and
+400 ns or 50 and 800 ns in the others: the two-lag fit's spread sat within
+0.6 kHz of a tenth below the one-lag fit's, where the rule switches. The
+first 100 ns of the hold still held vvar's own settling after the swing,
+4.2 mV from its mean, which only the slope's correction took out. The
+model's lock time followed the choice: 1.8 us with the lags of one run in
+the parameters of another, 2.1 us with the single lag.
+Fix: the drift is fitted from 100 ns into the hold, where vvar lies within
+0.13 mV. On the tank records of both CI runs and the run of the tree, at
+every corner, the fit then takes one lag of 400 ns, the bias ladder's
+settling, with gains that agree within 2% between runs (0.0135, 0.0194,
+0.0135 and 0.0081 at typ, slow_hot, slow_cold and fast_cold), and the
+model locks at 1.9, 2.2, 2.1 and 2.0 us against 2.0, 2.3, 2.5 and 1.7 us
+on transistors, 5.0, 4.3, 16.0 and 17.6%, the same in each run (the model
+alone on the refitted parameters, rerun on each record).

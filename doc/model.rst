@@ -188,8 +188,9 @@ build/sim/model-phases-typ) and the run and figure that give it.
      - tanks, both ramps, 25 mV bins against the lagged varactor node
    * - vco2_slow_k1, vco2_slow_t1
      - 1.38 %, 0.4 us
-     - tanks, VCO2's drift over the hold (a second lag is kept only if it
-       lowers the spread by a tenth)
+     - tanks, VCO2's drift over the hold from 100 ns into it, once vvar
+       has settled (a second lag is kept only if it lowers the spread by a
+       tenth; doc/failures.rst 8.10)
    * - vco2_lag
      - 1.5 ns
      - tanks, least spread between the down and up ramps

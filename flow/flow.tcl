@@ -4,6 +4,12 @@
 
 set flow_dir [file normalize [file dirname [info script]]]
 
+# The stock flow's make runs its steps one after another. Under an outer
+# make -j its MAKEFLAGS passed the job server down, and the flow started
+# the floorplan before the step that writes its constraints (CI at commit
+# 6e27566, doc/failures.rst 7.6).
+foreach name {MAKEFLAGS MFLAGS} { unset -nocomplain env($name) }
+
 proc flow_cores {} {
     set cores 1
     catch {set cores [exec nproc]}

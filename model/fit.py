@@ -80,6 +80,14 @@ def lowpass(time, signal, lag):
 # charge at fast_cold, and a hand-over bump of -63 kHz against -40 kHz on
 # transistors).
 SLOW_LAGS = (50e-9, 100e-9, 200e-9, 400e-9, 800e-9)
+
+# The drift is fitted from 100 ns into the hold. vvar still settles there
+# after the swing (4.2 mV from its mean over the first 100 ns at fast_cold,
+# 0.13 mV over the next), and the slope's correction of that step decided
+# between one lag and two by a hair: runs of one circuit at fast_cold took
+# one lag of 800 ns, or lags of 50 and 400 ns, and the model's lock time
+# moved from 1.9 to 2.1 us between them (doc/failures.rst 8.10).
+DRIFT_SETTLE = 100e-9
 FAST_LAGS = np.arange(0.0, 20.5e-9, 0.5e-9)
 
 
@@ -135,6 +143,7 @@ def tanks(path, vdd, ramp, hold, grid_step, guard, cvar=0.0):
     lagged = {tau: cycle_means(grid, lowpass(grid, vgrid, tau), edges2) for tau in SLOW_LAGS}
     in_ramp = (mid >= ramp[0]) & (mid < ramp[1])
     in_hold = (mid >= hold[0]) & (mid < hold[1])
+    in_drift = (mid >= hold[0] + DRIFT_SETTLE) & (mid < hold[1])
     clean = np.abs(f2 - f1) > guard
     v_hold = float(v[in_hold].mean())
 
@@ -143,13 +152,13 @@ def tanks(path, vdd, ramp, hold, grid_step, guard, cvar=0.0):
     # spread by a tenth, since the hold is short against the longer lags.
     slope = 250e6
     for _ in range(3):
-        target = f2[in_hold] - slope * (v[in_hold] - v_hold)
+        target = f2[in_drift] - slope * (v[in_drift] - v_hold)
         candidates = []
         for index, tau1 in enumerate(SLOW_LAGS):
             for tau2 in (None,) + SLOW_LAGS[index + 1:]:
-                columns = [np.ones(in_hold.sum()), -slope * (v - lagged[tau1])[in_hold]]
+                columns = [np.ones(in_drift.sum()), -slope * (v - lagged[tau1])[in_drift]]
                 if tau2 is not None:
-                    columns.append(-slope * (v - lagged[tau2])[in_hold])
+                    columns.append(-slope * (v - lagged[tau2])[in_drift])
                 matrix = np.stack(columns, axis=1)
                 solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
                 if np.any(solution[1:] < 0):
