@@ -138,7 +138,7 @@ says what was simulated: "extracted" is the transistor circuit with the
 combiner's extraction (layout/combiner.tcl, make layout) and every other block
 from its schematic, and "schematic" is the transistor schematics alone. The
 model's lock time is given in section 4.1. Every figure of the table is from
-the clean-clone CI run of signoff/amatone.toml at commit 8f343b8 (records in
+the clean-clone CI run of signoff/amatone.toml at commit 9192571 (records in
 build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated
 in bench pll. The limit of -64 dBc on bench combiner_cm is the project's own
 row. The PFD's miss window is now printed by the design bench ripple, which
@@ -175,22 +175,22 @@ CI does not run.
    * - valid rises, from preset release (us)
      -
      - 1.80
-     - 2.10
+     - 2.00
      - 2.00
      - 1.70
      - extracted
      - pll
    * - tone spacing error (kHz)
      - at most 20
-     - 9.64
-     - 12.55
-     - 7.80
-     - 4.16
+     - 9.88
+     - 12.28
+     - 7.68
+     - 3.37
      - extracted
      - pll
    * - tone1 power (dBm)
      - -32 to -28
-     - -30.30
+     - -30.31
      - -31.12
      - -30.59
      - -29.36
@@ -198,7 +198,7 @@ CI does not run.
      - pll
    * - tone2 power (dBm)
      - -32 to -28
-     - -30.17
+     - -30.18
      - -30.98
      - -30.45
      - -29.23
@@ -206,18 +206,18 @@ CI does not run.
      - pll
    * - spur at 2f2-f1 (dBc)
      - at most -50
-     - -60.9
-     - -57.5
+     - -60.8
+     - -57.7
      - -57.8
-     - -71.8
+     - -73.9
      - extracted
      - pll
    * - spur at 2f1-f2 (dBc)
      - at most -50
-     - -70.3
-     - -70.4
-     - -74.7
-     - -60.3
+     - -71.1
+     - -71.2
+     - -73.8
+     - -60.8
      - extracted
      - pll
    * - supply power (mW)
@@ -238,10 +238,10 @@ CI does not run.
      - combiner
    * - combiner IM3, worst of ten mismatch samples (dBc)
      - at most -65
-     - -77.3
-     - -77.0
-     - -74.0
-     - -76.3
+     - -77.7
+     - -77.4
+     - -74.9
+     - -76.5
      - extracted
      - combiner
    * - combiner IM3 with the tanks' common mode at twice the tone (dBc)
@@ -321,12 +321,12 @@ CI does not run.
      - 0.699
      - 0.738
      - 0.767
-     - 0.558
+     - 0.559
      - schematic
      - loop
    * - phase margin in the acquisition gear (degrees)
      -
-     - 34.1
+     - 34.0
      - 36.5
      - 35.1
      - 32.3
@@ -334,10 +334,10 @@ CI does not run.
      - loop
    * - Kvco of VCO2 at 1.00 GHz (MHz/V)
      -
-     - 241.1
+     - 241.3
      - 241.1
      - 256.8
-     - 199.9
+     - 200.3
      - schematic
      - loop
    * - pump current, mean of up and down (uA)
@@ -358,7 +358,7 @@ CI does not run.
      - loop
 
 The stretch limit of -60 dBc is met by 2f1-f2 at every corner and by 2f2-f1
-at typ and fast_cold; at slow_hot and slow_cold 2f2-f1 reads -57.5 and
+at typ and fast_cold; at slow_hot and slow_cold 2f2-f1 reads -57.7 and
 -57.8 dBc, set by tank2's upper sideband at f2+10 MHz. The stretch rows gate
 nothing. The following table gives each line of the whole circuit apart
 (meas/lines.py, in dBc against its tank's tone; vctrl's ripple in mV).
@@ -373,25 +373,25 @@ nothing. The following table gives each line of the whole circuit apart
      - slow_cold
      - fast_cold
    * - tank2 at f2 - 10 MHz, f2 + 10 MHz
-     - -61.5, -61.3
-     - -58.5, -58.3
+     - -61.6, -61.4
+     - -58.6, -58.4
      - -59.0, -58.7
-     - -66.7, -66.5
+     - -66.2, -66.0
    * - tank1 at f1 - 10 MHz, f1 + 10 MHz
-     - -81.7, -81.6
-     - -79.3, -79.1
-     - -78.0, -78.0
-     - -75.9, -76.2
+     - -80.3, -80.3
+     - -79.8, -79.4
+     - -78.8, -78.9
+     - -74.5, -74.8
    * - tank2 at f2 - 20 MHz (on 2f1-f2), f2 + 20 MHz
-     - -77.0, -75.0
-     - -70.5, -69.6
+     - -77.8, -75.8
+     - -70.6, -69.7
      - -77.8, -71.7
-     - -61.6, -65.5
+     - -61.5, -65.4
    * - tank1 at f1 - 20 MHz, f1 + 20 MHz (on 2f2-f1)
-     - -72.4, -80.1
-     - -84.0, -91.3
-     - -75.1, -86.9
-     - -61.2, -64.4
+     - -72.7, -81.1
+     - -84.4, -92.2
+     - -75.0, -86.0
+     - -61.1, -64.2
    * - vctrl ripple at 10 MHz, at 20 MHz
      - 0.20, 0.19
      - 0.35, 0.34
@@ -412,8 +412,6 @@ stand in signoff/pending with their reasons.
 - The spurs at reltol 1e-4 and 3e-5 within 2 dB (tolerance-aim).
 - Bench pll's CPU time, over the 30 minute target at every corner
   (pll-run-time).
-- .ci/run took 68.6 minutes on a clean clone, over the 60 minute aim
-  (ci-time).
 - The drawn VCO (vco-layout).
 
 4.1 Model and lock detector
@@ -422,7 +420,9 @@ stand in signoff/pending with their reasons.
 The phase-domain model (doc/model.rst) takes its parameters from block runs
 at the same corner and is compared with the transistors on lock time, as
 given in the following table (bench pll in the clean-clone CI run at commit
-8f343b8).
+9192571). The drift lags are fitted from 100 ns into the tank run's hold
+since that commit; the same records read 23.5% at fast_cold with the fit
+before it (doc/failures.rst 8.10).
 
 .. list-table::
    :header-rows: 1
@@ -434,20 +434,20 @@ given in the following table (bench pll in the clean-clone CI run at commit
      - slow_cold
      - fast_cold
    * - model lock time, us
-     - 2.0
+     - 1.9
      - 2.2
      - 2.1
-     - 1.9
+     - 2.0
    * - transistor lock time, us
      - 2.0
      - 2.3
      - 2.5
      - 1.7
    * - model_lock_error_pct
-     - 0
+     - 5.0
      - 4.3
      - 16.0
-     - 11.8
+     - 17.6
 
 The lock detector's rows are met at one corner, as the following table shows
 (bench lockdet and bench flow, run build/sim/lockdet-rows-report).
@@ -482,7 +482,7 @@ The loop is preset with vctrl at vdd, which starts VCO2 above VCO1 with a beat
 faster than the reference. After the release the slips drive the aid pump and
 the acquisition gear until the beat is captured, and the quiet loop then
 settles the spacing. The acquisition at typ is shown in the following figure
-(bench pll at typ in the clean-clone CI run at commit 8f343b8). The lock
+(bench pll at typ in the clean-clone CI run at commit 9192571). The lock
 time is the start of the first 200 ns
 window, on a 100 ns grid, from which every window to the end of the record
 holds the spacing within 20 kHz (meas/spacing.py).
@@ -802,11 +802,11 @@ It is asserted after eight consecutive reference comparisons without a miss
 pulse, and it is cleared at once by miss or by preset. The PFD raises miss for
 any up or down pulse longer than its miss window (section 4). A cycle slip or
 a phase error beyond the window therefore clears valid within one reference
-period. In the whole circuit valid rose 1.80, 2.10, 2.00 and 1.70 us after
+period. In the whole circuit valid rose 1.80, 2.00, 2.00 and 1.70 us after
 the release at typ, slow_hot, slow_cold and fast_cold and stayed high to the
-end of the run (bench pll in the clean-clone CI run at commit 8f343b8), and
+end of the run (bench pll in the clean-clone CI run at commit 9192571), and
 pll.locked requires it high over the record. At slow_hot and slow_cold it
-rose 0.2 and 0.5 us before the lock time, through the swing after the
+rose 0.3 and 0.5 us before the lock time, through the swing after the
 gear's hand-over. The
 detector as transistor-level cells below ran with the earlier circuit.
 With the detector as the kit's transistor-level cells in place of the

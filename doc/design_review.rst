@@ -302,9 +302,9 @@ architecture (sections 1, 4 and 6), which are not built yet.
        pair of the combiner (failure 6.6). Bench pll prints each tank's
        lines at -+10 and -+20 MHz and vctrl's ripple (meas/lines.py).
      - Bench pll at reltol 1e-4 (clean-clone CI run at commit
-       8f343b8): tank2's lines -61.3, -58.3, -58.7 and
-       -66.5 dBc, spur_2f2_f1 -60.9, -57.5, -57.8 and -71.8 dBc and
-       spur_2f1_f2 -70.3, -70.4, -74.7 and -60.3 dBc at typ, slow_hot,
+       9192571): tank2's lines -61.4, -58.4, -58.7 and
+       -66.0 dBc, spur_2f2_f1 -60.8, -57.7, -57.8 and -73.9 dBc and
+       spur_2f1_f2 -71.1, -71.2, -73.8 and -60.8 dBc at typ, slow_hot,
        slow_cold and fast_cold. The lines' aim of -64 dBc and the stretch
        row at the slow corners stand in signoff/pending (tank-line-aim,
        spur-stretch).
@@ -333,11 +333,12 @@ architecture (sections 1, 4 and 6), which are not built yet.
        line it found now has a filter for each pair (failures 3.11, 6.6).
      - Project row combiner_cm, at most -64 dBc: -79.2, -77.0, -77.5 and
        -82.5 dBc at typ, slow_hot, slow_cold and fast_cold (clean-clone
-       CI run at commit 8f343b8); -56.0 and -53.4 dBc at typ and slow_cold
-       before the filter. In the whole circuit spur_2f1_f2 moved from -52.9, -53.0,
-       -50.8 and -55.5 dBc (clean-clone CI run at commit d3b9de8) to
-       -70.3, -70.4, -74.7 and -60.3 dBc (bench pll, same runs as G1); at
-       fast_cold tank2's own line at f2-20 MHz now sets it.
+       CI run at commit 9192571, as at 8f343b8); -56.0 and -53.4 dBc at
+       typ and slow_cold before the filter. In the whole circuit
+       spur_2f1_f2 moved from -52.9, -53.0, -50.8 and -55.5 dBc
+       (clean-clone CI run at commit d3b9de8) to -71.1, -71.2, -73.8 and
+       -60.8 dBc (bench pll, same run as G1); at fast_cold tank2's own
+       line at f2-20 MHz now sets it.
    * - G4
      - The gear's hold, a 1 uA bleed into 2.8 pF, set lock time and moved
        one for one with ibias.
@@ -375,13 +376,17 @@ architecture (sections 1, 4 and 6), which are not built yet.
      - Bench loop keeps the phase margin from runs from rest at the lock
        point, and its pin-current and miss-window runs moved to design
        bench ripple; bench vco measures the window's ends, middle and vdd,
-       and its nine-point sweep moved to design bench tuning.
+       and its nine-point sweep moved to design bench tuning. The
+       extracted combiner is simulated with its edge fingers merged and
+       its dummies left out, 19 MOS instances in place of 32, and make
+       test runs the configurations and the unit tests side by side
+       (failure 2).
      - The VCO fault is now the fixed capacitors typed too wide,
        which fails vco_fmax in 3.7 minutes of CPU a corner (failure
-       3.14). Clean-clone CI run at commit 8f343b8: 68.6 minutes in all,
-       the faults 537 s; bench pll 40.6 to 54.2 minutes of CPU a corner.
-       The faults meet their 10 minutes; CI misses the 60 minute aim and
-       stands in signoff/pending (ci-time, pll-run-time).
+       3.14). Clean-clone CI run at commit 9192571: 56.6 minutes in all
+       (68.6 at commit 8f343b8), the faults 503 s; bench pll 32.8 to
+       45.0 minutes of CPU a corner, still over its 30 minute target
+       (pll-run-time in signoff/pending).
    * - G10
      - vco_fmax had 5 MHz of margin at fast_cold on the schematic with
        30 fF of estimated wiring a side.

@@ -389,8 +389,11 @@ the last digit, and the fixture took 25.6 s per 100 ns. The bias block's
 four input units are one device with m=4. make test runs the unit tests
 beside the configurations, and the configurations side by side. Bench pll
 then took 29.25 and 38.25 minutes of CPU at typ and fast_cold with two
-runs on the machine (runs build/sim/pll-typ and pll-fast_cold of commit
-6e27566's tree), and bench loop 4.32 minutes at fast_cold against 7.14.
+runs on the machine (runs build/sim/pll-typ and pll-fast_cold of the tree
+of commit 6e27566 before the bias block's change), and bench loop 4.32
+minutes at fast_cold against 7.14. The clean-clone CI run at commit
+9192571 took 56.6 minutes in all, bench pll 32.8 to 45.0 minutes of CPU
+beside the other benches, and the faults 503 s.
 
 3. Benches
 ==========

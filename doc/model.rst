@@ -271,13 +271,11 @@ tank run, and go beside the whole circuit in bench pll:
 4. Agreement with the transistors
 =================================
 
-Lock time from a release at 0.2 us is compared with bench pll's runs at
-reltol 1e-4 of the circuit as committed (build/sim/pll-typ and pll-fast_cold
-of commit 6964809, build/sim/pll-slow_hot and pll-slow_cold of commit
-28e4d25). The model as committed ran on the parameter file of each (at
-fast_cold on that of make model-lock, run build/sim/model-lock-fast_cold of
-commit 28e4d25, whose drift fit has no lag longer than the hold; doc/failures.rst
-8.8), outside the bench with lock_tb.sv.
+Lock time from a release at 0.2 us is compared with bench pll in the
+clean-clone CI run at commit 9192571, where each corner's model ran on the
+parameters fitted from that run's block runs. The drift lags are fitted
+from 100 ns into the tank run's hold (doc/failures.rst 8.10); with the
+fit before it the same records gave 2.1 us and 23.5% at fast_cold.
 
 .. list-table::
    :header-rows: 1
@@ -289,8 +287,8 @@ commit 28e4d25, whose drift fit has no lag longer than the hold; doc/failures.rs
      - Error (%)
    * - typ
      - 2.0
-     - 2.0
-     - 0
+     - 1.9
+     - 5.0
    * - slow_hot
      - 2.3
      - 2.2
@@ -301,9 +299,13 @@ commit 28e4d25, whose drift fit has no lag longer than the hold; doc/failures.rs
      - 16.0
    * - fast_cold
      - 1.7
-     - 1.9
-     - 11.8
+     - 2.0
+     - 17.6
 
+At fast_cold the model's bump after the hand-over is shallower than the
+transistors' but comes later and decays more slowly: -27 kHz at 1.7 us and
+within 20 kHz from 2.0 us, against -41 kHz at 1.4 us and within 20 kHz from
+1.7 us (200 ns windows of the same run's records).
 At the slow corners the model still slews faster than the transistors in
 the first 0.4 us after the release (beat 13 against 21 MHz at 0.4 us at
 slow_cold), because at beats above about 60 MHz the PFD's one-shot cuts

@@ -19,31 +19,31 @@ The tones come from an offset PLL. VCO1 runs open loop at the pin voltage vtune1
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll, combiner and combiner_cm simulate its extraction, the other blocks their transistor schematics, and the lock detector runs as its mapped netlist co-simulated in Icarus. model_lock_time compares the phase-domain model (model/) with the transistors, and phase_margin comes from the loop bench's small-signal model. Every figure is from the clean-clone CI run of section 6 (commit 8f343b8, records in build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated in bench pll. Aims that are not met stand in signoff/pending with their figures.
+The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll, combiner and combiner_cm simulate its extraction, the other blocks their transistor schematics, and the lock detector runs as its mapped netlist co-simulated in Icarus. model_lock_time compares the phase-domain model (model/) with the transistors, and phase_margin comes from the loop bench's small-signal model. Every figure is from the clean-clone CI run of section 6 (commit 9192571, records in build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated in bench pll. Aims that are not met stand in signoff/pending with their figures.
 
 | Row | Limit | Worst figure | Corner | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| stimulus_locks_typ | locked | 1 (spacing error 9.64 kHz) | typ | extracted combiner | bench pll | met |
+| stimulus_locks_typ | locked | 1 (spacing error 9.88 kHz) | typ | extracted combiner | bench pll | met |
 | stimulus_locks | locked at every corner | 1 | all four | extracted combiner | bench pll | met |
 | lock_time | at most 2.5 us | 2.5 us | slow_cold | extracted combiner | bench pll | met with no margin; aim of 2.0 us pending (lock-time-aim); 2.7 us in one of five mismatch samples (lock-time-mismatch) |
-| tone_spacing | at most 20 kHz | 12.55 kHz | slow_hot | extracted combiner | bench pll | met |
+| tone_spacing | at most 20 kHz | 12.28 kHz | slow_hot | extracted combiner | bench pll | met |
 | upper_side | 1 | 1 | all four | extracted combiner | bench pll | met |
-| spur_2f2_f1 | at most -50 dBc | -57.5 dBc | slow_hot | extracted combiner | bench pll | met |
-| spur_2f1_f2 | at most -50 dBc | -60.3 dBc | fast_cold | extracted combiner | bench pll | met |
+| spur_2f2_f1 | at most -50 dBc | -57.7 dBc | slow_hot | extracted combiner | bench pll | met |
+| spur_2f1_f2 | at most -50 dBc | -60.8 dBc | fast_cold | extracted combiner | bench pll | met |
 | tone1_power | -32 to -28 dBm | -31.12 dBm (low), -29.36 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
 | tone2_power | -32 to -28 dBm | -30.98 dBm (low), -29.23 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
 | supply_power | at most 30 mW at typ | 16.7 mW | typ | extracted combiner | bench pll | met |
-| spur_2f2_f1_stretch | at most -60 dBc | -57.5 dBc | slow_hot | extracted combiner | bench pll | stretch, unmet at slow_hot and slow_cold (spur-stretch) |
-| spur_2f1_f2_stretch | at most -60 dBc | -60.3 dBc | fast_cold | extracted combiner | bench pll | stretch, met |
+| spur_2f2_f1_stretch | at most -60 dBc | -57.7 dBc | slow_hot | extracted combiner | bench pll | stretch, unmet at slow_hot and slow_cold (spur-stretch) |
+| spur_2f1_f2_stretch | at most -60 dBc | -60.8 dBc | fast_cold | extracted combiner | bench pll | stretch, met |
 | combiner_im3 | at most -65 dBc | -75.6 dBc | slow_cold | extracted combiner | bench combiner | met |
-| combiner_im3_mismatch | at most -65 dBc, 10 samples | -74.0 dBc | slow_cold | extracted combiner | bench combiner | met |
+| combiner_im3_mismatch | at most -65 dBc, 10 samples | -74.9 dBc | slow_cold | extracted combiner | bench combiner | met |
 | combiner_cm (the project's row) | at most -64 dBc | -77.0 dBc | slow_hot | extracted combiner | bench combiner_cm | met |
 | vco_fmin | at most 0.97 GHz | 0.9596 GHz | slow_hot | schematic | bench vco | met |
 | vco_fmax | at least 1.03 GHz | 1.0347 GHz | fast_cold | schematic | bench vco | met; the drawn VCO is not built (vco-layout) |
 | vco_startup | at most 200 ns | 43.5 ns | slow_cold | schematic | bench vco | met |
 | phase_margin | at least 45 degrees | 50.7 degrees | slow_cold | schematic, pin resistor and varactor-node capacitor as drawn | bench loop | met |
 | combiner_im3_extracted (signoff/combiner.toml) | at most -65 dBc | -75.6 dBc | slow_cold | extracted combiner | bench combiner, signoff/combiner.toml | met; DRC clean and LVS matched |
-| model_lock_time | at most 20% | 16.0% | slow_cold | model against transistors | bench pll | met |
+| model_lock_time | at most 20% | 17.6% | fast_cold | model against transistors | bench pll | met |
 | lockdet_bench | 0 failures | 0 | one corner | RTL around the model | bench lockdet | met |
 | lockdet_reset | 0 unknown outputs | 0 | one corner | RTL and mapped netlist | bench lockdet | met |
 | lockdet_route | 0 violations | 0 | slow and fast | routed lock detector | bench flow | met |
@@ -55,20 +55,20 @@ The pll figures per corner are given in the following table, with each line apar
 |---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 |
 | lock_time_us | 2.0 | 2.3 | 2.5 | 1.7 |
-| valid_time_us | 1.80 | 2.10 | 2.00 | 1.70 |
-| spacing_error_khz | 9.64 | 12.55 | 7.80 | 4.16 |
-| tone1_dbm | -30.30 | -31.12 | -30.59 | -29.36 |
-| tone2_dbm | -30.17 | -30.98 | -30.45 | -29.23 |
-| spur_2f2_f1_dbc | -60.9 | -57.5 | -57.8 | -71.8 |
-| spur_2f1_f2_dbc | -70.3 | -70.4 | -74.7 | -60.3 |
-| tank2 at f2 -10, +10 MHz | -61.5, -61.3 | -58.5, -58.3 | -59.0, -58.7 | -66.7, -66.5 |
-| tank1 at f1 -10, +10 MHz | -81.7, -81.6 | -79.3, -79.1 | -78.0, -78.0 | -75.9, -76.2 |
-| tank2 at f2 -20 (on 2f1-f2), +20 MHz | -77.0, -75.0 | -70.5, -69.6 | -77.8, -71.7 | -61.6, -65.5 |
-| tank1 at f1 -20, +20 MHz (on 2f2-f1) | -72.4, -80.1 | -84.0, -91.3 | -75.1, -86.9 | -61.2, -64.4 |
+| valid_time_us | 1.80 | 2.00 | 2.00 | 1.70 |
+| spacing_error_khz | 9.88 | 12.28 | 7.68 | 3.37 |
+| tone1_dbm | -30.31 | -31.12 | -30.59 | -29.36 |
+| tone2_dbm | -30.18 | -30.98 | -30.45 | -29.23 |
+| spur_2f2_f1_dbc | -60.8 | -57.7 | -57.8 | -73.9 |
+| spur_2f1_f2_dbc | -71.1 | -71.2 | -73.8 | -60.8 |
+| tank2 at f2 -10, +10 MHz | -61.6, -61.4 | -58.6, -58.4 | -59.0, -58.7 | -66.2, -66.0 |
+| tank1 at f1 -10, +10 MHz | -80.3, -80.3 | -79.8, -79.4 | -78.8, -78.9 | -74.5, -74.8 |
+| tank2 at f2 -20 (on 2f1-f2), +20 MHz | -77.8, -75.8 | -70.6, -69.7 | -77.8, -71.7 | -61.5, -65.4 |
+| tank1 at f1 -20, +20 MHz (on 2f2-f1) | -72.7, -81.1 | -84.4, -92.2 | -75.0, -86.0 | -61.1, -64.2 |
 | vctrl ripple at 10, 20 MHz (mV) | 0.20, 0.19 | 0.35, 0.34 | 0.31, 0.29 | 0.10, 0.09 |
 | supply_mw | 16.72 | 13.33 | 12.73 | 20.76 |
-| sim_cpu_min | 44.62 | 40.58 | 43.01 | 54.15 |
-| model lock time (us), model_lock_error_pct | 2.0, 0.00 | 2.2, 4.35 | 2.1, 16.00 | 1.9, 11.76 |
+| sim_cpu_min | 34.84 | 32.77 | 34.56 | 45.03 |
+| model lock time (us), model_lock_error_pct | 1.9, 5.00 | 2.2, 4.35 | 2.1, 16.00 | 2.0, 17.65 |
 
 Lock time is read on a 100 ns grid of 200 ns windows. 2f2-f1 comes from tank2's upper sideband at f2+10 MHz, the FM of vctrl's 10 MHz ripple. That ripple is the pump's static pulse: it carries VCO2's simulated pin current, which 10 pF on the varactor node behind the pin resistor cut from 54 to 19 nA at typ, and the current that still charges C1 while the quiet loop settles after the gear's hand-over (doc/failures.rst 1.12, 1.14); the slow corners, which lock later, carry the most. 2f1-f2 no longer comes from the combiner, whose pairs each have their own tail gate filter (bench combiner_cm, -77.0 dBc or lower); at fast_cold tank2's line 20 MHz below its tone sets it. At CI's reltol 1e-4 and 10 ps step tank2's sidebands read 4.3 dB (typ) and 2.5 dB (slow_cold) higher than with a fixed 5 ps step, and reltol 3e-5 adds lines of its own 20 MHz from each tone (doc/corners.rst, section 4). Under mismatch at slow_cold every sample locks with both spurs below -57 dBc, and lock time reads 2.4 to 2.7 us (doc/corners.rst, section 5). The acquisition at typ is plotted in doc/lock_typ.png and the output spectrum in doc/spectrum_typ.png, both from bench pll at typ in that CI run (`python3 doc/plots.py build/signoff/amatone/spec/pll/typ` in the clone).
 
@@ -144,6 +144,6 @@ The datasheet's plots (doc/lock_typ.png, doc/spectrum_typ.png and the others tha
 
 ## 6. Run time
 
-In the clean-clone CI run with empty HOME on this machine of eight cores, alone on it (`bash .ci/run` at commit 8f343b8, log not committed), `.ci/run` ended after 68.6 minutes (4113 s) with SIGNOFF PASS on both configurations: the 82 unit tests took 65 s, the rows of signoff/amatone.toml 3436 s (23 of 23 met) and its three faults 537 s (all caught: vco_fmax 0.9393 to 0.9832 GHz with the VCO fault, phase margin 17.5 to 27.0 degrees with the pump fault, 10 failures of lockdet_bench with the logic fault), and signoff/combiner.toml about 1.5 minutes. That is over the 60 minute aim, and stands in signoff/pending as ci-time. Bench pll sets it: 44.62, 40.58, 43.01 and 54.15 minutes of ngspice analysis time at typ, slow_hot, slow_cold and fast_cold (sim_cpu_min), against 26.71 to 34.58 in the CI run at commit 4ba69ea, before the capacitor on VCO2's varactor node, the pump's cascode references and the combiner's tail filters (which of these slowed it was not traced); it stands over its 30 minute target as pll-run-time. The other benches a corner in the same run, beside bench pll: bench loop 5.7, 5.2, 5.4 and 7.1 minutes of CPU (sim_cpu_min), bench vco 6.1, 4.9, 5.3 and 5.8 (ngspice's total analysis time), bench combiner_cm 4.7, 5.6, 6.3 and 5.3 (the same); bench vco with the VCO fault took 3.7 minutes of CPU a corner in a scratch copy beside other runs.
+In the clean-clone CI run with empty HOME on this machine of eight cores, alone on it (`bash .ci/run` at commit 9192571, log not committed), `.ci/run` ended after 56.6 minutes (3396 s) with SIGNOFF PASS on both configurations: the 90 unit tests took 71 s beside the sign-off, the rows of signoff/amatone.toml 2882 s (23 of 23 met) and its three faults 503 s (all caught: vco_fmax 0.9393 to 0.9832 GHz with the VCO fault, phase margin 17.5 to 26.9 degrees with the pump fault, 10 failures of lockdet_bench with the logic fault), and signoff/combiner.toml ran beside them (its rows 68 s). The run at commit 8f343b8 had taken 68.6 minutes, and 57.7 minutes at commit 6e27566, which failed on the model's drift fit and the flow under make -j (doc/failures.rst 2, 7.6, 8.10). Bench pll sets the length: 34.84, 32.77, 34.56 and 45.03 minutes of ngspice analysis time at typ, slow_hot, slow_cold and fast_cold (sim_cpu_min), against 44.62 to 54.15 at commit 8f343b8, once the extracted combiner's edge fingers were merged and its dummies left out (19 MOS instances in place of 32); with two runs on the machine it took 29.25 and 38.25 minutes at typ and fast_cold on the tree before the bias block's input diode became one device (doc/failures.rst 2). At fast_cold a fifth of its time points are rejected, since VCO1 sits at 0.8 V where the tanks' truncation error holds the step below 10 ps. It stays over its 30 minute target as pll-run-time. The other benches a corner in the same run, beside bench pll: bench loop 5.2, 4.8, 4.8 and 5.9 minutes of CPU (sim_cpu_min), bench vco 4.0, 3.5, 3.8 and 4.2 (ngspice's total analysis time), bench combiner_cm 3.5, 4.6, 4.7 and 4.0 (sim_elapsed_s, wall time); bench vco with the VCO fault took 3.7 minutes of CPU a corner in a scratch copy beside other runs at commit 8f343b8.
 
 The run is at reltol 1e-4. At 3e-5 it takes 1.5 to 1.9 times the CPU, and its spurs are not a better figure: with the 10 ps step the integration step then puts lines of -61 to -65 dBc 20 MHz from each tone, on the intermodulation products, where 1e-4 gives -72 to -87 dBc; lock time, tones and spacing agree, tank2's own sidebands read 2 to 3 dB lower, and the spurs differ by 7 to 16 dB (doc/corners.rst, section 4, doc/failures.rst 1.13). A 20 ps step changes the spurs by 4 dB or more against a 5 ps run and is not used (doc/corners.rst, section 3). The trim of vtune1 runs 150 ns of both tanks a step with vtune1 driven through 10 ohm, where it ran 450 ns before; the earlier trim took 6.7 minutes a step at slow_cold. Bench combiner_cm runs two or three 200 ns runs of the tank fixture in its trim, then the combiner alone for 130 and 430 ns.
