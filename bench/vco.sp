@@ -11,7 +11,8 @@ vco tuning range, start-up, Kvco, swing and vtune load of both loadings
 * ---------------------------------------------------------------------------
 * Each oscillator has its own supply so that idd is one VCO's current. The
 * bias and the blocks on the tanks share a third. The control block sets the
-* pulses to a step from 0 V for the start-up run, and to a constant vdd for
+* pulses to a step from 0 V for the start-up run, to a 10 us ramp with iref
+* ramping beside them for the slow start-up run, and to a constant vdd for
 * the other runs, which then start from the operating point.
 
 vsup1   vsrc1  0      pulse(0 {vdd} 0 10n 10n 1 2)
@@ -26,7 +27,7 @@ vsup3   vsrc3  0      pulse(0 {vdd} 0 10n 10n 1 2)
 rsup3   vsrc3  vddl3  0.5
 lsup3   vddl3  vdd3   1n
 
-iref    vdd3   iref   100u
+iref    vdd3   iref   pwl(0 100u 1 100u)
 rref    vdd3   iref   1meg
 cref    vdd3   iref   1p
 
@@ -39,7 +40,7 @@ xbias   vdd3   0      iref   ib_vco1 ib_vco2 ib_mixer ib_limiter ib_pump
 * ---------------------------------------------------------------------------
 * Both through 10 kohm, the pin's source resistance. vstep adds 20 mV to VCO2
 * at 150 ns of the lock-point run, for Kvco and the charge drawn by the vtune
-* pin.
+* pin. The start-up runs hold it at 0.
 
 vtune1  vtsrc1 0      0.6
 rtune1  vtsrc1 vtune1 10k
@@ -91,6 +92,22 @@ vkick   kick   0      pulse(0 1 10n 1n 1n 5n 1)
 ckick1  kick   tank1p 1f
 ckick2  kick   tank2p 1f
 
+* ---------------------------------------------------------------------------
+* Step pacer
+* ---------------------------------------------------------------------------
+* Two 4.5 GHz sources in quadrature, each across its own capacitor and tied
+* to nothing else. Once they start, their truncation error holds the step
+* under 10 ps (9.6 ps at most and 6.5 ps on average in the slow start-up run
+* at typ), so a run can take large steps until then. One tran has one max
+* step, and the slow start-up run needs 10 ps only from the end of its ramp.
+* A start from the operating point under the pacer crossed its level within
+* 0.02 ns of one at a 10 ps max step (typ). Both sit at 0 V in the other runs.
+
+vpace1  pace1  0      sin(0 1 4.5g 1)
+cpace1  pace1  0      1p
+vpace2  pace2  0      sin(0 1 4.5g 1 0 90)
+cpace2  pace2  0      1p
+
 .control
 set num_threads=1
 save tank1p tank1n tank2p tank2n vstep2#branch vsup2#branch
@@ -109,7 +126,8 @@ save xvco2.g1p xvco2.g1n xvco2.g2p xvco2.g2n xvco2.g3p xvco2.g3n xvco2.g4p xvco2
 * current to depend on the source resistance. Each frequency is counted over
 * 20 cycles from 80 ns. The bank bias taps are still settling from the start
 * there, and the count reads up to 0.35 MHz above that over 30 cycles from
-* 110 ns (bench tuning, middle of the window, at the four corners).
+* 110 ns (bench tuning, middle of the window, at the four corners). A tank
+* under 0.1 V peak has not started, gets no count and reads 0 GHz.
 
 alter rtune1 = 10
 alter rtune2 = 10
@@ -135,6 +153,8 @@ let cvtune_pf = 0
 let idd_ma = 0
 let oxide1_v = 0
 let oxide2_v = 0
+let startup_ns = 1e6
+let startup_ramp_ns = 1e6
 
 let k = 0
 while k < npoint
@@ -145,16 +165,26 @@ while k < npoint
 
   let vd1 = v(tank1p) - v(tank1n)
   let vd2 = v(tank2p) - v(tank2n)
-  let ta = 0
-  let tb = 0
-  meas tran ta when vd1=0 rise=1 td=80n
-  meas tran tb when vd1=0 rise=21 td=80n
-  let fnow1 = 20 / (tb - ta) / 1e9
-  let ta = 0
-  let tb = 0
-  meas tran ta when vd2=0 rise=1 td=80n
-  meas tran tb when vd2=0 rise=21 td=80n
-  let fnow2 = 20 / (tb - ta) / 1e9
+  let fnow1 = 0
+  let top = 0
+  meas tran top max vd1 from=80n to=105n
+  if top > 0.1
+    let ta = 0
+    let tb = 0
+    meas tran ta when vd1=0 rise=1 td=80n
+    meas tran tb when vd1=0 rise=21 td=80n
+    let fnow1 = 20 / (tb - ta) / 1e9
+  end
+  let fnow2 = 0
+  let top = 0
+  meas tran top max vd2 from=80n to=105n
+  if top > 0.1
+    let ta = 0
+    let tb = 0
+    meas tran ta when vd2=0 rise=1 td=80n
+    meas tran tb when vd2=0 rise=21 td=80n
+    let fnow2 = 20 / (tb - ta) / 1e9
+  end
 
   let fpoint1[k] = fnow1
   let fpoint2[k] = fnow2
@@ -285,36 +315,48 @@ meas tran top max vd1 from=100n to=145n
 meas tran bottom min vd1 from=100n to=145n
 let swing1_vpk[0] = (top - bottom) / 2
 
-* Kvco from the frequencies before and 70 ns after the step
-let ta = 0
-let tb = 0
-meas tran ta when vd2=0 rise=1 td=95n
-meas tran tb when vd2=0 rise=51 td=95n
-let f2before = 50 / (tb - ta)
-let ta = 0
-let tb = 0
-meas tran ta when vd2=0 rise=1 td=220n
-meas tran tb when vd2=0 rise=51 td=220n
-let f2after = 50 / (tb - ta)
-let ta = 0
-let tb = 0
-meas tran ta when vd1=0 rise=1 td=95n
-meas tran tb when vd1=0 rise=51 td=95n
-let f1before = 50 / (tb - ta)
-let ta = 0
-let tb = 0
-meas tran ta when vd1=0 rise=1 td=220n
-meas tran tb when vd1=0 rise=51 td=220n
-let f1after = 50 / (tb - ta)
-let kvco_mhz_v[0] = ((f2after - f2before) - (f1after - f1before)) / 0.02 / 1e6
-
-* VCO2's lock point, moved by its frequency before the step where it lies
-* inside the window. The cubic places it within 15 mV (against the nine-point
-* sweep of bench tuning at the four corners), and this within 2 mV.
+* Kvco and the lock point's correction, with both tanks running
 let lock_v[0] = vlock
-if vlock > v0
-  if vlock < v2
-    let lock_v[0] = vlock + (1e9 - f2before) / (kvco_mhz_v * 1e6)
+let running = 1
+if swing_vpk < 0.1
+  let running = 0
+end
+if swing1_vpk < 0.1
+  let running = 0
+end
+if running = 1
+
+  * Kvco from the frequencies before and 70 ns after the step
+  let ta = 0
+  let tb = 0
+  meas tran ta when vd2=0 rise=1 td=95n
+  meas tran tb when vd2=0 rise=51 td=95n
+  let f2before = 50 / (tb - ta)
+  let ta = 0
+  let tb = 0
+  meas tran ta when vd2=0 rise=1 td=220n
+  meas tran tb when vd2=0 rise=51 td=220n
+  let f2after = 50 / (tb - ta)
+  let ta = 0
+  let tb = 0
+  meas tran ta when vd1=0 rise=1 td=95n
+  meas tran tb when vd1=0 rise=51 td=95n
+  let f1before = 50 / (tb - ta)
+  let ta = 0
+  let tb = 0
+  meas tran ta when vd1=0 rise=1 td=220n
+  meas tran tb when vd1=0 rise=51 td=220n
+  let f1after = 50 / (tb - ta)
+  let kvco_mhz_v[0] = ((f2after - f2before) - (f1after - f1before)) / 0.02 / 1e6
+
+  * VCO2's lock point, moved by its frequency before the step where it lies
+  * inside the window. The cubic places it within 15 mV (against the
+  * nine-point sweep of bench tuning at the four corners), and this within
+  * 2 mV.
+  if vlock > v0
+    if vlock < v2
+      let lock_v[0] = vlock + (1e9 - f2before) / (kvco_mhz_v * 1e6)
+    end
   end
 end
 
@@ -373,38 +415,109 @@ end
 * ---------------------------------------------------------------------------
 * Start-up run
 * ---------------------------------------------------------------------------
-* Supply ramp from 0 V in 10 ns, both oscillators at the lock point. The
-* settled amplitude is taken at 110 to 150 ns. The amplitude overshoots by
-* about 12% after the start and is still 1% high there, which moves the
-* start-up time by under 0.05 ns (typ, against 150 to 200 ns).
+* Supply ramp from 0 V in 10 ns, both oscillators at the lock point. Each tank
+* must reach 90% of its amplitude in the lock-point run, a level that a tank
+* which never starts cannot lower. A tank under 0.1 V peak in the lock-point
+* run has not started. The start-up time is the failing value of 1e6 ns when
+* a tank has not started or misses its level by 200 ns, the row's limit. The
+* crossing is measured only once the tank is known to reach the level, since
+* signoff voids the whole run on a failed meas.
 
 alter rtune1 = 10k
 alter rtune2 = 10k
+alter @vstep2[pwl] = [ 0 0 1 0 ]
 alter @vsup1[pulse] = [ 0 $&vdd 0 10n 10n 1 2 ]
 alter @vsup2[pulse] = [ 0 $&vdd 0 10n 10n 1 2 ]
 alter @vsup3[pulse] = [ 0 $&vdd 0 10n 10n 1 2 ]
-tran 10p 150n 0 10p
+tran 10p 200n 0 10p
 
-let vd1 = v(tank1p) - v(tank1n)
-let vd2 = v(tank2p) - v(tank2n)
+let missed = 0
+let latest = 0
+foreach k 1 2
+  set tankp = tank{$k}p
+  set tankn = tank{$k}n
+  let vd = v($tankp) - v($tankn)
+  let swing = swing1_vpk
+  if $k = 2
+    let swing = swing_vpk
+  end
+  let level = 0.9 * swing
+  let top = 0
+  meas tran top max vd
+  if swing < 0.1
+    let missed = 1
+  end
+  if top < level
+    let missed = 1
+  end
+  if missed = 0
+    let tup = 0
+    meas tran tup when vd=level cross=1
+    if tup > latest
+      let latest = tup
+    end
+  end
+end
+if missed = 0
+  let startup_ns[0] = latest * 1e9
+end
 
-let top = 0
-let bottom = 0
-meas tran top max vd1 from=110n to=150n
-meas tran bottom min vd1 from=110n to=150n
-let level = 0.45 * (top - bottom)
-let tup1 = 0
-meas tran tup1 when vd1=level cross=1
-let top = 0
-let bottom = 0
-meas tran top max vd2 from=110n to=150n
-meas tran bottom min vd2 from=110n to=150n
-let level = 0.45 * (top - bottom)
-let tup2 = 0
-meas tran tup2 when vd2=level cross=1
-let startup_ns = tup1 * 1e9
-if tup2 > tup1
-  let startup_ns = tup2 * 1e9
+* ---------------------------------------------------------------------------
+* Slow start-up run
+* ---------------------------------------------------------------------------
+* Supplies and iref ramp from 0 in 10 us, as a real supply comes up, and the
+* kick comes at the end of the ramp. The tanks could ring up from about 0.5 V
+* (a kick decayed at 0.48 V and grew at 0.54 V in constant-supply runs at
+* typ, iref scaled alike), but the 5 ns step damps them, so they wait at the
+* bias that the ramp leaves and start from the kick. Following the ring-up
+* at 10 ps from 0.5 V on would take some 20 CPU minutes a corner (5.8 us at
+* 2.2 ms a point, typ). The run judges the bias and the start from it, and
+* reads later than a tank that rings up with the ramp would.
+* The run ends 50 ns after the ramp, some 2.5 times the 15 to 20 ns that a
+* start from the kick took at the four corners (this run). Both tanks must
+* reach the levels of the start-up run by then, or the start-up time is the
+* failing value too.
+
+alter @vsup1[pulse] = [ 0 $&vdd 0 10u 10n 1 2 ]
+alter @vsup2[pulse] = [ 0 $&vdd 0 10u 10n 1 2 ]
+alter @vsup3[pulse] = [ 0 $&vdd 0 10u 10n 1 2 ]
+alter @iref[pwl] = [ 0 0 10u 100u ]
+alter @vkick[pulse] = [ 0 1 10u 1n 1n 5n 1 ]
+alter @vpace1[sin] = [ 0 1 4.5g 9.99u ]
+alter @vpace2[sin] = [ 0 1 4.5g 9.99u 0 90 ]
+tran 5n 10.05u 0 5n
+
+let missed = 0
+let latest = 0
+foreach k 1 2
+  set tankp = tank{$k}p
+  set tankn = tank{$k}n
+  let vd = v($tankp) - v($tankn)
+  let swing = swing1_vpk
+  if $k = 2
+    let swing = swing_vpk
+  end
+  let level = 0.9 * swing
+  let top = 0
+  meas tran top max vd
+  if swing < 0.1
+    let missed = 1
+  end
+  if top < level
+    let missed = 1
+  end
+  if missed = 0
+    let tup = 0
+    meas tran tup when vd=level cross=1
+    if tup > latest
+      let latest = tup
+    end
+  end
+end
+if missed = 0
+  let startup_ramp_ns[0] = (latest - 10u) * 1e9
+else
+  let startup_ns[0] = 1e6
 end
 rusage time
 
@@ -416,6 +529,7 @@ echo "fmin_ghz = $&fmin_ghz"
 echo "fmax_ghz = $&fmax_ghz"
 echo "f_vdd_ghz = $&f_vdd_ghz"
 echo "startup_ns = $&startup_ns"
+echo "startup_ramp_ns = $&startup_ramp_ns"
 echo "kvco_mhz_v = $&kvco_mhz_v"
 echo "swing_vpk = $&swing_vpk"
 echo "swing1_vpk = $&swing1_vpk"
