@@ -551,3 +551,57 @@ mismatch it is 2.5 us, and the swing after the gear's hand-over sets it
 (failures 1.6, 1.7 and 1.9). This stands in signoff/pending
 (lock-time-mismatch). The model's error reaches 20.0% in sample 2, at the
 row's limit.
+
+6. VCO start-up
+===============
+
+startup_ns (bench vco) is the time from the start of a 10 ns supply ramp
+until the later tank crosses 90% of its own amplitude in the bench's
+lock-point run. A tank under 0.1 V peak in the lock-point run, or one that
+misses its level within 200 ns, gives 1e6 ns, far above the 200 ns limit.
+A second run ramps the three supplies and iref together from zero over
+10 us, kicks both tanks at the end of the ramp and prints the time to the
+same levels as startup_ramp_ns; a tank that misses them within 50 ns also
+sets startup_ns to 1e6 ns. The slow run holds a step of 5 ns while the
+supply rises, which keeps the tanks quiet, so it checks the bias that a
+slow ramp leaves and the start from it, not the tanks ringing up during the
+ramp (they can start from about 0.5 V of supply, and following the last
+5.8 us at a 10 ps step would take some 20 minutes of CPU a corner). Two
+4.5 GHz sources, each on its own 1 pF and tied to nothing else, hold the
+step under 10 ps from 10 ns before the kick.
+
+The figures are given in the following table (bench vco of commit 01c4db9 at
+each corner, scratch runs outside the tree beside other runs on the
+machine; CPU time is ngspice's user time for the whole bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Figure
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - startup_ns
+     - 30.39
+     - 42.89
+     - 43.53
+     - 23.52
+   * - startup_ramp_ns
+     - 17.85
+     - 19.91
+     - 16.93
+     - 14.70
+   * - bench vco CPU, before and after (s)
+     - 211, 228
+     - 180, 203
+     - 194, 218
+     - 208, 255
+
+With the tail's mirror gate tied to vss in a scratch copy of cells/vco.sp
+(xmtail's gate), bench vco at typ printed startup_ns = 1e6 and the row
+vco_startup failed ("missed on the schematic: 1000000 ns (at most 200) at
+typ"), with no ngspice error and no failed meas. Before the bench's
+measurements were guarded, the same cut stopped the bench with a division
+by zero and the row read "not measured" (doc/failures.rst 3.17).

@@ -360,8 +360,15 @@ architecture (sections 1, 4 and 6), which are not built yet.
      - vco_startup takes its level from the same run's settled swing, so a
        VCO that never starts passes.
      - serious
-     - Open: an absolute level and a supply ramp of 10 us.
-     - Not covered yet.
+     - The level is 90% of each tank's amplitude in the lock-point run, a
+       missed level or a dead tank gives 1e6 ns, and a second run ramps the
+       supplies and iref over 10 us and kicks the tanks at its end
+       (failure 3.17).
+     - Row vco_startup at the four corners (bench vco): 30.4, 42.9, 43.5
+       and 23.5 ns, slow ramp 17.9, 19.9, 16.9 and 14.7 ns; with the tail's
+       mirror cut in a scratch copy the row failed at typ with 1e6 ns
+       (doc/corners.rst, section 6). The slow run does not follow the
+       tanks through the ramp (signoff/pending, startup-ramp).
    * - G8
      - Bank 1's oxide with the control at 0 V was estimated at 1.61 to
        1.65 V at fast_cold; bench vco checks oxide only at the lock point.
@@ -398,9 +405,18 @@ architecture (sections 1, 4 and 6), which are not built yet.
        +22 kHz for about 1 us after the hand-over while the model locked
        at 1.4 us (42% against 20%).
      - serious
-     - Open: the drift's cause on transistors and the model against them
-       at the crossings.
-     - Not covered yet.
+     - Cause found on transistors: VCO2's bank bias taps. While vvar fell
+       from 1.2 to 0.53 V in the tank run at typ, vbias4 fell by 21 mV and
+       recovered over about 0.3 us, behind 24 kohm of ladder at 25 uA
+       (failure 1.20). A ladder at 100 uA with resistors four times wider
+       cut the model fit's slow gain at typ from 1.4% (0.4 us) to 0.16%
+       (0.2 us) in a development tree that also held the sequencer; it is
+       not in this revision, because that tree missed model_lock_time
+       (failure 1.21).
+     - The tank run with the taps saved (scratch copy of the CI run's deck at
+       commit 81ab0ee) and bench pll at the four corners in the development
+       tree. The model at the crossings is not run yet (signoff/pending,
+       model-crossings).
 
 5. Review of the plan's changes
 ===============================

@@ -344,6 +344,58 @@ carried 11.7 pC in place of 8.9 pC at typ (development deck).
 Cause: the drain's jump coupled into a 24 kohm gate node.
 Fix: 3 pF of MIM on each of the two gates.
 
+1.19 Gear handed over before it settled
+---------------------------------------
+Symptom: in a development tree where the sequencer of the plan holds acq
+for N_GEAR reference periods after the last slip flag, the loop model with
+N_GEAR 6 locked at 2.9 to 3.0 us at typ, slow_hot and slow_cold, or not at
+all, against 1.9 to 2.2 us with the analog hold (model runs on the
+parameter files of the clean-clone CI run at commit 81ab0ee, scratch).
+Cause: the geared loop (crossover near 1.7 MHz, 32 to 36 degrees of
+margin) still swung by 100 to 150 kHz 0.5 us after the last slip, and the
+quiet loop took that state over with a swing of 60 to 90 kHz that its slow
+pole let go over about 1 us.
+Fix: none in this revision. N_GEAR 10 to 14 in the development tree
+(failure 1.21).
+
+1.20 Bank taps settling after the acquisition's swing
+-----------------------------------------------------
+Symptom: in the loop model with the sequencer the spacing swung to +57 kHz
+after the hand-over at typ and decayed over more than 1 us; without VCO2's
+slow lag (vco2_slow_k1 of 1.4% with 0.4 us) the swing fell to 15 kHz (same
+parameter files as failure 1.19).
+Cause: a swing of vctrl drags the bank gates through the varactors, and the
+gates drag the bias taps through their resistors. In the tank run at typ
+vbias4 fell by 21 mV while vvar fell from 1.2 to 0.53 V and recovered over
+about 0.3 us (tank run of bench model with the taps saved, a scratch copy
+of the CI run's deck). At 25 uA the lowest tap sits behind 24 kohm.
+Fix: in the development tree the ladder runs at 100 uA with each resistor
+four times wider. The fit's slow gain at typ fell to 0.16% with 0.2 us, and
+at slow_hot the taps settled within 0.4 us of the swing in the same tank
+run. Not in this revision (failure 1.21).
+
+1.21 Model against the transistors with the sequencer
+-----------------------------------------------------
+Symptom: with the sequencer and the faster taps, bench pll at the four
+corners met every other row, but lock_time read 2.6 us at slow_hot with
+N_GEAR 10, and model_lock_time read 33, 42, 60 and 28% at typ, slow_hot,
+slow_cold and fast_cold (transistors 1.8, 2.6, 1.5 and 1.8 us, model 1.2,
+1.5, 2.4 and 1.3 us). With N_GEAR 12 the transistors locked at 2.0, 2.1 and
+1.5 us at typ, slow_hot and slow_cold and the model missed by 40, 19 and
+33%; with N_GEAR 14 at slow_hot they locked at 1.8 us, the model at 1.7 us,
+but valid rose at 2.6 us, after the record starts. The spurs were the best
+yet, -64.6 to -70.6 dBc at 2f2-f1 (development runs in build/runs/seq2, g12
+and g14).
+Cause: at typ the transistors' geared loop still rang by 30 to 40 kHz when
+it handed over, and the quiet loop took that over as a swing of -33 kHz;
+the model's gear had settled within 15 kHz. At slow_cold the model's swing
+was the larger one. The model's gear is better damped than the transistors'
+and the hand-over turns that difference into a lock time that differs by up
+to 0.9 us. A pump gear of 30 uA or a gear resistor of 1.9 kohm did not help
+in the model.
+Fix: none yet. The sequencer stays out of the circuit until its hand-over
+stays inside 20 kHz on transistors and the model follows the geared loop's
+settling (signoff/pending, sequencer).
 
 2. Whole-circuit run time
 =========================
@@ -554,6 +606,23 @@ which step of the simulator writes them was not traced.
 Fix: none in the scripts yet; the readers still stop on them, which the
 10 ps runs of CI never met. The figures of doc/corners.rst, section 4, were
 read from copies of the records without the repeated points.
+
+3.17 Start-up check that could not fail
+---------------------------------------
+Symptom: with the VCO's tail mirror cut in a scratch copy, bench vco at typ
+stopped with a division by zero and the row vco_startup read "not
+measured" instead of failing (scratch run outside the tree). Before that,
+the row took its level from 0.45 of the same run's settled swing, so a tank
+that never started crossed it at once or left a failed meas at 0, and
+passed.
+Cause: the level came from the run it judged, and the frequency counts,
+Kvco and the lock-point correction divided by figures that a dead tank
+leaves at zero.
+Fix: the level is 90% of each tank's amplitude in the lock-point run, a tank
+under 0.1 V peak there counts as not started, startup_ns starts at 1e6 and
+is overwritten only when both tanks reach their level, and the counts and
+Kvco are measured only for a tank that swings. The cut then failed the row
+with 1e6 ns (doc/corners.rst, section 6).
 
 
 4. VCO

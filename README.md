@@ -130,7 +130,7 @@ The benches of the locked rows are listed in the following table. Each is run by
 | Bench | Form | What it does |
 |---|---|---|
 | pll | bench/pll.tcl | trims vtune1 to 0.99 GHz within 1 MHz, runs the whole circuit for 3.7 us at a 10 ps maximum step and reltol 1e-4 with the preset released at 0.2 us and the lock detector co-simulated (d_cosim), and measures lock (which also requires valid high over the record), spacing, tones, spurs and supply power, and each line apart: both tanks' sidebands 10 and 20 MHz from their tones and vctrl's ripple at 10 and 20 MHz (meas/lines.py); beside it, the model's parameters from block runs of the corner, and the model's lock time against the transistors' |
-| vco | bench/vco.sp | both VCOs with both loadings (real mixer, limiter and combiner) at the ends and the middle of the window 0.25 V to vdd - 0.25 V and at vdd; at the lock point placed on those points, Kvco, swing, vtune load, supply current and the largest gate-oxide voltage in each VCO; start-up from a supply ramp |
+| vco | bench/vco.sp | both VCOs with both loadings (real mixer, limiter and combiner) at the ends and the middle of the window 0.25 V to vdd - 0.25 V and at vdd; at the lock point placed on those points, Kvco, swing, vtune load, supply current and the largest gate-oxide voltage in each VCO; start-up from a 10 ns supply ramp against 90% of each tank's lock-point amplitude (1e6 ns when a tank misses it), and from a 10 us ramp of the supplies and the bias current |
 | combiner | bench/combiner.sp | drives both inputs through 50 ohm, trims to -30 dBm a tone, IM3 from meas/spectrum.py, ten mismatch samples a corner |
 | lockdet | bench/lockdet.tcl | the lock detector around the loop model (normal acquisition, a beat stuck at 9 MHz, a dead beat, the preset again after lock) and its reset test on the RTL and the mapped netlist, in Icarus, at one corner |
 | flow | bench/flow.tcl | the stock ORFS flow of the lock detector at the slow and fast corners with a 5% derate: router violations and the worst slack of each corner |
