@@ -413,111 +413,87 @@ foreach k 1 2
 end
 
 * ---------------------------------------------------------------------------
-* Start-up run
+* Start-up runs
 * ---------------------------------------------------------------------------
-* Supply ramp from 0 V in 10 ns, both oscillators at the lock point. Each tank
-* must reach 90% of its amplitude in the lock-point run, a level that a tank
-* which never starts cannot lower. A tank under 0.1 V peak in the lock-point
-* run has not started. The start-up time is the failing value of 1e6 ns when
-* a tank has not started or misses its level by 200 ns, the row's limit. The
-* crossing is measured only once the tank is known to reach the level, since
-* signoff voids the whole run on a failed meas.
+* Run 0: supply ramp from 0 V in 10 ns, both oscillators at the lock point.
+* Each tank must reach 90% of its amplitude in the lock-point run, a level
+* that a tank which never starts cannot lower. A tank under 0.1 V peak in the
+* lock-point run has not started. The start-up time is the failing value of
+* 1e6 ns when a tank has not started or misses its level by 200 ns, the
+* row's limit. The crossing is measured only once the tank is known to reach
+* the level, since signoff voids the whole run on a failed meas.
+*
+* Run 1: supplies and iref ramp from 0 in 10 us, as a real supply comes up,
+* and the kick comes at the end of the ramp. The tanks could ring up from
+* about 0.5 V (a kick decayed at 0.48 V and grew at 0.54 V in constant-supply
+* runs at typ, iref scaled alike), but the 5 ns step damps them, so they wait
+* at the bias that the ramp leaves and start from the kick. Following the
+* ring-up at 10 ps from 0.5 V on would take some 20 CPU minutes a corner
+* (5.8 us at 2.2 ms a point, typ). The run judges the bias and the start from
+* it, and reads later than a tank that rings up with the ramp would.
+* The run ends 50 ns after the ramp, some 2.5 times the 15 to 20 ns that a
+* start from the kick took at the four corners (this run). Both tanks must
+* reach the same levels by then, or the start-up time is the failing value
+* too.
 
 alter rtune1 = 10k
 alter rtune2 = 10k
 alter @vstep2[pwl] = [ 0 0 1 0 ]
-alter @vsup1[pulse] = [ 0 $&vdd 0 10n 10n 1 2 ]
-alter @vsup2[pulse] = [ 0 $&vdd 0 10n 10n 1 2 ]
-alter @vsup3[pulse] = [ 0 $&vdd 0 10n 10n 1 2 ]
-tran 10p 200n 0 10p
 
-let missed = 0
-let latest = 0
-foreach k 1 2
-  set tankp = tank{$k}p
-  set tankn = tank{$k}n
-  let vd = v($tankp) - v($tankn)
-  let swing = swing1_vpk
-  if $k = 2
-    let swing = swing_vpk
+foreach run 0 1
+  if $run = 0
+    alter @vsup1[pulse] = [ 0 $&vdd 0 10n 10n 1 2 ]
+    alter @vsup2[pulse] = [ 0 $&vdd 0 10n 10n 1 2 ]
+    alter @vsup3[pulse] = [ 0 $&vdd 0 10n 10n 1 2 ]
+    tran 10p 200n 0 10p
+  else
+    alter @vsup1[pulse] = [ 0 $&vdd 0 10u 10n 1 2 ]
+    alter @vsup2[pulse] = [ 0 $&vdd 0 10u 10n 1 2 ]
+    alter @vsup3[pulse] = [ 0 $&vdd 0 10u 10n 1 2 ]
+    alter @iref[pwl] = [ 0 0 10u 100u ]
+    alter @vkick[pulse] = [ 0 1 10u 1n 1n 5n 1 ]
+    alter @vpace1[sin] = [ 0 1 4.5g 9.99u ]
+    alter @vpace2[sin] = [ 0 1 4.5g 9.99u 0 90 ]
+    tran 5n 10.05u 0 5n
   end
-  let level = 0.9 * swing
-  let top = 0
-  meas tran top max vd
-  if swing < 0.1
-    let missed = 1
-  end
-  if top < level
-    let missed = 1
-  end
-  if missed = 0
-    let tup = 0
-    meas tran tup when vd=level cross=1
-    if tup > latest
-      let latest = tup
+
+  let missed = 0
+  let latest = 0
+  foreach k 1 2
+    set tankp = tank{$k}p
+    set tankn = tank{$k}n
+    let vd = v($tankp) - v($tankn)
+    let swing = swing1_vpk
+    if $k = 2
+      let swing = swing_vpk
+    end
+    let level = 0.9 * swing
+    let top = 0
+    meas tran top max vd
+    if swing < 0.1
+      let missed = 1
+    end
+    if top < level
+      let missed = 1
+    end
+    if missed = 0
+      let tup = 0
+      meas tran tup when vd=level cross=1
+      if tup > latest
+        let latest = tup
+      end
     end
   end
-end
-if missed = 0
-  let startup_ns[0] = latest * 1e9
-end
 
-* ---------------------------------------------------------------------------
-* Slow start-up run
-* ---------------------------------------------------------------------------
-* Supplies and iref ramp from 0 in 10 us, as a real supply comes up, and the
-* kick comes at the end of the ramp. The tanks could ring up from about 0.5 V
-* (a kick decayed at 0.48 V and grew at 0.54 V in constant-supply runs at
-* typ, iref scaled alike), but the 5 ns step damps them, so they wait at the
-* bias that the ramp leaves and start from the kick. Following the ring-up
-* at 10 ps from 0.5 V on would take some 20 CPU minutes a corner (5.8 us at
-* 2.2 ms a point, typ). The run judges the bias and the start from it, and
-* reads later than a tank that rings up with the ramp would.
-* The run ends 50 ns after the ramp, some 2.5 times the 15 to 20 ns that a
-* start from the kick took at the four corners (this run). Both tanks must
-* reach the levels of the start-up run by then, or the start-up time is the
-* failing value too.
-
-alter @vsup1[pulse] = [ 0 $&vdd 0 10u 10n 1 2 ]
-alter @vsup2[pulse] = [ 0 $&vdd 0 10u 10n 1 2 ]
-alter @vsup3[pulse] = [ 0 $&vdd 0 10u 10n 1 2 ]
-alter @iref[pwl] = [ 0 0 10u 100u ]
-alter @vkick[pulse] = [ 0 1 10u 1n 1n 5n 1 ]
-alter @vpace1[sin] = [ 0 1 4.5g 9.99u ]
-alter @vpace2[sin] = [ 0 1 4.5g 9.99u 0 90 ]
-tran 5n 10.05u 0 5n
-
-let missed = 0
-let latest = 0
-foreach k 1 2
-  set tankp = tank{$k}p
-  set tankn = tank{$k}n
-  let vd = v($tankp) - v($tankn)
-  let swing = swing1_vpk
-  if $k = 2
-    let swing = swing_vpk
-  end
-  let level = 0.9 * swing
-  let top = 0
-  meas tran top max vd
-  if swing < 0.1
-    let missed = 1
-  end
-  if top < level
-    let missed = 1
-  end
   if missed = 0
-    let tup = 0
-    meas tran tup when vd=level cross=1
-    if tup > latest
-      let latest = tup
+    if $run = 0
+      let startup_ns[0] = latest * 1e9
+    else
+      let startup_ramp_ns[0] = (latest - 10u) * 1e9
     end
+  else
+    let startup_ns[0] = 1e6
   end
-end
-if missed = 0
-  let startup_ramp_ns[0] = (latest - 10u) * 1e9
-else
-  let startup_ns[0] = 1e6
 end
 rusage time
 
