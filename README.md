@@ -146,4 +146,6 @@ The datasheet's plots (doc/lock_typ.png, doc/spectrum_typ.png and the others tha
 
 In the clean-clone CI run with empty HOME on this machine of eight cores, alone on it (`bash .ci/run` at commit 9192571, log not committed), `.ci/run` ended after 56.6 minutes (3396 s) with SIGNOFF PASS on both configurations: the 90 unit tests took 71 s beside the sign-off, the rows of signoff/amatone.toml 2882 s (23 of 23 met) and its three faults 503 s (all caught: vco_fmax 0.9393 to 0.9832 GHz with the VCO fault, phase margin 17.5 to 26.9 degrees with the pump fault, 10 failures of lockdet_bench with the logic fault), and signoff/combiner.toml ran beside them (its rows 68 s). The run at commit 8f343b8 had taken 68.6 minutes, and 57.7 minutes at commit 6e27566, which failed on the model's drift fit and the flow under make -j (doc/failures.rst 2, 7.6, 8.10). Bench pll sets the length: 34.84, 32.77, 34.56 and 45.03 minutes of ngspice analysis time at typ, slow_hot, slow_cold and fast_cold (sim_cpu_min), against 44.62 to 54.15 at commit 8f343b8, once the extracted combiner's edge fingers were merged and its dummies left out (19 MOS instances in place of 32); with two runs on the machine it took 29.25 and 38.25 minutes at typ and fast_cold on the tree before the bias block's input diode became one device (doc/failures.rst 2). At fast_cold a fifth of its time points are rejected, since VCO1 sits at 0.8 V where the tanks' truncation error holds the step below 10 ps. It stays over its 30 minute target as pll-run-time. The other benches a corner in the same run, beside bench pll: bench loop 5.2, 4.8, 4.8 and 5.9 minutes of CPU (sim_cpu_min), bench vco 4.0, 3.5, 3.8 and 4.2 (ngspice's total analysis time), bench combiner_cm 3.5, 4.6, 4.7 and 4.0 (sim_elapsed_s, wall time); bench vco with the VCO fault took 3.7 minutes of CPU a corner in a scratch copy beside other runs at commit 8f343b8.
 
+The clean-clone CI run at commit 85433c1, which added the start-up check of bench vco and changed no circuit, ended after 50.5 minutes (3031 s) with SIGNOFF PASS on both configurations, with one other whole-circuit run beside it on the machine: the rows of signoff/amatone.toml 2586 s (23 of 23 met), its three faults 437 s (all caught). Bench pll took 31.00, 29.28, 31.34 and 40.15 minutes of ngspice analysis time at typ, slow_hot, slow_cold and fast_cold, bench loop 4.63, 3.90, 4.27 and 5.47, bench vco 5.0, 4.2, 4.9 and 4.9 (ngspice's total analysis time, with its two start-up runs), and bench combiner_cm 193, 250, 246 and 216 s of wall time. Its figures of bench pll equal those of the run at commit 9192571 quoted above.
+
 The run is at reltol 1e-4. At 3e-5 it takes 1.5 to 1.9 times the CPU, and its spurs are not a better figure: with the 10 ps step the integration step then puts lines of -61 to -65 dBc 20 MHz from each tone, on the intermodulation products, where 1e-4 gives -72 to -87 dBc; lock time, tones and spacing agree, tank2's own sidebands read 2 to 3 dB lower, and the spurs differ by 7 to 16 dB (doc/corners.rst, section 4, doc/failures.rst 1.13). A 20 ps step changes the spurs by 4 dB or more against a 5 ps run and is not used (doc/corners.rst, section 3). The trim of vtune1 runs 150 ns of both tanks a step with vtune1 driven through 10 ohm, where it ran 450 ns before; the earlier trim took 6.7 minutes a step at slow_cold. Bench combiner_cm runs two or three 200 ns runs of the tank fixture in its trim, then the combiner alone for 130 and 430 ns.
