@@ -66,7 +66,8 @@ The top level (cells/amatone.sp) has the pins in the following table.
      - both tones into 50 ohm
    * - valid
      - output
-     - high while the loop is locked
+     - high after eight consecutive reference comparisons inside the PFD's
+       miss window; it can rise before the spacing has settled (section 11)
 
 3. Operating conditions
 =======================

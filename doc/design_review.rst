@@ -417,6 +417,13 @@ architecture (sections 1, 4 and 6), which are not built yet.
        commit 81ab0ee) and bench pll at the four corners in the development
        tree. The model at the crossings is not run yet (signoff/pending,
        model-crossings).
+   * - G12
+     - The pin table called valid high while locked; it rose 0.3 and 0.5 us
+       before the lock time at slow_hot and slow_cold.
+     - moderate
+     - valid is described as eight clean comparisons that can precede the
+       settled spacing.
+     - Datasheet sections 2 and 11, doc/lockdet.rst section 1.
 
 5. Review of the plan's changes
 ===============================

@@ -9,8 +9,8 @@ amatone lock detector
 1. Description
 ==============
 
-The lock detector (rtl/lockdet.sv) asserts valid once the loop has been in
-lock for eight reference periods. It counts rising reference edges while the
+The lock detector (rtl/lockdet.sv) asserts valid after eight clean reference
+periods in a row. It counts rising reference edges while the
 PFD's miss is low. miss is a level, high while an up or down pulse outlasts
 the PFD's miss window, so a slip, a phase error beyond the window or a dead
 beat holds it high. The detector is synthesisable SystemVerilog, mapped to
