@@ -31,13 +31,15 @@ proc loop_run {acq} {
     lassign [pump_currents $acq $v_lock $c_var] iup idn
     set icp [expr {($iup + $idn) / 2.0}]
 
-    # open loop: pump gain icp / 2pi, filter, VCO 2pi kvco / s, half-period delay
+    # open loop: pump gain icp / 2pi, filter, VCO 2pi kvco / s, half-period
+    # delay; the VCO tunes on vvar, so the gain is taken there, behind the
+    # pin's resistor and the varactor node's capacitance
     set deck $dir/gain_$acq.sp
     write_deck $deck "loop gain" [filter_deck $acq $v_lock $c_var {lhold hold vctrl 1e4} \
         [string map [list @I@ $icp @K@ $kvco @T@ $t_ref] {
 ac dec 100 1e4 1e8
 let w = 2 * pi * frequency
-let g = @I@ * @K@ * v(vctrl) / j(w) * (cos(w * @T@ / 2) - j(sin(w * @T@ / 2)))
+let g = @I@ * @K@ * v(vvar) / j(w) * (cos(w * @T@ / 2) - j(sin(w * @T@ / 2)))
 let gm = mag(g)
 let gp = cph(g) * 180 / pi
 meas ac fc when gm=1 fall=1
