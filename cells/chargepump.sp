@@ -27,12 +27,15 @@ xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * ---------------------------------------------------------------------------
 * Charge pump
 * ---------------------------------------------------------------------------
-* Main pump 5 uA, 40 uA in the gear. The current is steered between out and
+* Main pump 5 uA, 70 uA in the gear. The current is steered between out and
 * a dump node, never stopped, so the cascodes stay in saturation.
 *
 * The pump gears up only once the filter's switch gate (gear) has risen, and
 * gears down as soon as acq falls, before that gate starts its slow fall. It
-* runs 30 uA only while the filter's resistor is low.
+* runs 70 uA only while the filter's resistor is low. The gear keeps the
+* acquisition loop of a 250 pF C1 with 1.1 kohm and 45 uA: its crossover
+* (1.6 MHz) and its integrator (R C1 near 0.28 us) are unchanged, so that
+* the geared loop has settled by the hand-over.
 
 .subckt chargepump vdd vss ibias up upb dn dnb slipup slipdn out aid acq gear
 
@@ -62,24 +65,24 @@ xpag  pag   pag   vdd vdd sg13_lv_pmos w=1.6u l=1u  ng=1
 xpf   pf    pd    vdd vdd sg13_lv_pmos w=16u l=2u   ng=1
 xpfc  nag   nc    pf  vdd sg13_lv_pmos w=8u  l=0.5u ng=1
 xnag  nag   nag   vss vss sg13_lv_nmos w=0.8u l=1u  ng=1
-xcna  nag   vss   cap_cmim w=45u l=45u                       ; 3 pF
-xcpa  pag   vdd   cap_cmim w=45u l=45u                       ; 3 pF
+xcna  nag   vss   cap_cmim w=57u l=57u                       ; 4.9 pF
+xcpa  pag   vdd   cap_cmim w=57u l=57u                       ; 4.9 pF
 
-* sink, 5 uA always and 35 uA more in the gear
+* sink, 5 uA always and 65 uA more in the gear
 * The gear current joins below the cascode. Through the 5 uA cascode it
 * pushed both mirrors into triode and gave 31 uA at slow_cold, and its output
 * resistance matters only in the quiet gear.
 xnm   ns    nb    vss vss sg13_lv_nmos w=16u l=4u   ng=1    ; one finger, 64 um2 for matching
-xna1  na    nb    vss vss sg13_lv_nmos w=112u l=4u  ng=7    ; seven fingers at a higher Vds, 34 uA at slow_cold
-xnae  nsc   gearon na  vss sg13_lv_nmos w=2u    l=0.13u ng=1
+xna1  na    nb    vss vss sg13_lv_nmos w=208u l=4u  ng=13   ; thirteen fingers at a higher Vds
+xnae  nsc   gearon na  vss sg13_lv_nmos w=4u    l=0.13u ng=1
 xnca  nsc   ibias ns  vss sg13_lv_nmos w=4u    l=0.5u ng=1  ; small, its drain is charged at each steering edge
 xndo  out   dn    nsc vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 xndd  dump  dnb   nsc vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * source, matched to the sink
 xpm   ps    pd    vdd vdd sg13_lv_pmos w=16u l=2u   ng=1    ; one finger
-xpa1  pa    pd    vdd vdd sg13_lv_pmos w=112u l=2u  ng=7    ; seven fingers
-xpae  psc   gearoff pa vdd sg13_lv_pmos w=4u    l=0.13u ng=1
+xpa1  pa    pd    vdd vdd sg13_lv_pmos w=208u l=2u  ng=13   ; thirteen fingers
+xpae  psc   gearoff pa vdd sg13_lv_pmos w=8u    l=0.13u ng=1
 xpca  psc   nc    ps  vdd sg13_lv_pmos w=8u    l=0.5u ng=1
 xpuo  out   upb   psc vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 xpud  dump  up    psc vdd sg13_lv_pmos w=1u    l=0.13u ng=1
@@ -88,11 +91,11 @@ xpud  dump  up    psc vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 xdmp  dump  dump  vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xdmn  dump  dump  vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
-* aid pump, 480 uA for each 17 ns slip flag, about 8 pC into C1
-xnaid nai   nag   vss vss sg13_lv_nmos w=76.8u l=1u ng=96   ; 96 fingers, 480 uA
-xnaw  aid   slipdn nai vss sg13_lv_nmos w=10u l=0.13u ng=2
-xpaid pai   pag   vdd vdd sg13_lv_pmos w=153.6u l=1u ng=96
-xpaw  aid   slipupb pai vdd sg13_lv_pmos w=20u l=0.13u ng=4
+* aid pump, 770 uA for each 17 ns slip flag, about 13 pC into C1
+xnaid nai   nag   vss vss sg13_lv_nmos w=123.2u l=1u ng=154 ; 154 fingers, 770 uA
+xnaw  aid   slipdn nai vss sg13_lv_nmos w=16u l=0.13u ng=4
+xpaid pai   pag   vdd vdd sg13_lv_pmos w=246.4u l=1u ng=154
+xpaw  aid   slipupb pai vdd sg13_lv_pmos w=32u l=0.13u ng=8
 xisu  vdd vss slipup slipupb cp_inv
 
 * gear timer: any slip charges hold, 1 uA bleeds it, acq falls about

@@ -4,9 +4,9 @@
 
 .subckt loopfilter vdd vss preset vctrl aid acq gear
 
-* R = 4 kohm, about 1.2 kohm while acq is high
-xr1   vctrl  rmid vss rppd w=1u l=3.55u b=0                 ; 1.0 kohm
-xr2   rmid   aid  vss rppd w=1u l=11.3u b=0                 ; 3.0 kohm
+* R = 3 kohm, about 0.7 kohm while acq is high
+xr1   vctrl  rmid vss rppd w=1u l=1.6u b=0                  ; 0.5 kohm
+xr2   rmid   aid  vss rppd w=1u l=9.35u b=0                 ; 2.5 kohm
 xtgn  rmid   gear  aid  vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 200 ohm at slow_cold and 0.45 V, where the pmos is off
 xtgp  rmid   gearb aid  vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; equal to the nmos, so gate feedthrough cancels
 
@@ -18,10 +18,15 @@ xia   vdd    vss  acq     acqb  lf_inv
 xsa   vdd    vss  acqb    gear  lf_rise
 xsb   vdd    vss  gear    gearb lf_fall
 
-* C1 = 250 pF. Nearly all of C2 sits inside VCO2, behind its 2.5 kohm pin
+* C1 = 400 pF. Nearly all of C2 sits inside VCO2, behind its 2.5 kohm pin
 * resistor (xcvar, 10 pF, with about 4.6 pF of varactors), so that the pump's
 * ripple is filtered before the banks. xc2 only holds the pump's output.
-xc1   aid    vss  cap_cmim w=408u l=408u
+* The pin's pole near 4.4 MHz lags the varactors behind vctrl by 8 to 11
+* degrees at the crossover. R and C1 are sized for the margin with it
+* counted: the zero near 0.13 MHz, the crossover near 0.55 MHz at 5 uA,
+* 49 to 51 degrees (bench loop on vvar), and 3 kohm puts less of the pump's
+* ripple on vctrl than 4 kohm did.
+xc1   aid    vss  cap_cmim w=516u l=516u                   ; 400 pF
 xc2   vctrl  vss  cap_cmim w=18.2u l=18.2u                  ; 0.5 pF
 
 * preset holds both nodes at vdd

@@ -36,11 +36,12 @@ severity, the fix carried by the design and the bench or row that covers it.
      - The varactors of VCO2 hang 4 to 11 pF on vctrl beside C2, pulling the
        C2 pole from 3.6 to 2.0 MHz and the margin to 35 degrees.
      - serious
-     - The loop bench measures the capacitance that VCO2 puts on vctrl at the
-       lock point (a 20 mV ramp of the oscillating VCO) and adds it to C2.
-       The drawn C2 is the budget less that capacitance.
-     - Bench loop (cvar_pf 4.9 to 5.1 pF over the four corners), row
-       phase_margin.
+     - The varactors sit behind VCO2's 2.5 kohm pin resistor on a node held
+       by 10 pF of MIM. The loop bench measures that node's capacitance at
+       the lock point (a 20 mV ramp of the oscillating VCO), places it behind
+       the resistor as drawn and takes the loop gain on the varactor node.
+     - Bench loop (cvar_pf 12.8 to 16.1 pF, phase_margin 49.1 to 51.5
+       degrees over the four corners), row phase_margin.
    * - R3
      - A 50 uA pulse-width aid into C1 alone has no zero, rings at about
        1.5 MHz with up to 9 MHz of overshoot, and slews only 80 MHz/us.

@@ -397,6 +397,30 @@ Fix: none yet. The sequencer stays out of the circuit until its hand-over
 stays inside 20 kHz on transistors and the model follows the geared loop's
 settling (signoff/pending, sequencer).
 
+1.22 Phase margin counted ahead of the pin's pole
+-------------------------------------------------
+Symptom: with the loop gain taken on VCO2's varactor node vvar in place of
+vctrl, bench loop read phase_margin 42.77 degrees at typ (crossover
+0.691 MHz) against 51.9 on vctrl, and 14.35 degrees in the acquisition
+gear (run build/sim/loop-typ of commit 9fbc969). By hand at slow_cold
+(Kvco 256.8 MHz/V, 15.9 pF on vvar) the quiet loop held 40.5 degrees.
+Cause: VCO2 tunes on vvar, behind its 2.5 kohm pin resistor and 10 pF of
+MIM with about 4.5 pF of varactors, a pole near 4.4 MHz that lags 8 to 11
+degrees at the crossover. The loop bench took the gain on vctrl, where that
+capacitance counted as load on the filter but not as a lag ahead of the
+varactors.
+Fix: R from 4 to 3 kohm and C1 from 250 to 400 pF, which moves the zero to
+0.13 MHz and the crossover to 0.43 to 0.61 MHz: 49.1 to 51.5 degrees on vvar
+at the four corners (bench loop). Lower R also lowers the ripple impedance
+at 10 MHz, by 1.1 dB by hand. The pin's pole was left where it is: a 1.5 kohm
+pin resistor would gain 2.7 degrees and put 1.4 dB more of the pump's ripple
+on the varactors (by hand). The acquisition gear keeps its crossover and its
+integrator (R C1 near 0.28 us): 0.7 kohm in the gear, 70 uA, and an aid of
+770 uA for each 17 ns flag. A quiet pump of 4 uA was tried first, with its
+single mirror finger narrowed to 12.8 um: it gave 4.14 uA up and 3.67 uA
+down, 13% apart against 1.2% (bench loop, typ, a development tree), since
+the narrow finger does not scale with its width; the pump stayed at 5 uA.
+
 2. Whole-circuit run time
 =========================
 

@@ -2,7 +2,7 @@
 
 amatone is a two-tone RF stimulus for the built-in IIP3 test of a sub-GHz LNA, on IHP SG13G2 with sg13_lv devices at 1.08 to 1.32 V and -40 to 85 C. It delivers two tones of -30 dBm into 50 ohm, 10 MHz apart near 1 GHz, whose own intermodulation stays at least 50 dB below each tone.
 
-The tones come from an offset PLL. VCO1 runs open loop at the pin voltage vtune1, trimmed by the bench to 0.99 GHz. VCO2 is locked so that its beat with VCO1 equals the 10 MHz reference, so the tones are held apart and cannot pull into one frequency. A single-balanced mixer and a two-section RC ladder form the beat, a limiter with hysteresis squares it, and a tri-state PFD with a cascoded pump and an R-C1-C2 filter close the loop. The reference spur of VCO2 falls exactly on 2f2-f1, so pump, filter and combiner share one spur budget. A small pump cannot slew from the preset to lock in time, so cycle slips fire an aid pump that acts on frequency alone, and an acquisition gear widens the loop until 1.5 us after the last slip.
+The tones come from an offset PLL. VCO1 runs open loop at the pin voltage vtune1, trimmed by the bench to 0.99 GHz. VCO2 is locked so that its beat with VCO1 equals the 10 MHz reference, so the tones are held apart and cannot pull into one frequency. A single-balanced mixer and a two-section RC ladder form the beat, a limiter with hysteresis squares it, and a tri-state PFD with a cascoded pump and an R-C1-C2 filter close the loop. The reference spur of VCO2 falls exactly on 2f2-f1, so pump, filter and combiner share one spur budget. A small pump cannot slew from the preset to lock in time, so cycle slips fire an aid pump that acts on frequency alone, and an acquisition gear widens the loop until about 1.2 us after the last slip.
 
 ## 1. Block diagram
 
@@ -121,7 +121,7 @@ Each block is one hand-written subcircuit in cells/, on sg13_lv devices with the
 | lockdet | rtl/lockdet.sv | refclk (ref) miss preset valid | 16 cells of sg13g2_stdcell, switching only |
 | amatone | cells/amatone.sp | vdd vss ibias ref vtune1 preset rfout valid | top level |
 
-The loop runs at 5 uA with R = 4 kohm and C1 = 250 pF. C2 is 0.5 pF at vctrl, and 10 pF of MIM sits on VCO2's varactor node behind its 2.5 kohm pin resistor: it holds that node still at twice the tone, where the varactors' charge left it swinging by about 12 mV, and with the resistor it filters the pump's ripple ahead of the varactors (a pole near 4.4 MHz). The crossover lies near 0.75 MHz with 53.5 to 54.9 degrees of margin counting the half-period sampling delay (bench loop). The pump's mirrors are low-voltage cascodes whose references sit at the mirrors' own Vds, so that up and down agree within 0.72 to 1.44% across the tuning window at the four corners. Each cycle slip fires a 17 ns flag and the aid pump puts about 9 pC into C1, some 8 MHz of f2. While a slip has come within the last 1.5 us the pump runs about 40 uA and a transmission gate drops R to about 1.2 kohm (33 to 35 degrees of margin in that gear). The acq port between pump and filter is an addition to the plan's port list, made for that gear. So is the VCO's vddt, its tank supply behind 5 ohm and 100 pF, which takes the coil's centre tap so that neither tank's second harmonic reaches the other through vdd. Each of the combiner's two pairs has its own 10 kohm and 0.6 pF filter on its tail gate, so that one tank's common mode at twice its tone cannot move the other pair's tails. The lock detector counts reference edges while miss is low and asserts valid after eight clean periods; miss or preset clears it at once (doc/lockdet.rst). The PFD's miss window is about 5.5 ns at typ and 4.3 ns at fast_cold (failure 7.1).
+The loop runs at 5 uA with R = 3 kohm and C1 = 400 pF. C2 is 0.5 pF at vctrl, and 10 pF of MIM sits on VCO2's varactor node behind its 2.5 kohm pin resistor: it holds that node still at twice the tone, where the varactors' charge left it swinging by about 12 mV, and with the resistor it filters the pump's ripple ahead of the varactors (a pole near 4.4 MHz). The loop gain is taken on that node, so the pin's pole counts: the crossover lies at 0.43 to 0.61 MHz with 49.1 to 51.5 degrees of margin counting it and the half-period sampling delay (bench loop at the four corners, failure 1.22). The pump's mirrors are low-voltage cascodes whose references sit at the mirrors' own Vds, so that up and down agree within 0.72 to 1.44% across the tuning window at the four corners. Each cycle slip fires a 17 ns flag and the aid pump puts about 15 pC into C1, some 8 MHz of f2. While a slip has come within the last 1.2 us the pump runs 59 to 75 uA and a transmission gate drops R to about 0.7 kohm: that gear crosses over at 1.34 to 1.60 MHz with 14.9 to 17.9 degrees of margin, as the earlier 1.2 kohm and 45 uA gear did with the pin's pole counted, and settles before the hand-over. The acq port between pump and filter is an addition to the plan's port list, made for that gear. So is the VCO's vddt, its tank supply behind 5 ohm and 100 pF, which takes the coil's centre tap so that neither tank's second harmonic reaches the other through vdd. Each of the combiner's two pairs has its own 10 kohm and 0.6 pF filter on its tail gate, so that one tank's common mode at twice its tone cannot move the other pair's tails. The lock detector counts reference edges while miss is low and asserts valid after eight clean periods; miss or preset clears it at once (doc/lockdet.rst). The PFD's miss window is about 5.5 ns at typ and 4.3 ns at fast_cold (failure 7.1).
 
 ## 5. Verification
 
