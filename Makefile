@@ -99,8 +99,15 @@ CROSS_BENCHES := vco combiner beatpath gear loop
 CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),cross-$(b)-$(c)))
 MATCH_RUNS    := $(foreach b,beatpath pumpmatch,$(foreach c,typ slow_cold,match-$(b)-$(c)))
 
+# the whole circuit from its operating point and from power-up at CROSSING
+# (slow_hot_high by default); make -j 2 crossings-pll
+CROSSING ?= slow_hot_high
+CROSS_PLL := cross-pll-$(CROSSING) cross-powerup-$(CROSSING)
+.PHONY: crossings-pll $(CROSS_PLL)
+crossings-pll: $(CROSS_PLL)
+
 crossings: $(CROSS_RUNS)
-$(CROSS_RUNS): cross-%: layout
+$(CROSS_RUNS) $(CROSS_PLL): cross-%: layout
 	b=$$(echo $* | cut -d- -f1); c=$$(echo $* | cut -d- -f2-); \
 	signoff sim bench/crossings.toml $$b --corner $$c -j 1 --out build/sim/crossings/$*
 

@@ -131,11 +131,24 @@ proc trim_pair {measure f1_target f2_target low high slope steps {df_min 1e5}} {
 }
 
 # Bench pins of the top level, driven as the architecture gives them
-proc top_pins {vtune1 preset_source} {
+# With ramp above zero the supply and the bias current rise from zero over
+# ramp seconds, as at power-up, and each tank is kicked by 1 uA for 1 ns at
+# the end of the ramp in place of device noise; the preset source must then
+# follow the supply.
+proc top_pins {vtune1 preset_source {ramp 0}} {
     global vdd
-    return [string map [list @VDD@ $vdd @VT@ $vtune1 @PRESET@ $preset_source] {
+    if {$ramp > 0} {
+        set supply "pwl(0 0 $ramp $vdd)"
+        set bias   "pwl(0 0 $ramp 100u)"
+        set kick   "ikick1 0 xdut.tank1p pulse(0 1u $ramp 10p 10p 1n 1)\nikick2 0 xdut.tank2p pulse(0 1u $ramp 10p 10p 1n 1)"
+    } else {
+        set supply $vdd
+        set bias   100u
+        set kick   ""
+    }
+    return [string map [list @VDD@ $vdd @VT@ $vtune1 @PRESET@ $preset_source @SUPPLY@ $supply @BIAS@ $bias @KICK@ [subst -nocommands -novariables $kick]] {
 * supply through the package
-vsup   vpin 0 @VDD@
+vsup   vpin 0 @SUPPLY@
 lsup   vpin vl 1n
 rsup   vl vdd 0.5
 vgnd   vss 0 0
@@ -145,7 +158,7 @@ vref   refs 0 pulse(0 @VDD@ 0.3n 1n 1n 49n 100n)
 rref   refs ref 50
 
 * bias current with its source impedance
-iib    vpin ibias 100u
+iib    vpin ibias @BIAS@
 rib    ibias vpin 1meg
 cib    ibias vpin 1p
 
@@ -160,6 +173,7 @@ rload  rfout 0 50
 rvalid valid 0 1meg
 
 xdut   vdd vss ibias ref vtune1 preset rfout valid amatone
+@KICK@
 }]
 }
 

@@ -6,6 +6,12 @@ source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] model.tcl]
 source [file join [file dirname [info script]] lockdet_views.tcl]
 
+# The circuit starts from its operating point with the supply up (dc), or
+# from zero with the supply and bias ramped in 20 ns as at power-up (bench
+# powerup). In both the preset is released 0.2 us after the start.
+if {![info exists start]} { set start dc }
+set ramp [expr {$start eq "powerup" ? 20e-9 : 0}]
+
 set f1_target   0.99e9
 set release     [expr {[info exists env(AMATONE_RELEASE)] ? $env(AMATONE_RELEASE) : 0.2e-6}]
 set stop        [expr {$release + 3.5e-6}]
@@ -71,7 +77,12 @@ switch -- $lockdet_view {
 # below the currents that the loop and the bias carry.
 # ngspice lowers trtol from 7 to 1 for the whole circuit once any XSPICE
 # device is present; xtrtol keeps the step control of the runs without one.
-set body [top_pins $vtune1 "pwl(0 $vdd $release $vdd [expr {$release + 1e-9}] 0)"]
+if {$ramp > 0} {
+    set preset_source "pwl(0 0 $ramp $vdd $release $vdd [expr {$release + 1e-9}] 0)"
+} else {
+    set preset_source "pwl(0 $vdd $release $vdd [expr {$release + 1e-9}] 0)"
+}
+set body [top_pins $vtune1 $preset_source $ramp]
 append body $lockdet
 append body [string map [list @RELTOL@ $reltol @STEP@ $step @VDD@ $vdd @STOP@ $stop @FROM@ $record_from @TO@ $record_to @DIR@ $dir] {
 .control
@@ -96,8 +107,9 @@ rusage everything
 write_deck $dir/pll.sp "whole stimulus" $body
 
 # The model's block runs go beside the whole circuit, which takes far longer.
+# The model starts from the operating point, so the power-up run has none.
 set run [ngspice_start $dir/pll.sp $dir/pll.log]
-if {[catch {model_parameters $vtune1 $dir/model.params} params]} {
+if {$start eq "dc" && [catch {model_parameters $vtune1 $dir/model.params} params]} {
     foreach id [pid $run] { catch {exec kill $id} }
     error "model parameters: $params"
 }
@@ -130,8 +142,10 @@ puts [exec python3 $root/meas/lines.py $dir/tanks.txt $dir/loop.txt --f1 $f_tank
 # Model against the transistors
 # ---------------------------------------------------------------------------
 
-set model_lock [model_run $params $release $dir/model]
-puts "model_lock_time_us = [format %.3f $model_lock]"
-if {[regexp -line {^lock_time_us = (\S+)} $measured -> transistor_lock]} {
-    puts "model_lock_error_pct = [format %.2f [expr {100.0 * abs($model_lock - $transistor_lock) / $transistor_lock}]]"
+if {$start eq "dc"} {
+    set model_lock [model_run $params $release $dir/model]
+    puts "model_lock_time_us = [format %.3f $model_lock]"
+    if {[regexp -line {^lock_time_us = (\S+)} $measured -> transistor_lock]} {
+        puts "model_lock_error_pct = [format %.2f [expr {100.0 * abs($model_lock - $transistor_lock) / $transistor_lock}]]"
+    }
 }
