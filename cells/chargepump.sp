@@ -69,12 +69,18 @@ xcna  nag   vss   cap_cmim w=57u l=57u                       ; 4.9 pF
 xcpa  pag   vdd   cap_cmim w=57u l=57u                       ; 4.9 pF
 
 * sink, 5 uA always and 65 uA more in the gear
+* Out of the gear the extra 65 uA of source and sink meet in the dump node,
+* so the supply current does not step at the hand-over. It stepped by 65 uA
+* before: 35 uV on vdd through the package's 0.5 ohm, and since the banks
+* sit below vddt while vtune1 comes from outside, an 8 kHz step of tone1
+* that the quiet loop then had to follow (failure 1.24).
 * The gear current joins below the cascode. Through the 5 uA cascode it
 * pushed both mirrors into triode and gave 31 uA at slow_cold, and its output
 * resistance matters only in the quiet gear.
 xnm   ns    nb    vss vss sg13_lv_nmos w=16u l=4u   ng=1    ; one finger, 64 um2 for matching
 xna1  na    nb    vss vss sg13_lv_nmos w=208u l=4u  ng=13   ; thirteen fingers at a higher Vds
 xnae  nsc   gearon na  vss sg13_lv_nmos w=4u    l=0.13u ng=1
+xnad  dump  gearoff na vss sg13_lv_nmos w=4u    l=0.13u ng=1    ; the sink takes its gear current from the dump while quiet
 xnca  nsc   ibias ns  vss sg13_lv_nmos w=4u    l=0.5u ng=1  ; small, its drain is charged at each steering edge
 xndo  out   dn    nsc vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 xndd  dump  dnb   nsc vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
@@ -83,6 +89,7 @@ xndd  dump  dnb   nsc vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 xpm   ps    pd    vdd vdd sg13_lv_pmos w=16u l=2u   ng=1    ; one finger
 xpa1  pa    pd    vdd vdd sg13_lv_pmos w=208u l=2u  ng=13   ; thirteen fingers
 xpae  psc   gearoff pa vdd sg13_lv_pmos w=8u    l=0.13u ng=1
+xpad  dump  gearon pa  vdd sg13_lv_pmos w=8u    l=0.13u ng=1    ; and the source gives it to the dump
 xpca  psc   nc    ps  vdd sg13_lv_pmos w=8u    l=0.5u ng=1
 xpuo  out   upb   psc vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 xpud  dump  up    psc vdd sg13_lv_pmos w=1u    l=0.13u ng=1
@@ -91,7 +98,7 @@ xpud  dump  up    psc vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 xdmp  dump  dump  vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xdmn  dump  dump  vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
-* aid pump, 770 uA for each 17 ns slip flag, about 13 pC into C1
+* aid pump, 770 uA for each 17 ns slip flag, about 15 pC into C1
 xnaid nai   nag   vss vss sg13_lv_nmos w=123.2u l=1u ng=154 ; 154 fingers, 770 uA
 xnaw  aid   slipdn nai vss sg13_lv_nmos w=16u l=0.13u ng=4
 xpaid pai   pag   vdd vdd sg13_lv_pmos w=246.4u l=1u ng=154

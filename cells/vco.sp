@@ -9,7 +9,7 @@
 * drops below vddt, and the varactor gates are AC coupled and biased at or
 * below vddt.
 *
-* The banks are biased at fixed offsets below vddt from a 25 uA ladder, so
+* The banks are biased at fixed offsets below vddt from a 100 uA ladder, so
 * the tuning curve follows vddt - vtune and Kvco does not scale with the
 * supply.
 * All of the fixed capacitance is inverted NMOS, because MIM and gate oxide
@@ -90,12 +90,17 @@ xmcn    vfix   tankn  vfix   vss  sg13_lv_nmos w=675u  l=0.5u  ng=135
 * ---------------------------------------------------------------------------
 * Varactor gate bias
 * ---------------------------------------------------------------------------
-* Taps 0.2, 0.39 and 0.61 V below vddt at 25 uA. Bank 1 returns to vddt.
+* Taps 0.2, 0.39 and 0.61 V below vddt at 100 uA. Bank 1 returns to vddt.
+* At power-up the tank's rising common mode lifts the gates, and through
+* their resistors the taps, some 0.2 V above their level; the ladder's
+* current and resistance then set how fast the banks, and the tone, settle.
+* At 25 uA through 24 kohm that took over 1 us (vbias4 0.72 V at 0.1 us,
+* 0.50 V at 1.6 us); at 100 uA through 6 kohm it takes about a quarter.
 
-xrla    vddt   vbias2 vss    rppd w=0.5u l=15.4u b=0
-xrlb    vbias2 vbias3 vss    rppd w=0.5u l=14.8u b=0
-xrlc    vbias3 vbias4 vss    rppd w=0.5u l=16.4u b=0
-xmlad   vbias4 ibias  vss    vss  sg13_lv_nmos w=2u    l=0.5u  ng=2
+xrla    vddt   vbias2 vss    rppd w=2u   l=15.4u b=0
+xrlb    vbias2 vbias3 vss    rppd w=2u   l=14.8u b=0
+xrlc    vbias3 vbias4 vss    rppd w=2u   l=16.4u b=0
+xmlad   vbias4 ibias  vss    vss  sg13_lv_nmos w=8u    l=0.5u  ng=8  ; four times xmref
 xcb2    vbias2 vss    cap_cmim w=36u l=36u
 xcb3    vbias3 vss    cap_cmim w=36u l=36u
 xcb4    vbias4 vss    cap_cmim w=36u l=36u

@@ -409,15 +409,13 @@ architecture (sections 1, 4 and 6), which are not built yet.
      - Cause found on transistors: VCO2's bank bias taps. While vvar fell
        from 1.2 to 0.53 V in the tank run at typ, vbias4 fell by 21 mV and
        recovered over about 0.3 us, behind 24 kohm of ladder at 25 uA
-       (failure 1.20). A ladder at 100 uA with resistors four times wider
-       cut the model fit's slow gain at typ from 1.4% (0.4 us) to 0.16%
-       (0.2 us) in a development tree that also held the sequencer; it is
-       not in this revision, because that tree missed model_lock_time
-       (failure 1.21).
+       (failure 1.20). The ladder now runs at 100 uA with resistors four
+       times wider, which cut the model fit's slow gain at typ from 1.4%
+       (0.4 us) to 0.16% (0.2 us).
      - The tank run with the taps saved (scratch copy of the CI run's deck at
-       commit 81ab0ee) and bench pll at the four corners in the development
-       tree. The model at the crossings is not run yet (signoff/pending,
-       model-crossings).
+       commit 81ab0ee), bench pll and bench powerup at the four corners and
+       at slow_hot_high (doc/corners.rst). The model at the other crossings
+       is not run yet (signoff/pending, model-crossings).
    * - G12
      - The pin table called valid high while locked; it rose 0.3 and 0.5 us
        before the lock time at slow_hot and slow_cold.
@@ -425,6 +423,18 @@ architecture (sections 1, 4 and 6), which are not built yet.
      - valid is described as eight clean comparisons that can precede the
        settled spacing.
      - Datasheet sections 2 and 11, doc/lockdet.rst section 1.
+   * - G13
+     - Bench loop took the gain on vctrl, so the pin's pole near 4.4 MHz was
+       left out: 42.8 degrees at typ on vvar against 51.9 reported.
+     - serious
+     - Gain on vvar, R 3 kohm, C1 400 pF.
+     - Row phase_margin, 49.1 to 51.5 degrees.
+   * - G14
+     - From power-up the bank taps settled over 1 us, and lock took 2.7 us at
+       typ and 3.3 us at slow_hot.
+     - serious
+     - Bank ladder at 100 uA, four times wider resistors.
+     - Row lock_time_powerup, 1.9 to 2.3 us.
 
 5. Review of the plan's changes
 ===============================

@@ -369,10 +369,10 @@ gates drag the bias taps through their resistors. In the tank run at typ
 vbias4 fell by 21 mV while vvar fell from 1.2 to 0.53 V and recovered over
 about 0.3 us (tank run of bench model with the taps saved, a scratch copy
 of the CI run's deck). At 25 uA the lowest tap sits behind 24 kohm.
-Fix: in the development tree the ladder runs at 100 uA with each resistor
-four times wider. The fit's slow gain at typ fell to 0.16% with 0.2 us, and
+Fix: the ladder runs at 100 uA with each resistor four times wider
+(failure 1.23). The fit's slow gain at typ fell to 0.16% with 0.2 us, and
 at slow_hot the taps settled within 0.4 us of the swing in the same tank
-run. Not in this revision (failure 1.21).
+run.
 
 1.21 Model against the transistors with the sequencer
 -----------------------------------------------------
@@ -420,6 +420,60 @@ integrator (R C1 near 0.28 us): 0.7 kohm in the gear, 70 uA, and an aid of
 single mirror finger narrowed to 12.8 um: it gave 4.14 uA up and 3.67 uA
 down, 13% apart against 1.2% (bench loop, typ, a development tree), since
 the narrow finger does not scale with its width; the pump stayed at 5 uA.
+
+1.23 Lock time after power-up
+-----------------------------
+Symptom: bench powerup, with vdd and the bias current ramped from zero in
+20 ns, the preset released 0.2 us after the start and each tank kicked by
+1 uA for 1 ns at the end of the ramp, read lock_time 2.7 us at typ and
+3.3 us at slow_hot (runs build/sim/powerup-typ and powerup-slow_hot, the
+tree of commit 9fbc969 with the bench added). Bench pll, which starts from
+the operating point, read 2.0 and 2.3 us on the same circuit. Tone1 rose
+from 984.0 to 988.5 MHz over the first 2 us after the release at typ.
+Cause: the ramp lifts the varactor gates with the tank's common mode, and
+through their resistors the bank taps, by about 0.2 V. The 25 uA ladder
+behind 24 kohm pulled them back over more than 1 us (VCO1 alone through the
+same ramp at typ: vbias4 at 0.72 V after 0.1 us and 0.50 V after 1.6 us,
+a scratch deck). VCO1's varactor node, lifted 85 mV by the channel charge
+of the varactors, relaxes through the pin's 10 kohm with about 0.18 us.
+The loop followed the moving tone1 in the gear, and the hand-over turned
+that tracking into a swing of -58 kHz at typ.
+Fix: the ladder at 100 uA through resistors four times wider (about 6 kohm
+in all). In the same deck the taps came within 6 mV of their level by
+0.4 us and tone1 within 0.1 MHz of its final value by 1.0 us. The varactor
+node's relaxation through the pin's source resistance is left, since that
+resistance is the user's. With it, the loop of failure 1.22 and
+the pump of failure 1.24, bench powerup read lock_time 2.3, 2.3, 1.9 and
+2.3 us at typ, slow_hot, slow_cold and fast_cold (development runs
+build/sim/r2-powerup-CORNER on the circuit as it now stands).
+
+1.24 Tone1 step at the hand-over
+--------------------------------
+Symptom: with the ladder of failure 1.23 and the loop of failure 1.22,
+bench pll at typ read lock_time 1.9 us and the model 1.1 us, 42.11% apart
+against a limit of 20%. The spacing swung to -24 kHz after the hand-over
+at 1.57 us after the release, where the model's swung to -9 kHz, and tone1
+fell by about 6 kHz across the hand-over (run build/sim/r1-pll-typ of a
+development tree).
+Cause: the pump's gear current was switched off at the hand-over, so the
+supply current fell by 65 uA and vdd rose by 35 uV through the package's
+0.5 ohm (means over 100 ns windows of the same run). The banks sit below
+vddt while vtune1 is set from outside, so tone1 moves with vdd by about
+0.2 MHz per mV, and the quiet loop then had to follow an 8 kHz step of
+tone1. The model has no supply.
+Fix: out of the gear the source's and the sink's gear currents meet in the
+pump's dump node, so the supply current stays the same across the
+hand-over. vdd then stayed within 7 uV across the hand-over at typ,
+but the spacing still swung to -25 kHz and lock_time stayed at 1.9 us
+against the model's 1.1 us (development run build/sim/r2-pll-typ). The
+swing's area, about 0.009 cycles, is a phase step of 0.057 rad, which at
+the change of pump current from 71 to 5 uA asks for about 49 nA of static
+current at vctrl. The model carries about 22 nA, its pin current fitted at
+15 to 20 nA in the tank run, and swings by -10 kHz. With 50 nA of pin
+current the model gives the transistors' swing (-26 kHz) and lock time
+(1.9 us), in scratch runs on the parameters of the same run. Where the
+whole circuit's further static current comes from is not found yet, and
+model_lock_time at typ stands in signoff/pending.
 
 2. Whole-circuit run time
 =========================
