@@ -11,7 +11,7 @@ amatone phase-domain loop model
 
 model/amatone_model.sv is a real-number SystemVerilog model of the whole
 offset PLL in the phase domain. It runs in Icarus (iverilog -g2012, vvp) at a
-fixed step of 20 ps, and a 3.7 us lock run takes about 8 s. Both tanks are
+fixed step of 20 ps, and a 3.7 us lock run takes about 5 s. Both tanks are
 phase integrators, the beat reaches the PFD as limiter edge times, and the
 PFD, pump, aid pump, gear timer and filter act on exact event times inside
 each step. Every parameter comes from short block runs of the transistor
@@ -67,15 +67,16 @@ in seconds.
        k = 1 to 3, with x1 and x2 the tank voltages (tank amplitude times
        sin 2 pi phi) taken comb_lag1 and comb_lag2 earlier
 
-The slow lags of VCO2 were found in the tank runs. After vctrl swings from
-vdd to the lock point, the bank bias taps (vbias2 to vbias4) sit some 10 mV
-off and settle over about 0.4 us. At a fixed vctrl VCO2 then drifts down by
-about 0.6 MHz in the first microsecond (typ). In the closed loop vctrl must
-follow that drift, so the quiet gear carries a static phase offset of a few
-ns. That offset, with the up pulse that replaces the pin current, sets the
-bump after gear-off that decides lock_time (doc/failures.rst, 1.9). Without
-the drift the model's bump was 12 to 20 kHz against the 69 kHz of the
-transistors at typ.
+The slow lags of VCO2 were found in the tank runs. A swing of vctrl from
+vdd to the lock point drags the bank bias taps (vbias2 to vbias4) off their
+levels, and they settle through the bias ladder, so that VCO2 drifts at a
+fixed vctrl. In the closed loop vctrl must follow that drift, and the quiet
+gear carries a static phase offset. That offset, with the up pulse that
+replaces the pin current, sets the bump after gear-off (doc/failures.rst,
+1.9). With the ladder at 100 uA the fitted lag at typ is 0.16 % with
+0.2 us (run build/sim/model-phases-typ), against 1.38 % with 0.4 us at
+25 uA (doc/failures.rst, 1.20), and the model's bump at typ is about
+-10 kHz, inside the 20 kHz of lock_time (section 5.1).
 
 2. Interface
 ============
@@ -130,8 +131,9 @@ The model reads the following plusargs.
 
 model/lock_tb.sv releases the preset at +release (default 0.2 us) and stops
 at +stop (default release + 3.5 us), as bench pll does. model/typ.params is
-the parameter file of run build/sim/model-phases-typ, for benches that run
-without ngspice.
+the parameter file of run build/sim/model-phases-typ of the tree after the
+loop and ladder change (commit 0a653a0), for benches that run without
+ngspice. The lock detector's bench reads it.
 
 3. Parameters
 =============
@@ -148,8 +150,8 @@ all from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the extracted combiner:
   by 10 mV (doc/failures.rst 8.7). The lock
   point is guessed as vtune1 + 40 mV, since the two VCOs are alike. Reltol
   1e-4, as in bench pll, so that the pin current carries the same
-  integration artefact (doc/failures.rst, 1.5). 1.18 us, about 5.2 minutes
-  of CPU.
+  integration artefact (doc/failures.rst, 1.5). 1.18 us, about 4.2 minutes
+  at typ.
 - model_pump.sp: operating points of the pump at v_lock in both gears (acq
   overdriven through 100 ohm as in bench loop), of the aid pump, of the
   preset switches, and of xriso alone, and the filter's admittance at 1 MHz
@@ -158,14 +160,16 @@ all from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the extracted combiner:
   measured varactor capacitance on vctrl and aid held through 10 Mohm. fb
   follows ref with no lag, except a 10 ns lag in the third period and two
   fb edges in the fourth, which give one slip. The operating point is pinned
-  with the PFD's latches clear and the timer discharged. 2 us, about 40 s.
+  with the PFD's latches clear and the timer discharged. 2 us, about 30 s.
 - model/fit.py reads the records of the tank run (tuning table, lags, VCO1,
   pin current, beat and limiter, combiner coefficients). tests/test_model.py
   checks it, and model/records.py, on synthetic records written from the
   figures of tests/cases/model_fit.json.
 
 The table gives each parameter with its value at typ (run
-build/sim/model-phases-typ) and the run and figure that give it.
+build/sim/model-phases-typ of the tree after the loop and ladder change,
+commit 0a653a0, vtune1 trimmed to 0.5816 V) and the run and figure that give
+it.
 
 .. list-table::
    :header-rows: 1
@@ -175,19 +179,19 @@ build/sim/model-phases-typ) and the run and figure that give it.
      - typ
      - From
    * - vco1_f
-     - 989.249 MHz
+     - 989.409 MHz
      - tanks, VCO1 over the hold, less its start-up tail
    * - vco1_drift, vco1_drift_time
-     - 0.495 MHz, 0.4 us
-     - tanks, the same fit
+     - 0.644 MHz, 0.1 us
+     - tanks, the same fit (0.1 us is the shortest time constant it tries)
    * - vco1_kvco
-     - 231.4 MHz/V
+     - 237.9 MHz/V
      - tanks, the 10 mV step of vtune1
    * - vco2_v, vco2_f
-     - 28 points, 1.2 to 0.52 V
+     - 26 points, 1.2 to 0.55 V
      - tanks, both ramps, 25 mV bins against the lagged varactor node
    * - vco2_slow_k1, vco2_slow_t1
-     - 1.38 %, 0.4 us
+     - 0.16 %, 0.2 us
      - tanks, VCO2's drift over the hold from 100 ns into it, once vvar
        has settled (a second lag is kept only if it lowers the spread by a
        tenth; doc/failures.rst 8.10)
@@ -195,38 +199,38 @@ build/sim/model-phases-typ) and the run and figure that give it.
      - 1.5 ns
      - tanks, least spread between the down and up ramps
    * - v_lock
-     - 0.6175 V
+     - 0.6116 V
      - tuning table at vco1_f + 10 MHz
    * - cvar
-     - 4.11 pF
+     - 14.28 pF
      - tanks, current of the 20 mV ramp of vctrl
    * - riso
      - 2578 ohm
      - pump deck, xriso copied from the netlist
    * - pin_current, pin_relax_c
-     - 51.7 nA, 4.5 pF
+     - 15.4 nA, -21.4 pF
      - tanks, pin current over whole cycles of the hold against the taps'
        settling
    * - iup, idn quiet
-     - 5.147, 4.710 uA
+     - 5.051, 5.047 uA
      - pump deck
    * - iup, idn gear
-     - 44.84, 42.36 uA
+     - 70.95, 71.63 uA
      - pump deck
    * - ripple_quiet, ripple_gear
-     - -0.21, 4.41 fC
+     - -0.23, 4.63 fC
      - PFD deck, charge gained per comparison at zero lag (2 quiet, 10 in the gear)
    * - r_quiet, r_gear
-     - 3954, 1119 ohm
+     - 2952, 613 ohm
      - pump deck, filter admittance at 1 MHz
    * - c1, c2
-     - 249.9, 4.57 pF
+     - 399.6, 0.522 pF
      - pump deck, the same
    * - aid_current, slip_width
-     - 542 uA, 16.98 ns
-     - PFD deck, aid charge of the slip (9.20 pC) over the width of its flag
+     - 873 uA, 17.01 ns
+     - PFD deck, aid charge of the slip (14.85 pC) over the width of its flag
    * - aid_up_ratio
-     - 1.024
+     - 0.988
      - pump deck, aid source against aid sink
    * - reset_delay
      - 0.258 ns
@@ -235,34 +239,38 @@ build/sim/model-phases-typ) and the run and figure that give it.
      - 5.35 ns
      - PFD deck, miss against up with a 10 ns lag
    * - hold, gear_delay
-     - 1.217 us, 7.0 ns
+     - 1.208 us, 7.0 ns
      - PFD deck, slip flag to the fall of acq, acq to the fall of gear
    * - vdd_chip, r_preset_ctrl, r_preset_aid
-     - 1.1931 V, 204 ohm, 51 ohm
+     - 1.1930 V, 204 ohm, 51 ohm
      - tanks (vdd behind the package) and pump deck
    * - beat_amplitude, limiter_fall_v, limiter_rise_v
-     - 133 mV, -17.3 mV, 16.9 mV
+     - 131 mV, -16.9 mV, 16.8 mV
      - tanks, the beat at the limiter input over the hold and its value at
        the fb edges
    * - tank amplitudes
-     - 0.769, 0.784 V
+     - 0.763, 0.776 V
      - tanks, 1.0 to 1.1 us
    * - comb_*
-     - a1 -13.15 mV/V, b1 -13.14 mV/V
-     - tanks, least squares of rfout over 1.0 to 1.1 us, residual 2.9 %
+     - a1 -13.05 mV/V, b1 -13.02 mV/V
+     - tanks, least squares of rfout over 1.0 to 1.1 us, residual 2.2 %
 
-The figures that bench loop gives from its own runs agree with these at typ
-(clean-clone CI run): Kvco
-247.9 MHz/V against 243.3 MHz/V from the table at v_lock, the lock point
-0.6198 V against 0.6175 V, iup and idn 5.148 and 4.709 uA, the coarse pin
-current 53.9 nA against 51.7 nA, and cvar 4.62 pF against 4.11 pF. The miss
-window of bench loop (3.51 ns) belongs to the PFD before its delay resistor
-was raised from 26 to 44 um; the model's runs used the present cells/pfd.sp.
-aid_share (0.60 at typ) is vctrl's share of the aid step at the end of the
-slip flag in the PFD deck, a check figure that the model does not read.
+cvar includes the 10 pF of MIM (xcvar) on VCO2's varactor node, and c2 is
+the 0.5 pF that holds the pump's output. The aid charge is 14 % above the
+13 pC that the pump's sizing aims at (cells/chargepump.sp).
 
-The parameter runs take about 6 CPU-minutes per corner, 5.2 of them in the
-tank run, and go beside the whole circuit in bench pll:
+Bench loop's own run at typ (run build/sim/r2-loop-typ, the same tree)
+gives figures that compare with these as follows. Its Kvco is 240.6 MHz/V
+against 235.8 MHz/V from the table at v_lock. Its lock point for VCO2 at
+1.00 GHz is 0.6209 V, where the table reaches 1.00 GHz at 0.6141 V.
+Its pump currents are 5.052 and 5.046 uA and its cvar 14.49 pF against
+14.28 pF. aid_share (0.64 at typ) is vctrl's share of the aid step at the
+end of the slip flag in the PFD deck, a check figure that the model does not
+read.
+
+The parameter runs took about 5 minutes at typ, 4.2 of them in the tank
+run (run build/sim/model-phases-typ), and go beside the whole circuit in
+bench pll:
 
 - ``model_parameters $vtune1 $dir/model.params`` returns the file;
 - ``model_run $params $release $dir/model`` returns the model's
@@ -271,11 +279,12 @@ tank run, and go beside the whole circuit in bench pll:
 4. Agreement with the transistors
 =================================
 
-Lock time from a release at 0.2 us is compared with bench pll in the
-clean-clone CI run at commit 9192571, where each corner's model ran on the
-parameters fitted from that run's block runs. The drift lags are fitted
-from 100 ns into the tank run's hold (doc/failures.rst 8.10); with the
-fit before it the same records gave 2.1 us and 23.5% at fast_cold.
+Lock time from a release at 0.2 us is compared with bench pll in runs
+build/sim/r2-pll-CORNER of the tree after the loop and ladder change
+(commit 0a653a0). Each corner's model ran on the parameters fitted from that
+run's own block runs, with the drift lags fitted from 100 ns into the tank
+run's hold (doc/failures.rst 8.10). The table gives the bench's
+lock_time_us, model_lock_time_us and model_lock_error_pct.
 
 .. list-table::
    :header-rows: 1
@@ -286,77 +295,114 @@ fit before it the same records gave 2.1 us and 23.5% at fast_cold.
      - Model (us)
      - Error (%)
    * - typ
-     - 2.0
      - 1.9
-     - 5.0
+     - 1.1
+     - 42.1
    * - slow_hot
-     - 2.3
-     - 2.2
-     - 4.3
+     - 1.9
+     - 1.6
+     - 15.8
    * - slow_cold
-     - 2.5
-     - 2.1
-     - 16.0
+     - 1.6
+     - 1.6
+     - 0.0
    * - fast_cold
      - 1.7
-     - 2.0
-     - 17.6
+     - 1.7
+     - 0.0
 
-At fast_cold the model's bump after the hand-over is shallower than the
-transistors' but comes later and decays more slowly: -27 kHz at 1.7 us and
-within 20 kHz from 2.0 us, against -41 kHz at 1.4 us and within 20 kHz from
-1.7 us (200 ns windows of the same run's records).
-At the slow corners the model still slews faster than the transistors in
-the first 0.4 us after the release (beat 13 against 21 MHz at 0.4 us at
-slow_cold), because at beats above about 60 MHz the PFD's one-shot cuts
-short a flag that sets right after the previous one ended, which the model
-does not carry (doc/failures.rst 8.9). The tables below are of the earlier
-circuit, before the capacitor on VCO2's varactor node and the pump's
-cascode references, and were not made again.
+Row model_lock_time (at most 20 %) is met at slow_hot, slow_cold and
+fast_cold and missed at typ.
 
-The spacing, vctrl, aid and acq of the transistor records
-(build/sim/pll-CORNER-vddt/spec/pll/CORNER, tanks.txt and loop.txt) were
-read against the model's +record and +loop output. The following table
-gives the fall of acq, the largest 200 ns spacing error after it (the bump)
-and the first 200 ns window within 1 MHz.
+The spacing of the tank records (tanks.txt and model/tanks.txt of the same
+runs) was read in 200 ns windows, acq from the transistors' loop.txt and
+from the model's +loop output, and the last slip from the last step of aid
+(more than 15 mV in 20 ns). The following table gives these times after the
+release, the largest window error after acq falls (the bump) and the first
+window from which the spacing stays within 1 MHz.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 16 17 17 17 17
 
    * - Corner
      - Record
+     - Last slip (us)
      - acq falls (us)
      - Bump (kHz)
      - Within 1 MHz (us)
    * - typ
      - transistors
-     - 1.813
-     - -68.8
-     - 0.6
+     - 0.39
+     - 1.57
+     - -24.5
+     - 0.7
    * - typ
      - model
-     - 1.851
-     - -63.5
-     - 0.9
+     - 0.40
+     - 1.61
+     - -10.1
+     - 0.7
+   * - slow_hot
+     - transistors
+     - 0.64
+     - 2.04
+     - -6.4
+     - 1.2
+   * - slow_hot
+     - model
+     - 0.49
+     - 1.79
+     - -4.0
+     - 0.8
+   * - slow_cold
+     - transistors
+     - 0.62
+     - 2.06
+     - -6.0
+     - 0.8
+   * - slow_cold
+     - model
+     - 0.50
+     - 1.86
+     - -11.3
+     - 1.0
    * - fast_cold
      - transistors
-     - 1.369
-     - -65.7
+     - 0.30
+     - 1.25
+     - -37.0
      - 0.5
    * - fast_cold
      - model
-     - 1.569
-     - -48.7
+     - 0.32
+     - 1.36
+     - -40.7
      - 0.6
 
-At typ the model follows the aided slew, the gear-off and the bump closely.
-Its undershoot after the last slip is larger (-3.2 MHz against -0.7 MHz), so
-it comes within 1 MHz later. At fast_cold the transistors' last slip comes
-at 0.445 us and acq falls 0.92 us later, while the PFD deck gives a hold of
-1.04 us and the model's last slip comes 0.08 us later, so its gear-off is
-0.2 us late. The preset levels agree within 5 mV (vctrl 1.305 V in both at
-fast_cold).
+At typ the model follows the aided slew, the last slip and the fall of acq
+closely. The transistors' geared loop still swings by -73 kHz at 1.1 us
+against the model's -9 kHz, and their bump after gear-off is -24.5 kHz
+against -10.1 kHz. Only the transistors' bump passes the 20 kHz of
+lock_time, so the model locks in the gear at 1.1 us and the transistors
+after the bump at 1.9 us.
+
+At slow_hot and slow_cold the model still slews faster than the transistors
+after the release (spacing error +14.1 against +19.4 MHz in the window at
+0.4 us at slow_cold). At beats above about 60 MHz the PFD's one-shot cuts
+short a flag that sets right after the previous one ended, which the model
+does not carry (doc/failures.rst 8.9). The transistors' last slip comes
+0.12 to 0.16 us later, and their hold (1.40 and 1.44 us) is about 0.1 us
+longer than the PFD deck's (1.29 and 1.34 us), so their acq falls 0.20 to
+0.26 us after the model's. The bumps are small at both corners, and the lock
+time follows the geared loop's settling, which rings more on transistors
+(-193 kHz at 1.4 us at slow_hot, against -55 kHz in the model).
+
+At fast_cold the lock times agree. The transistors' hold is 0.95 us against
+the PFD deck's 1.03 us, so their acq falls 0.11 us before the model's, and
+the bumps after gear-off are -37.0 and -40.7 kHz. The preset levels agree
+within 2.2 mV at every corner (vctrl 1.174 V on transistors and 1.176 V in
+the model at typ, 10 ns before the release).
 
 5. Make targets
 ===============
@@ -369,37 +415,43 @@ does unless MODEL_VTUNE1 is given, and writes build/sim/model-TARGET-CORNER.
 -----------------
 
 ``make model-phases CORNER=...`` releases the preset at 0.2 us plus 0 to
-90 ns in steps of 10 ns. The runs below used MODEL_VTUNE1 from
-build/sim/pll-CORNER-vddt.
+90 ns in steps of 10 ns. The following table gives the model's lock time
+for each release at typ (run build/sim/model-phases-typ of the tree after
+the loop and ladder change, commit 0a653a0, vtune1 trimmed to 0.5816 V).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 40
+   :widths: 40 30
 
-   * - Corner
-     - Worst (us)
-     - Spread (us)
-     - Run
-   * - typ
-     - 2.0
-     - 0.1
-     - build/sim/model-phases-typ
-   * - slow_hot
-     - 2.1
-     - 0.1
-     - build/sim/model-phases-slow_hot
-   * - slow_cold
-     - 2.2
-     - 0.1
-     - build/sim/model-phases-slow_cold
-   * - fast_cold
-     - 1.8
-     - 0.1
-     - build/sim/model-phases-fast_cold
+   * - Release after 0.2 us (ns)
+     - Lock time (us)
+   * - 0
+     - 1.1
+   * - 10
+     - 1.2
+   * - 20
+     - 1.1
+   * - 30
+     - 1.3
+   * - 40
+     - 1.1
+   * - 50
+     - 1.3
+   * - 60
+     - 1.1
+   * - 70
+     - 1.1
+   * - 80
+     - 1.3
+   * - 90
+     - 1.2
 
-Bench pll at slow_cold gave 2.2 us with the preset released 25, 50 and 75 ns
-later (runs build/sim/phaseNNN-slow_cold), and the model 2.1 to 2.2 us at 20,
-50 and 70 ns.
+The worst lock time is 1.3 us and the spread 0.2 us. In every run the
+spacing comes within 20 kHz while the gear is still on, and the lock time is
+set by the geared loop's last swing (-15 to -53 kHz in the windows at 1.1
+and 1.2 us). acq falls 1.61 us after the release at 0 ns (the model's +loop
+output on the run's parameters). The bump after gear-off is -10 to
+-11 kHz in 200 ns windows from 1.6 us on, in every run.
 
 5.2 Long spectrum
 -----------------
@@ -407,8 +459,9 @@ later (runs build/sim/phaseNNN-slow_cold), and the model 2.1 to 2.2 us at 20,
 ``make model-spectrum CORNER=typ`` records rfout for 20 us from 3.7 us (the
 end of bench pll's record window) with the combiner's coefficients of the
 corner, and reads it with meas/spectrum.py and model/records.py (run
-build/sim/model-spectrum-typ, MODEL_VTUNE1 0.5834). The figures are given
-below against bench pll's 1 us record at typ (run build/sim/pll-typ-vddt).
+build/sim/model-spectrum-typ of the tree after the loop and ladder change,
+commit 0a653a0, vtune1 0.5816 V). The figures are given below against bench
+pll's 1 us record at typ (run build/sim/r2-pll-typ, the same tree).
 
 .. list-table::
    :header-rows: 1
@@ -418,22 +471,22 @@ below against bench pll's 1 us record at typ (run build/sim/pll-typ-vddt).
      - Model, 20 us
      - Transistors, 1 us
    * - tone1_dbm, tone2_dbm
-     - -30.12, -29.97
-     - -30.24, -30.08
+     - -30.19, -30.07
+     - -30.29, -30.17
    * - spur_2f2_f1_dbc
-     - -53.2
-     - -54.3
+     - -70.9
+     - -70.6
    * - spur_2f1_f2_dbc
-     - -61.4
-     - -53.0
+     - -75.7
+     - -68.2
    * - line 20 MHz below tone1, above tone2 (dBc)
-     - -76.0, -67.6
+     - -93.0, -85.8
      -
    * - line 30 MHz below tone1, above tone2 (dBc)
-     - -82.5, -76.0
+     - -98.3, -93.0
      -
    * - skirt at 1, 2 and 5 MHz (dBc)
-     - -157.8 to -171.2
+     - -165.5 to -172.4
      -
 
 The reference sidebands of each tone fall on the other tone and on the IM3
@@ -443,20 +496,21 @@ window's floor, since the model carries no noise.
 
 The IM3 spurs follow the combiner's cross terms (comb_a2b1, comb_a1b2),
 which the least-squares fit over one beat period of the tank run gives
-poorly: a fit of an earlier tank run at typ, 850 to 950 ns, gave -54.5 and
--54.0 dBc. The combiner's products of the tanks' common mode at twice the
-tone (doc/failures.rst, 1.10), which set spur_2f1_f2 on transistors, are not
-in the model, which drives the combiner with the tanks' differences alone.
+poorly. At typ both came out small and negative (-11.8 and
+-15.6 uV/V\ :sup:`3`), so the agreement at 2f2-f1 is not a prediction.
+The combiner's products of the tanks' common mode at twice the tone
+(doc/failures.rst, 1.10), which set spur_2f1_f2 on transistors, are not in
+the model, which drives the combiner with the tanks' differences alone.
 
 5.3 Step of vtune1
 ------------------
 
 ``make model-step CORNER=typ`` steps the vtune1 source by 10 mV 3.5 us
-after the release and runs 4 us more (run build/sim/model-step-typ,
-MODEL_VTUNE1 0.5834). VCO1 moves by 2.3 MHz behind the pin's 10 kohm and
-cvar (41 ns). The loop stays in its quiet gear with no slip. The table gives
-the spacing error in 200 ns windows from the step; command.log of the run
-holds every 100 ns.
+after the release and runs 4 us more (run build/sim/model-step-typ of the
+tree after the loop and ladder change, commit 0a653a0, vtune1 0.5816 V).
+VCO1 moves by 2.4 MHz behind vtune1_r (10 kohm) and cvar (143 ns). The loop
+stays in its quiet gear with no slip. The table gives the spacing error in
+200 ns windows from the step, and command.log of the run holds every 100 ns.
 
 .. list-table::
    :header-rows: 1
@@ -465,28 +519,38 @@ holds every 100 ns.
    * - Window start after the step (us)
      - Spacing error (kHz)
    * - 0.0
-     - -1352
+     - -965
+   * - 0.1
+     - -1320
    * - 0.2
-     - -559
+     - -1228
    * - 0.4
-     - +133
-   * - 0.7
-     - +349
-   * - 1.0
-     - +282
+     - -577
+   * - 0.6
+     - -7
+   * - 0.8
+     - +291
+   * - 1.1
+     - +408
    * - 1.5
-     - +138
+     - +324
    * - 2.0
-     - +64
+     - +186
    * - 2.5
-     - +31
-   * - 2.9
-     - +18.2
+     - +97
+   * - 3.0
+     - +49.6
+   * - 3.5
+     - +25.6
+   * - 3.7
+     - +19.7
    * - 3.8
-     - +5.5
+     - +17.4
 
-The spacing is back within 20 kHz 2.9 us after the step. The slow tail is
-the closed-loop pole near the filter's zero (doc/failures.rst, 1.1).
+The spacing is back within 20 kHz 3.7 us after the step (step_settle_us),
+after a peak of -1320 kHz (step_peak_error_khz). The slow tail is the
+closed-loop pole near the filter's zero (doc/failures.rst, 1.1), which
+decays with about 0.75 us from 2 us on.
 
 5.4 Planted pump fault
 ----------------------
@@ -494,10 +558,13 @@ the closed-loop pole near the filter's zero (doc/failures.rst, 1.1).
 ``make model-fault`` copies the tree without build/ and .git into
 build/scratch/model/fault-tree, adds the extracted combiner, applies
 tests/faults/pump_mirror_ratio.patch there and runs the lock target at typ
-(run build/sim/model-fault-typ of commit e1c9194; the design column is
-the model on the parameters of bench pll's run at typ). The block runs of the
-patched tree give a quiet pump of 22.04 uA up and 22.40 uA down, against
-5.05 and 5.05 uA.
+(run build/sim/model-fault-typ of the tree after the loop and ladder change,
+commit 0a653a0). The design column is the model on the design's own
+parameters at the same trim (run build/sim/model-phases-typ, release at
+0.2 us), and acq is read from the model's +loop output on each run's
+parameters. The block runs of the patched tree give a quiet pump of
+22.04 uA up and 22.40 uA down, against 5.051 and 5.047 uA, and a geared
+pump of 85.6 and 86.4 uA, against 70.9 and 71.6 uA.
 
 .. list-table::
    :header-rows: 1
@@ -507,19 +574,24 @@ patched tree give a quiet pump of 22.04 uA up and 22.40 uA down, against
      - Design
      - With the fault
    * - Model lock time (us)
-     - 2.0
-     - 1.2
+     - 1.1
+     - 1.0
+   * - acq falls after the release (us)
+     - 1.61
+     - 1.66
    * - Bump after gear-off (kHz)
-     - -39.8
-     - -3.0
+     - -10
+     - +1
 
-With five times the quiet pump current the static phase offset that the
-drift and the pin current ask for shrinks fivefold, so the bump after
-gear-off disappears and the lock time falls to 1.2 us, set by the capture
-itself. The spacing then rings by about 45 kHz in 50 ns windows, the sign of
-the lower phase margin that bench loop reports for this fault (its
-phase_margin row; bench loop was not run here). The fault moves the model's
-lock time by 40 %.
+With 4.4 times the quiet pump current the static phase offset that the
+drift and the pin current ask for shrinks, and the bump after gear-off
+disappears. Since the design's bump is already inside 20 kHz, the lock time
+moves by 0.1 us only (9 %), and the model's lock time does not tell the
+fault apart. In the gear the spacing swings between -46 and +72 kHz from
+one 50 ns window to the next (1.0 to 1.35 us), where the design's moves
+smoothly. The
+fault list of signoff/amatone.toml expects the fault to fail the
+phase_margin row of bench loop.
 
 6. Limits
 =========
@@ -531,9 +603,9 @@ lock time by 40 %.
 - The VCO2 drift is fitted over 0.86 us of hold after one swing of vctrl.
   The start-up settling of the tanks is folded into it, and a lag much longer
   than the hold is not resolved.
-- The hold of the gear timer comes from one isolated slip. At fast_cold the
-  whole circuit's acq fell 0.92 us after its last slip, against the PFD
-  deck's 1.04 us.
+- The hold of the gear timer comes from one isolated slip. The whole
+  circuit's hold differs from it by about 0.1 us at slow_hot, slow_cold and
+  fast_cold (section 4).
 - Pulling between the tanks is not modelled; the tuning table leaves out
   cycles with VCO1 within 4 MHz.
 - The curvature of VCO2's tuning curve makes its drift over the hold the sum
@@ -542,9 +614,13 @@ lock time by 40 %.
   ramps, that gain moves the tuning table: by up to 0.43 MHz in the synthetic
   case of tests/test_model.py (a curvature of 100 MHz/V\ :sup:`2`). The
   parameters at typ kept a single lag.
-- The combiner's coefficients in model/typ.params were fitted before the
-  lagged tank voltages were read from the whole record rather than from the
-  window alone. The synthetic case of tests/test_model.py moved by 0.23 %
-  with that change; the fit's own residual at typ is 2.9 %. The lock
-  detector's bench, the only user of that file, does not read the
-  combiner.
+- With the ladder at 100 uA the taps' settling term is small at typ
+  (vco2_slow_k1 0.16 %), and the pin current's fit against it gives a
+  negative relaxing charge (pin_relax_c -21.4 pF, and -1.8 pF at slow_cold
+  in run build/sim/r2-pll-slow_cold), which the model applies as it
+  stands. The fitted pin_current (15.4 nA) is below the current at the
+  end of the hold (pin_current_end, 20.4 nA).
+- VCO1's start-up tail takes the shortest time constant the fit tries
+  (vco1_drift_time 0.1 us) at every corner of runs build/sim/r2-pll-CORNER,
+  and VCO2's slow lag at fast_cold takes the shortest of its lags
+  (vco2_slow_t1 50 ns with 2.9 %), so shorter ones are not resolved.
