@@ -16,12 +16,14 @@ defines them:
 - fast_hot_low: ff devices, 1.08 V, 85 C, wcs passives;
 - fast_cold_wcs: ff devices, 1.32 V, -40 C, wcs passives;
 - slow_cold_bcs: ss devices, 1.08 V, -40 C, bcs passives;
-- slow_hot_bcs: ss devices, 1.08 V, 85 C, bcs passives.
+- slow_hot_bcs: ss devices, 1.08 V, 85 C, bcs passives;
+- slow_hot_high: ss devices, 1.32 V, 85 C, wcs passives, for the whole
+  circuit (section 1.1).
 
-Each block's shortest bench ran once at each crossing with `make -j 2
-crossings` (runs build/sim/crossings/BENCH-CROSSING, one thread each). The
-combiner is its extraction, the other blocks their schematics. The
-whole-circuit bench pll was not run at the crossings.
+Each block's shortest bench ran once at each of the first four crossings
+with `make -j 2 crossings` (runs build/sim/crossings/BENCH-CROSSING, one
+thread each). The combiner is its extraction, the other blocks their
+schematics.
 
 The following table gives the figures that the locked rows and the design
 aims judge, with the limit or aim beside each.
@@ -122,22 +124,22 @@ aims judge, with the limit or aim beside each.
      - -0.020
    * - phase_margin_deg (loop)
      - at least 45
-     - 55.2
-     - 58.2
-     - 53.8
-     - 53.6
+     - 50.36
+     - 53.74
+     - 49.89
+     - 49.68
    * - acq_phase_margin_deg, gear (loop)
      -
-     - 34.2
-     - 37.9
-     - 31.4
-     - 32.2
+     - 15.80
+     - 19.97
+     - 14.79
+     - 15.36
    * - kvco_mhz_v at the lock point (loop)
      -
-     - 236.4
-     - 188.7
-     - 280.4
-     - 269.0
+     - 228.6
+     - 186.3
+     - 272.3
+     - 261.4
    * - vctrl_pin_na at reltol 3e-5 and 1e-4 (loop)
      -
      - 1.6, 44.0
@@ -146,10 +148,10 @@ aims judge, with the limit or aim beside each.
      - 10.6, 33.2
    * - iup_ua, idn_ua, quiet pump (loop)
      -
-     - 5.24, 4.80
-     - 5.47, 4.65
-     - 4.70, 4.44
-     - 4.81, 4.71
+     - 5.33, 5.10
+     - 5.06, 5.06
+     - 5.01, 5.01
+     - 5.08, 5.05
    * - miss_margin_ns, miss window less static up pulse (loop)
      - positive
      - 3.97
@@ -157,7 +159,14 @@ aims judge, with the limit or aim beside each.
      - 3.17
      - 3.02
 
-The crossings ran before the PFD's miss window was widened (failure 7.1), so
+Bench loop ran again at the crossings once R and C1 were resized and the
+loop gain was taken on VCO2's varactor node (failure 1.22; runs
+build/sim/crossings/loop-CROSSING of a development tree with the present loop): the rows
+phase_margin_deg, acq_phase_margin_deg, kvco_mhz_v and iup_ua, idn_ua come
+from those runs, the other rows from the earlier runs. At the fifth
+crossing of section 1.1, slow_hot_high, it read 50.35 and 15.46 degrees at
+Kvco 223.0 MHz/V. The other crossings ran before the PFD's miss window was
+widened (failure 7.1), so
 miss_margin_ns is that of the 26 um window resistor; with the 44 um resistor
 the window is 1.5 to 2.5 ns longer at the four corners (bench loop), and the
 crossings have not been run again.
@@ -175,6 +184,60 @@ limits (runs build/sim/crossings-vddt/vco-CROSSING): fmin_ghz 0.8857 and
 fmax_ghz 1.0326 at fast_cold_wcs, fmin_ghz 0.9182 and fmax_ghz 1.0411 at
 fast_hot_low, oxide1_v and oxide2_v at most 1.27 V. The other benches at the
 crossings were not run again.
+
+1.1 Whole circuit at slow_hot_high
+----------------------------------
+
+Slow devices at the high supply and 85 C, with wcs passives, lie inside the
+specification's ranges but on none of the four corners. Benches pll and
+powerup ran there
+with `make -j 2 crossings-pll` (runs build/sim/crossings/pll-slow_hot_high
+and powerup-slow_hot_high, one thread each, beside the clean-clone CI run
+at commit 3388904). The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - pll
+     - powerup
+   * - locked
+     - 1
+     - 1
+   * - lock_time_us
+     - 1.7
+     - 2.1
+   * - valid_time_us
+     - 1.80
+     - 2.30
+   * - spacing_error_khz
+     - 0.40
+     - 6.16
+   * - tone1_dbm, tone2_dbm
+     - -29.96, -29.83
+     - -29.96, -29.83
+   * - spur_2f2_f1_dbc
+     - -69.1
+     - -71.9
+   * - spur_2f1_f2_dbc
+     - -78.5
+     - -73.9
+   * - tank2 at f2 -10, +10 MHz (dBc)
+     - -71.6, -71.6
+     - -73.7, -73.7
+   * - supply_mw
+     - 19.03
+     - 19.03
+   * - model lock time (us), model_lock_error_pct
+     - 1.5, 11.76
+     - no model
+   * - sim_cpu_min
+     - 37.27
+     - 37.34
+
+Every row of bench pll is met there, the model's lock time included, and
+the lock time from power-up is 2.1 us.
 
 2. Mismatch
 ===========
@@ -278,6 +341,10 @@ spread is now mismatch alone.
 3. Step size of the whole circuit
 =================================
 
+The runs of this section were made on the earlier loop (R 4 kohm, C1
+250 pF, a 45 uA gear and the 25 uA bank ladder) and have not been repeated
+on the present circuit.
+
 Bench pll ran at typ at 5, 10 and 20 ps maximum step, each at reltol 1e-4
 with the gear method as in CI (runs build/sim/pll5ps-typ, build/sim/pll-typ
 and build/sim/pll20ps-typ, made with the commands of `make pll5ps` and
@@ -333,6 +400,10 @@ build/sim/pll-typ-20p).
 
 4. Integration tolerance of the whole circuit
 =============================================
+
+The runs of this section were made on the earlier loop (R 4 kohm, C1
+250 pF, a 45 uA gear and the 25 uA bank ladder) and have not been repeated
+on the present circuit.
 
 Bench pll ran at typ and slow_cold at reltol 1e-4 as in CI and at reltol
 3e-5 (`make pll3e5`), each with the 10 ps maximum step, and at 1e-4 with a
@@ -465,6 +536,10 @@ stands in signoff/pending (tolerance-aim).
 
 5. Whole circuit under mismatch
 ===============================
+
+The runs of this section were made on the earlier loop (R 4 kohm, C1
+250 pF, a 45 uA gear and the 25 uA bank ladder) and have not been repeated
+on the present circuit.
 
 Bench pll ran at slow_cold with five fixed-seed mismatch samples
 (`make pll-mismatch`, bench/pll_mismatch.toml, run build/sim/pll-mismatch

@@ -139,10 +139,12 @@ says what was simulated: "extracted" is the transistor circuit with the
 combiner's extraction (layout/combiner.tcl, make layout) and every other block
 from its schematic, and "schematic" is the transistor schematics alone. The
 model's lock time is given in section 4.1. Every figure of the table is from
-the clean-clone CI run of signoff/amatone.toml at commit 9192571 (records in
+the clean-clone CI run of signoff/amatone.toml at commit 3388904 (records in
 build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated
-in bench pll. The limit of -64 dBc on bench combiner_cm is the project's own
-row. The PFD's miss window is now printed by the design bench ripple, which
+in benches pll and powerup. Bench pll starts the circuit from its operating
+point, and bench powerup from zero (section 11). The limits of -64 dBc on
+bench combiner_cm and of 2.5 us on the lock time after power-up are the
+project's own rows. The PFD's miss window is now printed by the design bench ripple, which
 CI does not run.
 
 .. list-table::
@@ -167,66 +169,90 @@ CI does not run.
      - pll
    * - lock time from preset release (us)
      - at most 2.5
-     - 2.0
-     - 2.3
-     - 2.5
+     - 1.9
+     - 1.9
+     - 1.6
      - 1.7
      - extracted
      - pll
+   * - lock time after power-up, preset released 0.2 us after the start (us)
+     - at most 2.5
+     - 2.3
+     - 2.3
+     - 1.9
+     - 2.3
+     - extracted
+     - powerup
+   * - loop locked after power-up
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - extracted
+     - powerup
+   * - valid rises after power-up, from preset release (us)
+     -
+     - 2.00
+     - 2.40
+     - 2.30
+     - 2.00
+     - extracted
+     - powerup
    * - valid rises, from preset release (us)
      -
-     - 1.80
-     - 2.00
-     - 2.00
      - 1.70
+     - 2.00
+     - 1.90
+     - 1.60
      - extracted
      - pll
    * - tone spacing error (kHz)
      - at most 20
-     - 9.88
-     - 12.28
-     - 7.68
-     - 3.37
+     - 0.83
+     - 0.36
+     - 0.29
+     - 2.79
      - extracted
      - pll
    * - tone1 power (dBm)
      - -32 to -28
-     - -30.31
-     - -31.12
-     - -30.59
+     - -30.29
+     - -31.11
+     - -30.58
      - -29.36
      - extracted
      - pll
    * - tone2 power (dBm)
      - -32 to -28
-     - -30.18
+     - -30.17
      - -30.98
-     - -30.45
+     - -30.44
      - -29.23
      - extracted
      - pll
    * - spur at 2f2-f1 (dBc)
      - at most -50
-     - -60.8
-     - -57.7
-     - -57.8
-     - -73.9
+     - -70.6
+     - -72.2
+     - -68.9
+     - -69.8
      - extracted
      - pll
    * - spur at 2f1-f2 (dBc)
      - at most -50
-     - -71.1
+     - -68.2
      - -71.2
-     - -73.8
-     - -60.8
+     - -69.1
+     - -61.6
      - extracted
      - pll
    * - supply power (mW)
      - at most 30 at typ
-     - 16.72
-     - 13.33
-     - 12.73
-     - 20.76
+     - 17.01
+     - 13.57
+     - 12.97
+     - 21.12
      - extracted
      - pll
    * - combiner IM3 at -30 dBm a tone (dBc)
@@ -247,10 +273,10 @@ CI does not run.
      - combiner
    * - combiner IM3 with the tanks' common mode at twice the tone (dBc)
      - at most -64
-     - -79.2
-     - -77.0
-     - -77.5
-     - -82.5
+     - -79.4
+     - -77.1
+     - -77.6
+     - -82.6
      - extracted
      - combiner_cm
    * - combiner supply current (mA)
@@ -263,39 +289,39 @@ CI does not run.
      - combiner
    * - VCO lowest frequency, the higher of both loadings (GHz)
      - at most 0.97
-     - 0.9180
-     - 0.9596
-     - 0.9591
-     - 0.8820
+     - 0.9190
+     - 0.9607
+     - 0.9599
+     - 0.8827
      - schematic
      - vco
    * - VCO highest frequency in the window, the lower of both loadings (GHz)
      - at least 1.03
-     - 1.0592
-     - 1.0814
+     - 1.0593
+     - 1.0815
      - 1.0734
-     - 1.0347
+     - 1.0348
      - schematic
      - vco
    * - VCO start-up from a supply ramp (ns)
      - at most 200
-     - 30.4
-     - 42.9
-     - 43.5
+     - 30.6
+     - 43.0
+     - 43.9
      - 23.5
      - schematic
      - vco
    * - VCO supply current, each (mA)
      -
-     - 2.91
-     - 2.68
-     - 2.64
-     - 3.18
+     - 2.99
+     - 2.76
+     - 2.72
+     - 3.27
      - schematic
      - vco
    * - VCO2 tank swing, differential peak (V)
      -
-     - 0.777
+     - 0.778
      - 0.730
      - 0.722
      - 0.828
@@ -311,34 +337,34 @@ CI does not run.
      - vco
    * - phase margin (degrees)
      - at least 45
-     - 51.9
      - 51.1
-     - 50.7
-     - 52.0
+     - 49.4
+     - 49.1
+     - 51.5
      - schematic
      - loop
    * - crossover (MHz)
      -
-     - 0.699
-     - 0.738
-     - 0.767
-     - 0.559
+     - 0.547
+     - 0.579
+     - 0.605
+     - 0.432
      - schematic
      - loop
    * - phase margin in the acquisition gear (degrees)
      -
-     - 34.0
-     - 36.5
-     - 35.1
-     - 32.3
+     - 14.9
+     - 17.9
+     - 15.7
+     - 16.8
      - schematic
      - loop
    * - Kvco of VCO2 at 1.00 GHz (MHz/V)
      -
-     - 241.3
-     - 241.1
-     - 256.8
-     - 200.3
+     - 240.6
+     - 238.8
+     - 255.4
+     - 198.0
      - schematic
      - loop
    * - pump current, mean of up and down (uA)
@@ -351,18 +377,19 @@ CI does not run.
      - loop
    * - up against down pump current, worst across the tuning window (%)
      -
-     - 1.15
+     - 1.16
      - 1.44
      - 0.72
-     - 1.26
+     - 1.27
      - schematic
      - loop
 
-The stretch limit of -60 dBc is met by 2f1-f2 at every corner and by 2f2-f1
-at typ and fast_cold; at slow_hot and slow_cold 2f2-f1 reads -57.7 and
--57.8 dBc, set by tank2's upper sideband at f2+10 MHz. The stretch rows gate
-nothing. The following table gives each line of the whole circuit apart
-(meas/lines.py, in dBc against its tank's tone; vctrl's ripple in mV).
+The stretch limit of -60 dBc is met by both spurs at every corner. The
+worst, 2f1-f2 at fast_cold (-61.6 dBc), is set by the lines 20 MHz from
+each tone, which the integration step puts there (doc/failures.rst 1.13).
+The stretch rows gate nothing. The following table gives each line of the
+whole circuit apart (meas/lines.py, in dBc against its tank's tone; vctrl's
+ripple in mV).
 
 .. list-table::
    :header-rows: 1
@@ -374,44 +401,43 @@ nothing. The following table gives each line of the whole circuit apart
      - slow_cold
      - fast_cold
    * - tank2 at f2 - 10 MHz, f2 + 10 MHz
-     - -61.6, -61.4
-     - -58.6, -58.4
-     - -59.0, -58.7
-     - -66.2, -66.0
+     - -71.0, -70.9
+     - -79.1, -79.3
+     - -72.9, -72.6
+     - -68.3, -68.0
    * - tank1 at f1 - 10 MHz, f1 + 10 MHz
-     - -80.3, -80.3
-     - -79.8, -79.4
-     - -78.8, -78.9
-     - -74.5, -74.8
+     - -81.4, -81.4
+     - -79.2, -78.9
+     - -77.9, -77.9
+     - -74.2, -74.4
    * - tank2 at f2 - 20 MHz (on 2f1-f2), f2 + 20 MHz
-     - -77.8, -75.8
-     - -70.6, -69.7
-     - -77.8, -71.7
-     - -61.5, -65.4
+     - -76.0, -79.9
+     - -81.3, -81.2
+     - -80.7, -91.2
+     - -61.6, -65.5
    * - tank1 at f1 - 20 MHz, f1 + 20 MHz (on 2f2-f1)
-     - -72.7, -81.1
-     - -84.4, -92.2
-     - -75.0, -86.0
-     - -61.1, -64.2
+     - -72.6, -80.5
+     - -84.5, -92.8
+     - -74.1, -83.4
+     - -61.2, -64.3
    * - vctrl ripple at 10 MHz, at 20 MHz
-     - 0.20, 0.19
-     - 0.35, 0.34
-     - 0.31, 0.29
-     - 0.10, 0.09
+     - 0.076, 0.071
+     - 0.057, 0.053
+     - 0.088, 0.083
+     - 0.085, 0.075
 
-These are the figures of CI's reltol 1e-4 and 10 ps step. Against a 5 ps
-step they read tank2's sidebands 4.3 dB high at typ and 2.5 dB high at
-slow_cold (doc/corners.rst, section 4). The following items are open and
-stand in signoff/pending with their reasons.
+These are the figures of CI's reltol 1e-4 and 10 ps step. The comparison
+with a 5 ps step and with reltol 3e-5 (doc/corners.rst, section 4) was made
+on the earlier loop, whose tank2 sidebands sat 10 to 20 dB higher, and has
+not been repeated. The following items are open and stand in
+signoff/pending with their reasons.
 
-- spur_2f2_f1_stretch at slow_hot and slow_cold (spur-stretch), and tank2's
-  sidebands, aimed at -64 dBc, at typ, slow_hot and slow_cold
-  (tank-line-aim).
-- The design aim of a 2.0 us lock time at every corner (lock-time-aim), and
-  lock time under mismatch at slow_cold, 2.7 us in one of five samples
+- The model's lock time at typ, 1.1 us against the transistors' 1.9 us
+  (row model_lock_time, section 4.1).
+- Lock time under mismatch at slow_cold, run on the earlier loop only
   (lock-time-mismatch).
 - The spurs at reltol 1e-4 and 3e-5 within 2 dB (tolerance-aim).
-- Bench pll's CPU time, over the 30 minute target at every corner
+- Bench pll's CPU time, over the 30 minute target at fast_cold
   (pll-run-time).
 - The drawn VCO (vco-layout).
 
@@ -421,9 +447,7 @@ stand in signoff/pending with their reasons.
 The phase-domain model (doc/model.rst) takes its parameters from block runs
 at the same corner and is compared with the transistors on lock time, as
 given in the following table (bench pll in the clean-clone CI run at commit
-9192571). The drift lags are fitted from 100 ns into the tank run's hold
-since that commit; the same records read 23.5% at fast_cold with the fit
-before it (doc/failures.rst 8.10).
+3388904).
 
 .. list-table::
    :header-rows: 1
@@ -435,20 +459,27 @@ before it (doc/failures.rst 8.10).
      - slow_cold
      - fast_cold
    * - model lock time, us
-     - 1.9
-     - 2.2
-     - 2.1
-     - 2.0
+     - 1.1
+     - 1.6
+     - 1.6
+     - 1.7
    * - transistor lock time, us
-     - 2.0
-     - 2.3
-     - 2.5
+     - 1.9
+     - 1.9
+     - 1.6
      - 1.7
    * - model_lock_error_pct
-     - 5.0
-     - 4.3
-     - 16.0
-     - 17.6
+     - 42.1
+     - 15.8
+     - 0.0
+     - 0.0
+
+The row is missed at typ. After the gear's hand-over the transistors swing
+to -25 kHz and the model to -10 kHz, so only the transistors leave the
+20 kHz window. The swing is the phase step that the loop takes when the
+pump drops from 71 to 5 uA, and it grows with the static current at vctrl,
+about 49 nA in the whole circuit against the model's 22 nA. With 50 nA of
+pin current the model locks at 1.9 us (doc/failures.rst 1.24).
 
 The lock detector's rows are met at one corner, as the following table shows
 (bench lockdet and bench flow, run build/sim/lockdet-rows-report).
@@ -483,13 +514,22 @@ The loop is preset with vctrl at vdd, which starts VCO2 above VCO1 with a beat
 faster than the reference. After the release the slips drive the aid pump and
 the acquisition gear until the beat is captured, and the quiet loop then
 settles the spacing. The acquisition at typ is shown in the following figure
-(bench pll at typ in the clean-clone CI run at commit 9192571). The lock
-time is the start of the first 200 ns
-window, on a 100 ns grid, from which every window to the end of the record
-holds the spacing within 20 kHz (meas/spacing.py).
+(bench pll at typ in the clean-clone CI run at commit 3388904). The lock
+time is the start of the first 200 ns window, on a 100 ns grid, from which
+every window to the end of the record holds the spacing within 20 kHz
+(meas/spacing.py). At typ the spacing stays within 25 kHz from 1.3 us on,
+and the gear's hand-over at 1.57 us swings it to -25 kHz, so the lock time
+reads 1.9 us.
 
 .. image:: lock_typ.png
    :alt: f2 - f1 against time after the preset release at typ
+
+The acquisition from power-up at typ is shown in the following figure (bench
+powerup at typ in the same run). Tone1 still falls by about 2.4 MHz over
+the first 0.7 us after the release, which the geared loop follows.
+
+.. image:: powerup_typ.png
+   :alt: f2 - f1 against time after the preset release at typ, from power-up
 
 6. Output spectrum
 ==================
@@ -530,20 +570,20 @@ the following table.
      - slow_cold
      - fast_cold
    * - vtune1 for 0.99 GHz (V)
-     - 0.588
-     - 0.386
-     - 0.389
-     - 0.806
+     - 0.586
+     - 0.382
+     - 0.387
+     - 0.805
    * - vctrl for 1.00 GHz (V)
-     - 0.628
-     - 0.425
-     - 0.426
+     - 0.626
+     - 0.423
+     - 0.424
      - 0.850
    * - Kvco at the lock point, VCO2 (MHz/V)
-     - 241.1
-     - 233.4
-     - 255.2
-     - 198.1
+     - 215.1
+     - 198.2
+     - 216.5
+     - 185.1
 
 Bench vco steps vtune by 20 mV in a running tank, with the other tank 10 MHz
 away, and counts 50 cycles before the step and 70 ns after it. Both tanks
@@ -552,9 +592,9 @@ settle from the start, so VCO1's drift over the same windows is taken out.
 Without that the drift took some 18 MHz/V off Kvco (226 against 244 MHz/V
 at typ with 100-cycle windows 195 ns apart). Bench loop runs VCO2 from rest
 at its lock point and 30 mV either side of it and counts 40 cycles with VCO1
-60 MHz away (doc/failures.rst, 3.2). Its Kvco of section 4 lies 3 to 6% above
-these figures, about what the taps take off a step while they follow vvar.
-The phase-noise bench of section 10 reads 237.6 MHz/V at typ.
+60 MHz away (doc/failures.rst, 3.2). Its Kvco of section 4 lies 7 to 20%
+above these figures; the difference has not been traced. The phase-noise
+bench of section 10 reads 240.0 MHz/V at typ.
 
 8. Combiner linearity
 =====================
@@ -647,12 +687,14 @@ Each block's current was taken from its own supply branch at typ, in a deck
 that builds the circuit from the blocks as the top level connects them (design
 bench supply, run ds-supply-typ, `signoff sim signoff/amatone.toml supply
 --corner typ -j 1 --out build/sim/ds-supply-typ`). Both tanks are held at
-their lock point (tone1 at 0.9895 GHz, tone2 at 1.0003 GHz), and the
+their lock point (tone1 at 0.9896 GHz, tone2 at 1.0003 GHz), and the
 PFD's fb input is driven by a copy of the reference, so that the PFD and the
 pump carry the reset pulses of the locked state. The currents are averaged
 over two reference periods and are given in the following table. The
-run of 300 ns took 2.5 minutes of ngspice analysis time, beside the 150 ns
-transients that found the lock point.
+run of 300 ns took 5.5 minutes of ngspice analysis time with a dozen other
+runs on the machine, beside the 150 ns transients that found the lock
+point. The pump's 0.133 mA includes the gear current of 65 uA, which flows
+from its source to its sink through the dump node outside the gear.
 
 .. list-table::
    :header-rows: 1
@@ -663,25 +705,25 @@ transients that found the lock point.
      - Current (mA)
    * - vco1
      - cells/vco.sp, VCO1 with its tank supply
-     - 2.905
+     - 2.990
    * - vco2
      - cells/vco.sp, VCO2 with its tank supply
-     - 2.905
+     - 2.990
    * - combiner
      - cells/combiner.sp, extracted
-     - 6.643
+     - 6.642
    * - mixer
      - cells/mixer.sp
      - 0.556
    * - limiter
      - cells/limiter.sp
-     - 0.575
+     - 0.574
    * - bias
      - cells/bias.sp
      - 0.185
    * - chargepump
      - cells/chargepump.sp, idle between reset pulses
-     - 0.059
+     - 0.133
    * - pfd
      - cells/pfd.sp, switching at 10 MHz
      - 0.0029
@@ -690,13 +732,13 @@ transients that found the lock point.
      - 0.0000032
    * - sum of the blocks
      - 
-     - 13.831
+     - 14.072
    * - vsup, the whole supply
      - 
-     - 13.932
+     - 14.173
 
 The whole supply also carries the 100 uA of the ibias pin, which the
-bench's current source draws from it. It gives 16.72 mW at 1.2 V, as does the
+bench's current source draws from it. It gives 17.01 mW at 1.2 V, as does the
 whole locked circuit in bench pll (section 4). The copy of the reference on fb
 is a bench source between two blocks of the IP, used only here. The lock
 detector is not in the deck.
@@ -746,40 +788,43 @@ The estimate at typ is given in the following table and figure.
      - 1 MHz
      - 10 MHz
    * - tone1, VCO1 free-running
-     - -72.2
+     - -72.1
      - -92.0
-     - -112.4
-     - -141.1
+     - -114.2
+     - -146.0
    * - tone2, VCO2 in the loop
-     - -72.2
-     - -91.4
-     - -110.1
-     - -141.1
+     - -72.1
+     - -91.2
+     - -112.6
+     - -145.2
    * - VCO2 tank alone, open loop
      - -87.7
      - -107.7
      - -127.7
      - -147.7
    * - VCO2 control node alone, open loop
-     - -74.6
-     - -95.2
-     - -115.5
-     - -141.9
+     - -75.7
+     - -96.0
+     - -116.4
+     - -148.8
 
 The inputs of the estimate were found by the same bench at typ: the lock
-point at vtune1 = 0.5792 V and vctrl = 0.6155 V (tone2 at 1.0003 GHz), Kvco of
-237.6 MHz/V, a differential peak of 0.785 V on tank2 and 0.769 V on tank1, and
+point at vtune1 = 0.5759 V and vctrl = 0.6146 V (tone2 at 1.0003 GHz), Kvco of
+240.0 MHz/V, a differential peak of 0.777 V on tank2 and 0.763 V on tank1, and
 a tank noise current of 12.8 pA/sqrt(Hz) on either tank. That is 5.0 times the
 noise power of the coil's loss alone (Q of 10, 503 ohm across the tank). The
-loop gain falls to 1 at 0.79 MHz, against 0.75 MHz in bench loop at typ.
+bench forms G from the filter's impedance at vctrl, without the pole of
+VCO2's pin resistor and varactor node, so its loop gain falls to 1 at
+0.63 MHz against 0.55 MHz in bench loop, which takes the gain on the
+varactor node, and the peaking near the crossover is understated.
 
 Both tones are set by their control nodes, not by their tanks. tone1 carries
 the thermal noise of the 10 kohm source of vtune1 (12.9 nV/sqrt(Hz), 14.4 with
 VCO1's series resistor), which the tank's own noise trails by 15 dB. A quieter
 or more heavily filtered vtune1 source lowers tone1's phase noise, and tone2's
 with it inside the loop bandwidth. Inside the bandwidth tone2 follows tone1,
-near the crossover it is up to 2.4 dB above it from the loop's peaking, and
-beyond about 3 MHz it is VCO2's own. The .noise and ac runs took 1.4 s of
+near the crossover it is up to 2.1 dB above it from the loop's peaking, and
+beyond about 3 MHz it is VCO2's own. The .noise and ac runs took 2.4 s of
 analysis time, beside the 150 ns transients that found the lock point and
 Kvco.
 
@@ -790,30 +835,43 @@ Kvco.
 ====================
 
 preset must be high while vdd and ibias come up, so that vctrl sits at vdd
-while both tanks start. Every bench releases it 0.2 us after the start of the
-run, about five times the VCO start-up time of section 4. Acquisition starts
-when preset falls, and the tones meet their spacing within the lock time of
-section 4. While preset is high, VCO2 runs at the top of its curve (1.077 GHz
-at typ, bench vco, vtune at vdd), and rfout carries both tanks unlocked.
-Raising preset again pulls vctrl back to vdd and clears valid. No bench
-runs a second release.
+while both tanks start, and it is released 0.2 us after the start of the
+supply ramp, about five times the VCO start-up time of section 4.
+Acquisition starts when preset falls, and the tones meet their spacing
+within the lock time after power-up of section 4 (bench powerup: vdd and
+ibias ramped from zero in 20 ns, each tank kicked by 1 uA for 1 ns at the
+end of the ramp in place of device noise). While preset is high, VCO2 runs
+at the top of its curve (1.077 GHz at typ, bench vco, vtune at vdd), and
+rfout carries both tanks unlocked. Raising preset again pulls vctrl back
+to vdd and clears valid. No bench runs a second release.
+
+After power-up the banks' bias taps and VCO1's varactor node are still
+settling when preset falls. The taps settle within about 0.4 us behind the
+100 uA ladder, and VCO1's varactor node relaxes through the 10 kohm of
+vtune1's source with about 0.18 us, so tone1 falls by about 2.4 MHz over
+the first 0.7 us after the release at typ. The loop follows it in the
+gear, and the lock time after power-up reads 0.3 to 0.6 us longer than
+from the operating point of bench pll at every corner (section 4). A longer
+hold of preset is not needed to meet 2.5 us.
 
 valid comes from the lock detector (rtl/lockdet.sv, logic in sg13g2_stdcell).
 It is asserted after eight consecutive reference comparisons without a miss
 pulse, and it is cleared at once by miss or by preset. The PFD raises miss for
 any up or down pulse longer than its miss window (section 4). A cycle slip or
 a phase error beyond the window therefore clears valid within one reference
-period. In the whole circuit valid rose 1.80, 2.00, 2.00 and 1.70 us after
-the release at typ, slow_hot, slow_cold and fast_cold and stayed high to the
-end of the run (bench pll in the clean-clone CI run at commit 9192571), and
-pll.locked requires it high over the record. At slow_hot and slow_cold it
-rose 0.3 and 0.5 us before the lock time, through the swing after the
-gear's hand-over. The
-detector as transistor-level cells below ran with the earlier circuit.
+period. In the whole circuit valid rose 1.70, 2.00, 1.90 and 1.60 us after
+the release at typ, slow_hot, slow_cold and fast_cold from the operating
+point, and 2.00, 2.40, 2.30 and 2.00 us from power-up, and stayed high to
+the end of the run (benches pll and powerup in the clean-clone CI run at
+commit 3388904). pll.locked and powerup.locked require it high over the
+record. valid can rise before the lock time: at typ it rose 0.2 us before
+it from the operating point and 0.3 us before it from power-up, through the
+swing after the gear's hand-over.
 With the detector as the kit's transistor-level cells in place of the
 co-simulated netlist, valid rose 1.501 us after the release and every row
-of bench pll was met at typ (make lockdet-cells, run build/sim/pll-cells-typ,
-doc/lockdet.rst section 6).
+of bench pll was met at typ on the earlier loop (make lockdet-cells, run
+build/sim/pll-cells-typ, doc/lockdet.rst section 6); that run has not been
+repeated on the present circuit.
 Behind the transistor PFD alone valid rose 0.80 us after the release with
 fb locked, and never rose with fb at 9 MHz or dead (bench lockdet_pfd, typ,
 run build/sim/lockdet_pfd-typ).

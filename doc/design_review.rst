@@ -303,12 +303,11 @@ architecture (sections 1, 4 and 6), which are not built yet.
        pair of the combiner (failure 6.6). Bench pll prints each tank's
        lines at -+10 and -+20 MHz and vctrl's ripple (meas/lines.py).
      - Bench pll at reltol 1e-4 (clean-clone CI run at commit
-       9192571): tank2's lines -61.4, -58.4, -58.7 and
-       -66.0 dBc, spur_2f2_f1 -60.8, -57.7, -57.8 and -73.9 dBc and
-       spur_2f1_f2 -71.1, -71.2, -73.8 and -60.8 dBc at typ, slow_hot,
-       slow_cold and fast_cold. The lines' aim of -64 dBc and the stretch
-       row at the slow corners stand in signoff/pending (tank-line-aim,
-       spur-stretch).
+       3388904): tank2's lines -70.9, -79.1, -72.6 and -68.0 dBc,
+       spur_2f2_f1 -70.6, -72.2, -68.9 and -69.8 dBc and spur_2f1_f2
+       -68.2, -71.2, -69.1 and -61.6 dBc at typ, slow_hot, slow_cold and
+       fast_cold, which meet the lines' aim of -64 dBc and the stretch
+       rows.
    * - G2
      - VCO2's pin drew 53.9 nA at reltol 1e-4 and 9.7 nA at 3e-5, and the
        static up pulse that replaced it set the ripple and most of the
@@ -479,11 +478,10 @@ findings in the same form.
      - The circuit's sensitivity to the pin current was cut (G2), and each
        line is printed apart, with the tolerance and step comparison of
        doc/corners.rst, section 4.
-     - Per-line figures at the four corners (bench pll) and the
-       tolerance and step comparison (doc/corners.rst, section 4): the 5 ps
-       runs read spur_2f2_f1 -65.1 and -59.8 dBc at typ and slow_cold,
-       2.0 to 4.2 dB below CI's 1e-4 run; signoff/pending rows
-       spur-stretch, tank-line-aim and tolerance-aim.
+     - Per-line figures at the four corners (bench pll), which meet the
+       stretch rows since R, C1 and the bank ladder were resized, and the
+       tolerance and step comparison of the earlier loop (doc/corners.rst,
+       section 4); signoff/pending row tolerance-aim.
    * - P5
      - The drawn VCO in bench pll would add about 3 minutes a corner.
      - moderate

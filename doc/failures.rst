@@ -445,19 +445,20 @@ node's relaxation through the pin's source resistance is left, since that
 resistance is the user's. With it, the loop of failure 1.22 and
 the pump of failure 1.24, bench powerup read lock_time 2.3, 2.3, 1.9 and
 2.3 us at typ, slow_hot, slow_cold and fast_cold (development runs
-build/sim/r2-powerup-CORNER on the circuit as it now stands).
+build/sim/r2-powerup-CORNER on the circuit as it now stands), and 2.1 us
+at slow_hot_high (doc/corners.rst, section 1.1).
 
-1.24 Tone1 step at the hand-over
---------------------------------
+1.24 Swing after the hand-over at typ
+-------------------------------------
 Symptom: with the ladder of failure 1.23 and the loop of failure 1.22,
 bench pll at typ read lock_time 1.9 us and the model 1.1 us, 42.11% apart
 against a limit of 20%. The spacing swung to -24 kHz after the hand-over
 at 1.57 us after the release, where the model's swung to -9 kHz, and tone1
 fell by about 6 kHz across the hand-over (run build/sim/r1-pll-typ of a
 development tree).
-Cause: the pump's gear current was switched off at the hand-over, so the
-supply current fell by 65 uA and vdd rose by 35 uV through the package's
-0.5 ohm (means over 100 ns windows of the same run). The banks sit below
+Cause, in part: the pump's gear current was switched off at the
+hand-over, so the supply current fell by 65 uA and vdd rose by 35 uV
+through the package's 0.5 ohm (means over 100 ns windows of the same run). The banks sit below
 vddt while vtune1 is set from outside, so tone1 moves with vdd by about
 0.2 MHz per mV, and the quiet loop then had to follow an 8 kHz step of
 tone1. The model has no supply.

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 """Writes the PNGs of doc/datasheet.rst, which are generated files.
 
-python3 doc/plots.py [--pll DIR] [--tuning DIR] [--sweep DIR] [--supply DIR] [--noise DIR] [CURVE ...]
+python3 doc/plots.py [--pll DIR] [--powerup DIR] [--tuning DIR] [--sweep DIR] [--supply DIR] [--noise DIR] [CURVE ...]
 python3 doc/plots.py PLL_RUN_DIR
 
 Each option overrides one entry of RUNS. A run folder that a curve needs and
@@ -33,11 +33,12 @@ import spectrum  # noqa: E402
 # as make tuning leaves them.
 
 RUNS = {
-    "pll":    "build/signoff/amatone/spec/pll/typ",   # bench pll of a CI run
-    "tuning": "build/sim/tuning/spec/tuning",
-    "sweep":  "build/sim/ds-combiner_sweep-typ-tailf/spec/combiner_sweep/typ",
-    "supply": "build/sim/ds-supply-typ/spec/supply/typ",
-    "noise":  "build/sim/ds-noise-typ/spec/noise/typ",
+    "pll":     "build/signoff/amatone/spec/pll/typ",       # bench pll of a CI run
+    "powerup": "build/signoff/amatone/spec/powerup/typ",   # bench powerup of a CI run
+    "tuning":  "build/sim/tuning/spec/tuning",
+    "sweep":   "build/sim/ds-combiner_sweep-typ-tailf/spec/combiner_sweep/typ",
+    "supply":  "build/sim/ds-supply-typ/spec/supply/typ",
+    "noise":   "build/sim/ds-noise-typ/spec/noise/typ",
 }
 
 CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
@@ -71,7 +72,7 @@ def figures(path):
 # Acquisition and spectrum, bench pll
 # ---------------------------------------------------------------------------
 
-def lock_curve(run, out):
+def lock_curve(run, out, title="Acquisition at typ, bench pll (transistors)"):
     time, first, second = spacing.read_record(run / "tanks.txt")
     edges1, edges2 = spacing.crossings(time, first), spacing.crossings(time, second)
     starts = np.arange(RELEASE, time[-1] - 200e-9, 20e-9)
@@ -86,9 +87,13 @@ def lock_curve(run, out):
     close.set_ylabel("f2 - f1 - 10 MHz (kHz)")
     close.set_xlabel("time after preset release (us), 200 ns windows")
     close.grid(True)
-    figure.suptitle("Acquisition at typ, bench pll (transistors)")
+    figure.suptitle(title)
     figure.tight_layout()
     save(figure, out, run)
+
+
+def powerup_curve(run, out):
+    lock_curve(run, out, "Acquisition from power-up at typ, bench powerup (transistors)")
 
 
 def spectrum_curve(run, out):
@@ -239,6 +244,7 @@ def phase_noise(run, out):
 CURVES = {
     "lock":     ("pll", lock_curve, "lock_typ.png"),
     "spectrum": ("pll", spectrum_curve, "spectrum_typ.png"),
+    "powerup":  ("powerup", powerup_curve, "powerup_typ.png"),
     "tuning":   ("tuning", tuning_curves, "tuning_curves.png"),
     "im3":      ("sweep", combiner_im3, "combiner_im3_typ.png"),
     "supply":   ("supply", supply_current, "supply_typ.png"),
