@@ -146,7 +146,7 @@ proc top_pins {vtune1 preset_source {ramp 0}} {
         set bias   100u
         set kick   ""
     }
-    return [string map [list @VDD@ $vdd @VT@ $vtune1 @PRESET@ $preset_source @SUPPLY@ $supply @BIAS@ $bias @KICK@ [subst -nocommands -novariables $kick]] {
+    return [string map [list @VDD@ $vdd @VT@ $vtune1 @PRESET@ $preset_source @SUPPLY@ $supply @BIAS@ $bias @KICK@ $kick] {
 * supply through the package
 vsup   vpin 0 @SUPPLY@
 lsup   vpin vl 1n

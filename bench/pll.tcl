@@ -77,12 +77,8 @@ switch -- $lockdet_view {
 # below the currents that the loop and the bias carry.
 # ngspice lowers trtol from 7 to 1 for the whole circuit once any XSPICE
 # device is present; xtrtol keeps the step control of the runs without one.
-if {$ramp > 0} {
-    set preset_source "pwl(0 0 $ramp $vdd $release $vdd [expr {$release + 1e-9}] 0)"
-} else {
-    set preset_source "pwl(0 $vdd $release $vdd [expr {$release + 1e-9}] 0)"
-}
-set body [top_pins $vtune1 $preset_source $ramp]
+set rise [expr {$ramp > 0 ? "0 0 $ramp $vdd" : "0 $vdd"}]
+set body [top_pins $vtune1 "pwl($rise $release $vdd [expr {$release + 1e-9}] 0)" $ramp]
 append body $lockdet
 append body [string map [list @RELTOL@ $reltol @STEP@ $step @VDD@ $vdd @STOP@ $stop @FROM@ $record_from @TO@ $record_to @DIR@ $dir] {
 .control
