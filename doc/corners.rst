@@ -401,9 +401,8 @@ build/sim/pll-typ-20p).
 4. Integration tolerance of the whole circuit
 =============================================
 
-The runs of this section were made on the earlier loop (R 4 kohm, C1
-250 pF, a 45 uA gear and the 25 uA bank ladder) and have not been repeated
-on the present circuit.
+The runs of this section, apart from section 4.1, were made on the earlier
+loop (R 4 kohm, C1 250 pF, a 45 uA gear and the 25 uA bank ladder).
 
 Bench pll ran at typ and slow_cold at reltol 1e-4 as in CI and at reltol
 3e-5 (`make pll3e5`), each with the 10 ps maximum step, and at 1e-4 with a
@@ -533,6 +532,54 @@ them, and sim_cpu_min is the analysis time of the run's log.
 
 The aim of the spurs within 2 dB between the two tolerances is missed and
 stands in signoff/pending (tolerance-aim).
+
+4.1 Tolerance on the present circuit
+------------------------------------
+
+Bench pll ran again at typ at reltol 3e-5 with the 10 ps step on the
+circuit of commit 3388904 (`make pll3e5`, run build/sim/pll3e5-typ, with
+the clean-clone CI run on the machine for most of it). The following table
+gives it against the CI run at reltol 1e-4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure at typ
+     - 1e-4
+     - 3e-5
+   * - lock_time_us
+     - 1.9
+     - 1.6
+   * - model lock time (us), model_lock_error_pct
+     - 1.1, 42.11
+     - 1.1, 31.25
+   * - swing after the hand-over (kHz, 200 ns windows)
+     - -25
+     - -20
+   * - spur_2f2_f1_dbc, spur_2f1_f2_dbc
+     - -70.6, -68.2
+     - -65.5, -60.3
+   * - tank2 at f2 -10, +10 MHz (dBc)
+     - -71.0, -70.9
+     - -79.3, -79.2
+   * - tank1 at f1 -20 MHz, tank2 at f2 -20 MHz (dBc)
+     - -72.6, -76.0
+     - -60.9, -61.4
+   * - vctrl ripple at 10 MHz (mV)
+     - 0.076
+     - 0.027
+   * - sim_cpu_min
+     - 36.85
+     - 39.58
+
+At the finer tolerance tank2's sidebands fall by 8 dB and the ripple by
+two thirds, as the simulated pin current falls, and the swing after the
+hand-over shrinks to the edge of the 20 kHz window. The spurs are then set
+by the lines 20 MHz from each tone that the 10 ps step puts there at 3e-5
+(doc/failures.rst 1.13), so the two tolerances still differ by 5 and 8 dB
+on the spurs (tolerance-aim). The model's lock time misses its row at
+both.
 
 5. Whole circuit under mismatch
 ===============================

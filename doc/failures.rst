@@ -473,8 +473,11 @@ current at vctrl. The model carries about 22 nA, its pin current fitted at
 15 to 20 nA in the tank run, and swings by -10 kHz. With 50 nA of pin
 current the model gives the transistors' swing (-26 kHz) and lock time
 (1.9 us), in scratch runs on the parameters of the same run. Where the
-whole circuit's further static current comes from is not found yet, and
-model_lock_time at typ stands in signoff/pending.
+whole circuit's further static current comes from is not found yet. Part
+of it is the simulator's: at reltol 3e-5 the swing shrank to -20 kHz and
+the transistors locked at 1.6 us, the model still at 1.1 us (31.25%, make
+pll3e5, run build/sim/pll3e5-typ). model_lock_time at typ stands in
+signoff/pending.
 
 2. Whole-circuit run time
 =========================
