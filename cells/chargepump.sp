@@ -32,10 +32,9 @@ xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 *
 * The pump gears up only once the filter's switch gate (gear) has risen, and
 * gears down as soon as acq falls, before that gate starts its slow fall. It
-* runs 70 uA only while the filter's resistor is low. The gear keeps the
-* acquisition loop of a 250 pF C1 with 1.1 kohm and 45 uA: its crossover
-* (1.6 MHz) and its integrator (R C1 near 0.28 us) are unchanged, so that
-* the geared loop has settled by the hand-over.
+* runs 70 uA only while the filter's resistor is low. The geared loop then
+* crosses over near 1.6 MHz with its integrator (R C1) near 0.28 us, so
+* that it has settled by the hand-over.
 
 .subckt chargepump vdd vss ibias up upb dn dnb slipup slipdn out aid acq gear
 
@@ -70,10 +69,9 @@ xcpa  pag   vdd   cap_cmim w=57u l=57u                       ; 4.9 pF
 
 * sink, 5 uA always and 65 uA more in the gear
 * Out of the gear the extra 65 uA of source and sink meet in the dump node,
-* so the supply current does not step at the hand-over. It stepped by 65 uA
-* before: 35 uV on vdd through the package's 0.5 ohm, and since the banks
-* sit below vddt while vtune1 comes from outside, an 8 kHz step of tone1
-* that the quiet loop then had to follow (failure 1.24).
+* so the supply current does not step at the hand-over. The banks sit below
+* vddt while vtune1 comes from outside, so a 35 uV step of vdd through the
+* package moves tone1 by about 8 kHz.
 * The gear current joins below the cascode. Through the 5 uA cascode it
 * pushed both mirrors into triode and gave 31 uA at slow_cold, and its output
 * resistance matters only in the quiet gear.

@@ -24,8 +24,8 @@ xsb   vdd    vss  gear    gearb lf_fall
 * The pin's pole near 4.4 MHz lags the varactors behind vctrl by 8 to 11
 * degrees at the crossover. R and C1 are sized for the margin with it
 * counted: the zero near 0.13 MHz, the crossover near 0.55 MHz at 5 uA,
-* 49 to 51 degrees (bench loop on vvar), and 3 kohm puts less of the pump's
-* ripple on vctrl than 4 kohm did.
+* 49 to 51 degrees (bench loop on vvar). The low R also keeps the pump's
+* ripple on vctrl small.
 xc1   aid    vss  cap_cmim w=516u l=516u                   ; 400 pF
 xc2   vctrl  vss  cap_cmim w=18.2u l=18.2u                  ; 0.5 pF
 

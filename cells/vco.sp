@@ -92,10 +92,9 @@ xmcn    vfix   tankn  vfix   vss  sg13_lv_nmos w=675u  l=0.5u  ng=135
 * ---------------------------------------------------------------------------
 * Taps 0.2, 0.39 and 0.61 V below vddt at 100 uA. Bank 1 returns to vddt.
 * At power-up the tank's rising common mode lifts the gates, and through
-* their resistors the taps, some 0.2 V above their level; the ladder's
-* current and resistance then set how fast the banks, and the tone, settle.
-* At 25 uA through 24 kohm that took over 1 us (vbias4 0.72 V at 0.1 us,
-* 0.50 V at 1.6 us); at 100 uA through 6 kohm it takes about a quarter.
+* their resistors the taps, some 0.2 V above their level. The ladder's
+* current and resistance set how fast the banks, and the tone, settle: at
+* 100 uA through 6 kohm the taps are within 6 mV by 0.4 us after the ramp.
 
 xrla    vddt   vbias2 vss    rppd w=2u   l=15.4u b=0
 xrlb    vbias2 vbias3 vss    rppd w=2u   l=14.8u b=0
