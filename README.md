@@ -153,4 +153,6 @@ The datasheet's plots (doc/lock_typ.png, doc/spectrum_typ.png and the others tha
 
 In the clean-clone CI run with empty HOME on this machine of eight cores (`bash .ci/run` at commit 3388904, log not committed), `.ci/run` ended after 66.1 minutes (3968 s) with SIGNOFF OPEN on signoff/amatone.toml and SIGNOFF PASS on signoff/combiner.toml. Only the row model_lock_time at typ failed, and it stands in signoff/pending, so the stimulus is not signed off. The 90 unit tests took 101 s beside the sign-off, the rows of signoff/amatone.toml 3589 s (24 of 25 met) and its three faults 369 s (all caught: vco_fmax 0.9394 to 0.9833 GHz with the VCO fault, phase margin 2.5 to 23.4 degrees with the pump fault, 10 failures of lockdet_bench with the logic fault), and signoff/combiner.toml ran beside them (its rows 90 s). Other runs shared the machine for most of it: two whole-circuit runs at the crossing slow_hot_high for its first 40 minutes, the tuning sweep and the supply and noise benches in its first half hour, and bench pll at reltol 3e-5 for its first 22 minutes and again from its 40th. Benches pll and powerup set the length. Bench pll took 36.85, 34.45, 36.29 and 43.48 minutes of ngspice analysis time at typ, slow_hot, slow_cold and fast_cold (sim_cpu_min), and bench powerup 26.57, 23.52, 25.90 and 33.71; signoff started the powerup runs about 26 minutes after the pll runs, once the shorter benches had left cores free. At fast_cold a fifth of the time points are rejected, since VCO1 sits at 0.8 V where the tanks' truncation error holds the step below 10 ps. Bench pll stays over its 30 minute target as pll-run-time. The other benches a corner in the same run: bench loop 5.15, 4.13, 4.58 and 4.95 minutes of CPU (sim_cpu_min), bench vco 6.0, 5.2, 6.0 and 6.6 (ngspice's total analysis time, with its two start-up runs), bench combiner_cm 135, 210, 217 and 198 s of wall time. The clean-clone CI run at commit 9192571, alone on the machine and without bench powerup, had taken 56.6 minutes.
 
+The clean-clone CI run at commit 5eb2633, which changed only documents, comments and the preset source's form in bench pll since commit 3388904, ran alone on the machine with empty HOME and ended after 51.9 minutes (3112 s) with exit status 0: SIGNOFF OPEN on signoff/amatone.toml on the same pending row, SIGNOFF PASS on signoff/combiner.toml, 90 unit tests in 69 s, the rows of signoff/amatone.toml 2812 s with every figure equal to the run at commit 3388904, and its three faults 290 s (all caught, with the same figures). Bench pll took 28.07, 26.05, 27.46 and 34.43 minutes of ngspice analysis time at typ, slow_hot, slow_cold and fast_cold, bench powerup 23.28, 21.32, 22.92 and 28.76, bench loop 4.05, 3.40, 3.84 and 4.22, bench vco 3.7, 3.1, 3.6 and 4.0, and bench combiner_cm 143, 182, 194 and 172 s of wall time.
+
 The run is at reltol 1e-4. At 3e-5 its spurs are not a better figure: with the 10 ps step the integration step then puts lines of about -61 dBc 20 MHz from each tone, on the intermodulation products. On the present circuit at typ, 3e-5 read lock_time 1.6 against 1.9 us, tank2's own sidebands 8 dB lower and the spurs 5 and 8 dB higher, in 39.6 minutes of CPU (doc/corners.rst, section 4.1); on the earlier loop it took 1.5 to 1.9 times the CPU of 1e-4 (section 4 there, doc/failures.rst 1.13). A 20 ps step changes the spurs by 4 dB or more against a 5 ps run and is not used (doc/corners.rst, section 3). The trim of vtune1 runs 150 ns of both tanks a step with vtune1 driven through 10 ohm, where it ran 450 ns before; the earlier trim took 6.7 minutes a step at slow_cold. Bench combiner_cm runs two or three 200 ns runs of the tank fixture in its trim, then the combiner alone for 130 and 430 ns.
