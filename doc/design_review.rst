@@ -429,11 +429,12 @@ architecture (sections 1, 4 and 6), which are not built yet.
      - Gain on vvar, R 3 kohm, C1 400 pF.
      - Row phase_margin, 49.1 to 51.5 degrees.
    * - G14
-     - From power-up the bank taps settled over 1 us, and lock took 2.7 us at
-       typ and 3.3 us at slow_hot.
+     - From power-up the bank taps settled over 1 us; lock took 3.3 us at
+       slow_hot.
      - serious
-     - Bank ladder at 100 uA, four times wider resistors.
-     - Row lock_time_powerup, 1.9 to 2.3 us.
+     - Ladder at 100 uA, four times wider resistors; the gear switch's
+       gates ramp together.
+     - Row lock_time_powerup, 1.6 to 2.4 us.
 
 5. Review of the plan's changes
 ===============================

@@ -472,12 +472,44 @@ the change of pump current from 71 to 5 uA asks for about 49 nA of static
 current at vctrl. The model carries about 22 nA, its pin current fitted at
 15 to 20 nA in the tank run, and swings by -10 kHz. With 50 nA of pin
 current the model gives the transistors' swing (-26 kHz) and lock time
-(1.9 us), in scratch runs on the parameters of the same run. Where the
-whole circuit's further static current comes from is not found yet. Part
-of it is the simulator's: at reltol 3e-5 the swing shrank to -20 kHz and
-the transistors locked at 1.6 us, the model still at 1.1 us (31.25%, make
-pll3e5, run build/sim/pll3e5-typ). model_lock_time at typ stands in
-signoff/pending.
+(1.9 us), in scratch runs on the parameters of the same run. At reltol
+3e-5 the swing shrank to -20 kHz and the transistors locked at 1.6 us, the
+model still at 1.1 us (31.25%, make pll3e5, run build/sim/pll3e5-typ).
+The swing was not static current: failure 1.25.
+
+1.25 Gate charge of the gear switch at the hand-over
+-----------------------------------------------------
+Symptom: with the fix of failure 1.24, bench pll at typ read lock_time
+1.9 us against the model's 1.1 us (42.11%), and the spacing swung to
+-25 kHz after the hand-over (run build/sim/r2-pll-typ of a development
+tree). The swing's 0.009 cycles, read as static current, asked for about
+49 nA at vctrl, but the droop of aid between comparisons over the run's
+last microsecond gave 4 to 7 nA into C1's 400 pF.
+Cause: at the fall of acq vctrl rose by 1.2 mV for about 40 ns while aid
+fell by 75 uV and came back. The filter's switch turned off one half after
+the other: gear fell in about 15 ns, and gearb, taken from gear through
+lf_fall, rose only after it. While the pmos still conducted, the charge of
+the nmos's gate went through it into C1; once both were off, the rest of
+gearb's swing came through the pmos's overlap onto rmid alone, and through
+0.5 kohm onto vctrl. In a deck of the idle PFD, the pump, the filter, xriso
+and the varactor capacitance at each corner's lock point, with acq falling
+from the pump's timer, the area of vvar over 400 ns was a phase kick of
+0.0057, 0.0003, -0.0004 and 0.0070 cycles at typ, slow_hot, slow_cold and
+fast_cold at 240 MHz/V. At the slow corners the lock point is near 0.41 V,
+where the pmos stays off. Ideal mirrored ramps of 20 or 50 ns on the two
+gates gave at most 0.0010 cycles at every corner (scratch decks).
+Fix: gear and gearb ramp together from one sharp edge, acqd, the output of
+a second inverter after acqb, and gearb rises through a pmos of 0.9/4 um,
+six times lf_rise's nmos, which matched the ramps best among 0.3, 0.45,
+0.6, 0.9, 1.2 and 1.6 um: 0.0004, -0.0012, -0.0003 and 0.0017 cycles.
+Devices 8 and 12 um long, slower ramps, did worse at typ. The channel
+charge that reaches C1 stays as it was, -2.3, -5.5, -6.0 and +7.6 fC. Bench
+pll then read lock_time 1.3, 1.9, 1.6 and 1.5 us and model_lock_time
+15.38, 15.79, 0 and 13.33% at typ, slow_hot, slow_cold and fast_cold,
+and bench powerup 1.6, 2.3, 1.9 and 2.4 us (development runs
+build/sim/r3-pll-CORNER and r3-powerup-CORNER). From power-up at fast_cold
+the spacing stays near -21 kHz from 1.8 to 2.3 us after the release, and
+lock came 0.1 us later than before; what holds it there is not traced.
 
 2. Whole-circuit run time
 =========================
