@@ -12,8 +12,9 @@ xtgp  rmid   gearb aid  vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; equal to the nmos,
 
 * gear gate drive
 * The switch turns on within a nanosecond, ahead of the pump. It turns off
-* on two mirrored ramps of 8 to 20 ns, gear falling through a weak nmos and
-* gearb rising through a weak pmos, both started by the same sharp edge.
+* on two mirrored ramps of 6 to 17 ns (90 to 10%), gear falling through a
+* weak nmos and gearb rising through a weak pmos, both started by the same
+* sharp edge.
 * While either half conducts, the charge of the gates goes through it into
 * C1; once both are off, what is left of the two swings is equal and
 * opposite on rmid. Were gearb to rise after gear had fallen, the pmos's

@@ -169,7 +169,10 @@ Kvco 223.0 MHz/V. The other crossings ran before the PFD's miss window was
 widened (failure 7.1), so
 miss_margin_ns is that of the 26 um window resistor; with the 44 um resistor
 the window is 1.5 to 2.5 ns longer at the four corners (bench loop), and the
-crossings have not been run again.
+crossings have not been run again. The rows of bench gear are of the filter
+switch's earlier gate drive, in which gearb rose only after gear had fallen
+(doc/failures.rst 1.25); bench gear has not been run again at the
+crossings.
 
 No block stops working and no row is missed at the crossings, so none of
 them is a row of signoff/amatone.toml. The tightest figure is fmax_ghz of
@@ -533,13 +536,15 @@ them, and sim_cpu_min is the analysis time of the run's log.
 The aim of the spurs within 2 dB between the two tolerances is missed and
 stands in signoff/pending (tolerance-aim).
 
-4.1 Tolerance on the present circuit
-------------------------------------
+4.1 Tolerance on the circuit of commit 3388904
+----------------------------------------------
 
 Bench pll ran again at typ at reltol 3e-5 with the 10 ps step on the
-circuit of commit 3388904 (`make pll3e5`, run build/sim/pll3e5-typ, with
-the clean-clone CI run on the machine for most of it). The following table
-gives it against the CI run at reltol 1e-4.
+circuit of commit 3388904, before the gear switch's gates were made to ramp
+together (doc/failures.rst 1.25), with `make pll3e5` (run
+build/sim/pll3e5-typ, with the clean-clone CI run on the machine for most
+of it). The following table gives it against the CI run at reltol 1e-4 on
+the same circuit. The present circuit has not been run at 3e-5.
 
 .. list-table::
    :header-rows: 1

@@ -139,7 +139,7 @@ says what was simulated: "extracted" is the transistor circuit with the
 combiner's extraction (layout/combiner.tcl, make layout) and every other block
 from its schematic, and "schematic" is the transistor schematics alone. The
 model's lock time is given in section 4.1. Every figure of the table is from
-the clean-clone CI run of signoff/amatone.toml at commit 3388904 (records in
+the clean-clone CI run of signoff/amatone.toml at commit 8b945bf (records in
 build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated
 in benches pll and powerup. Bench pll starts the circuit from its operating
 point, and bench powerup from zero (section 11). The limits of -64 dBc on
@@ -169,18 +169,18 @@ CI does not run.
      - pll
    * - lock time from preset release (us)
      - at most 2.5
-     - 1.9
+     - 1.3
      - 1.9
      - 1.6
-     - 1.7
+     - 1.5
      - extracted
      - pll
    * - lock time after power-up, preset released 0.2 us after the start (us)
      - at most 2.5
-     - 2.3
+     - 1.6
      - 2.3
      - 1.9
-     - 2.3
+     - 2.4
      - extracted
      - powerup
    * - loop locked after power-up
@@ -209,10 +209,10 @@ CI does not run.
      - pll
    * - tone spacing error (kHz)
      - at most 20
-     - 0.83
-     - 0.36
-     - 0.29
-     - 2.79
+     - 0.06
+     - 0.31
+     - 0.05
+     - 1.37
      - extracted
      - pll
    * - tone1 power (dBm)
@@ -233,18 +233,18 @@ CI does not run.
      - pll
    * - spur at 2f2-f1 (dBc)
      - at most -50
-     - -70.6
-     - -72.2
-     - -68.9
-     - -69.8
+     - -71.2
+     - -72.9
+     - -68.8
+     - -68.4
      - extracted
      - pll
    * - spur at 2f1-f2 (dBc)
      - at most -50
-     - -68.2
-     - -71.2
+     - -68.3
+     - -71.0
      - -69.1
-     - -61.6
+     - -61.8
      - extracted
      - pll
    * - supply power (mW)
@@ -385,7 +385,7 @@ CI does not run.
      - loop
 
 The stretch limit of -60 dBc is met by both spurs at every corner. The
-worst, 2f1-f2 at fast_cold (-61.6 dBc), is set by the lines 20 MHz from
+worst, 2f1-f2 at fast_cold (-61.8 dBc), is set by the lines 20 MHz from
 each tone, which the integration step puts there (doc/failures.rst 1.13).
 The stretch rows gate nothing. The following table gives each line of the
 whole circuit apart (meas/lines.py, in dBc against its tank's tone; vctrl's
@@ -401,30 +401,30 @@ ripple in mV).
      - slow_cold
      - fast_cold
    * - tank2 at f2 - 10 MHz, f2 + 10 MHz
-     - -71.0, -70.9
-     - -79.1, -79.3
-     - -72.9, -72.6
-     - -68.3, -68.0
+     - -72.8, -72.7
+     - -80.5, -80.7
+     - -72.9, -72.5
+     - -69.8, -69.6
    * - tank1 at f1 - 10 MHz, f1 + 10 MHz
-     - -81.4, -81.4
-     - -79.2, -78.9
-     - -77.9, -77.9
-     - -74.2, -74.4
+     - -80.2, -80.2
+     - -79.1, -78.8
+     - -77.8, -77.8
+     - -75.9, -76.2
    * - tank2 at f2 - 20 MHz (on 2f1-f2), f2 + 20 MHz
-     - -76.0, -79.9
-     - -81.3, -81.2
+     - -75.5, -80.0
+     - -81.5, -81.5
      - -80.7, -91.2
-     - -61.6, -65.5
+     - -61.5, -65.2
    * - tank1 at f1 - 20 MHz, f1 + 20 MHz (on 2f2-f1)
-     - -72.6, -80.5
-     - -84.5, -92.8
+     - -72.7, -80.8
+     - -84.5, -92.9
      - -74.1, -83.4
-     - -61.2, -64.3
+     - -61.3, -64.4
    * - vctrl ripple at 10 MHz, at 20 MHz
-     - 0.076, 0.071
-     - 0.057, 0.053
+     - 0.064, 0.060
+     - 0.052, 0.049
      - 0.088, 0.083
-     - 0.085, 0.075
+     - 0.069, 0.060
 
 These are the figures of CI's reltol 1e-4 and 10 ps step. The comparison
 with a 5 ps step and with reltol 3e-5 (doc/corners.rst, section 4) was made
@@ -432,8 +432,6 @@ on the earlier loop, whose tank2 sidebands sat 10 to 20 dB higher, and has
 not been repeated. The following items are open and stand in
 signoff/pending with their reasons.
 
-- The model's lock time at typ, 1.1 us against the transistors' 1.9 us
-  (row model_lock_time, section 4.1).
 - Lock time under mismatch at slow_cold, run on the earlier loop only
   (lock-time-mismatch).
 - The spurs at reltol 1e-4 and 3e-5 within 2 dB (tolerance-aim).
@@ -447,7 +445,7 @@ signoff/pending with their reasons.
 The phase-domain model (doc/model.rst) takes its parameters from block runs
 at the same corner and is compared with the transistors on lock time, as
 given in the following table (bench pll in the clean-clone CI run at commit
-3388904).
+8b945bf).
 
 .. list-table::
    :header-rows: 1
@@ -464,22 +462,20 @@ given in the following table (bench pll in the clean-clone CI run at commit
      - 1.6
      - 1.7
    * - transistor lock time, us
-     - 1.9
+     - 1.3
      - 1.9
      - 1.6
-     - 1.7
+     - 1.5
    * - model_lock_error_pct
-     - 42.1
+     - 15.4
      - 15.8
      - 0.0
-     - 0.0
+     - 13.3
 
-The row is missed at typ. After the gear's hand-over the transistors swing
-to -25 kHz and the model to -10 kHz, so only the transistors leave the
-20 kHz window. The swing is the phase step that the loop takes when the
-pump drops from 71 to 5 uA, and it grows with the static current at vctrl,
-about 49 nA in the whole circuit against the model's 22 nA. With 50 nA of
-pin current the model locks at 1.9 us (doc/failures.rst 1.24).
+The row is met at every corner. At typ the transistors' geared loop swings
+by -73 kHz in the window at 1.1 us where the model's swings by -9 kHz, so
+the model locks 0.2 us earlier; after the gear's hand-over both move by
+-10 to -13 kHz, inside the 20 kHz window (doc/model.rst, section 4).
 
 The lock detector's rows are met at one corner, as the following table shows
 (bench lockdet and bench flow, run build/sim/lockdet-rows-report).
@@ -514,12 +510,13 @@ The loop is preset with vctrl at vdd, which starts VCO2 above VCO1 with a beat
 faster than the reference. After the release the slips drive the aid pump and
 the acquisition gear until the beat is captured, and the quiet loop then
 settles the spacing. The acquisition at typ is shown in the following figure
-(bench pll at typ in the clean-clone CI run at commit 3388904). The lock
+(bench pll at typ in the clean-clone CI run at commit 8b945bf). The lock
 time is the start of the first 200 ns window, on a 100 ns grid, from which
 every window to the end of the record holds the spacing within 20 kHz
-(meas/spacing.py). At typ the spacing stays within 25 kHz from 1.3 us on,
-and the gear's hand-over at 1.57 us swings it to -25 kHz, so the lock time
-reads 1.9 us.
+(meas/spacing.py). At typ the geared loop swings by -73 kHz in the window at
+1.1 us, and the spacing holds within 20 kHz from 1.3 us on; the gear's
+hand-over at 1.57 us moves it by -13 kHz at most, so the lock time reads
+1.3 us.
 
 .. image:: lock_typ.png
    :alt: f2 - f1 against time after the preset release at typ
@@ -850,9 +847,14 @@ settling when preset falls. The taps settle within about 0.4 us behind the
 100 uA ladder, and VCO1's varactor node relaxes through the 10 kohm of
 vtune1's source with about 0.18 us, so tone1 falls by about 2.4 MHz over
 the first 0.7 us after the release at typ. The loop follows it in the
-gear, and the lock time after power-up reads 0.3 to 0.6 us longer than
-from the operating point of bench pll at every corner (section 4). A longer
-hold of preset is not needed to meet 2.5 us.
+gear, and the lock time after power-up reads 0.3 to 0.4 us longer than
+from the operating point of bench pll at typ, slow_hot and slow_cold
+(section 4). At fast_cold it reads 2.4 us against 1.5 us: the gear's
+timer, shortest there, hands over 1.43 us after the release while the
+geared loop is still settling, and the quiet loop then
+holds the spacing near -21 kHz from 1.8 to 2.3 us as it recovers with
+R C1 (about 1.2 us). A longer hold of preset is not needed to meet 2.5 us,
+but at fast_cold the margin is 0.1 us.
 
 valid comes from the lock detector (rtl/lockdet.sv, logic in sg13g2_stdcell).
 It is asserted after eight consecutive reference comparisons without a miss
@@ -863,10 +865,9 @@ period. In the whole circuit valid rose 1.70, 2.00, 1.90 and 1.60 us after
 the release at typ, slow_hot, slow_cold and fast_cold from the operating
 point, and 2.00, 2.40, 2.30 and 2.00 us from power-up, and stayed high to
 the end of the run (benches pll and powerup in the clean-clone CI run at
-commit 3388904). pll.locked and powerup.locked require it high over the
-record. valid can rise before the lock time: at typ it rose 0.2 us before
-it from the operating point and 0.3 us before it from power-up, through the
-swing after the gear's hand-over.
+commit 8b945bf). pll.locked and powerup.locked require it high over the
+record. valid can rise before the lock time: from power-up at fast_cold it
+rose 0.4 us before it, while the spacing sat near -21 kHz.
 With the detector as the kit's transistor-level cells in place of the
 co-simulated netlist, valid rose 1.501 us after the release and every row
 of bench pll was met at typ on the earlier loop (make lockdet-cells, run

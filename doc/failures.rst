@@ -508,8 +508,11 @@ pll then read lock_time 1.3, 1.9, 1.6 and 1.5 us and model_lock_time
 15.38, 15.79, 0 and 13.33% at typ, slow_hot, slow_cold and fast_cold,
 and bench powerup 1.6, 2.3, 1.9 and 2.4 us (development runs
 build/sim/r3-pll-CORNER and r3-powerup-CORNER). From power-up at fast_cold
-the spacing stays near -21 kHz from 1.8 to 2.3 us after the release, and
-lock came 0.1 us later than before; what holds it there is not traced.
+lock came 0.1 us later than before, at 2.4 us: acq fell 1.43 us after the
+release while the geared loop still settled (f2 fell from 477 to 37 kHz
+above its final value between the windows at 1.0 and 1.3 us), the quiet
+loop carried that fall on to about -15 kHz, and the spacing stayed near
+-21 kHz from 1.8 to 2.3 us while it recovered with R C1, about 1.2 us.
 
 2. Whole-circuit run time
 =========================

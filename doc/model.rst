@@ -131,9 +131,9 @@ The model reads the following plusargs.
 
 model/lock_tb.sv releases the preset at +release (default 0.2 us) and stops
 at +stop (default release + 3.5 us), as bench pll does. model/typ.params is
-the parameter file of run build/sim/model-phases-typ of the tree after the
-loop and ladder change (commit 0a653a0), for benches that run without
-ngspice. The lock detector's bench reads it.
+the parameter file of run build/sim/model-phases-typ of the tree of
+commit 8b945bf, for benches that run without ngspice. The lock detector's
+bench reads it.
 
 3. Parameters
 =============
@@ -167,9 +167,8 @@ all from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the extracted combiner:
   figures of tests/cases/model_fit.json.
 
 The table gives each parameter with its value at typ (run
-build/sim/model-phases-typ of the tree after the loop and ladder change,
-commit 0a653a0, vtune1 trimmed to 0.5816 V) and the run and figure that give
-it.
+build/sim/model-phases-typ of the tree of commit 8b945bf, vtune1 trimmed
+to 0.5816 V) and the run and figure that give it.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +238,7 @@ it.
      - 5.35 ns
      - PFD deck, miss against up with a 10 ns lag
    * - hold, gear_delay
-     - 1.208 us, 7.0 ns
+     - 1.208 us, 6.5 ns
      - PFD deck, slip flag to the fall of acq, acq to the fall of gear
    * - vdd_chip, r_preset_ctrl, r_preset_aid
      - 1.1930 V, 204 ohm, 51 ohm
@@ -259,7 +258,7 @@ cvar includes the 10 pF of MIM (xcvar) on VCO2's varactor node, and c2 is
 the 0.5 pF that holds the pump's output. The aid charge is 14 % above the
 13 pC that the pump's sizing aims at (cells/chargepump.sp).
 
-Bench loop's own run at typ (run build/sim/r2-loop-typ, the same tree)
+Bench loop's own run at typ (run build/sim/r3-loop-typ, the same tree)
 gives figures that compare with these as follows. Its Kvco is 240.6 MHz/V
 against 235.8 MHz/V from the table at v_lock. Its lock point for VCO2 at
 1.00 GHz is 0.6209 V, where the table reaches 1.00 GHz at 0.6141 V.
@@ -280,11 +279,11 @@ bench pll:
 =================================
 
 Lock time from a release at 0.2 us is compared with bench pll in runs
-build/sim/r2-pll-CORNER of the tree after the loop and ladder change
-(commit 0a653a0). Each corner's model ran on the parameters fitted from that
-run's own block runs, with the drift lags fitted from 100 ns into the tank
-run's hold (doc/failures.rst 8.10). The table gives the bench's
-lock_time_us, model_lock_time_us and model_lock_error_pct.
+build/sim/r3-pll-CORNER of the tree of commit 8b945bf. Each corner's model
+ran on the parameters fitted from that run's own block runs, with the drift
+lags fitted from 100 ns into the tank run's hold (doc/failures.rst 8.10).
+The table gives the bench's lock_time_us, model_lock_time_us and
+model_lock_error_pct.
 
 .. list-table::
    :header-rows: 1
@@ -295,9 +294,9 @@ lock_time_us, model_lock_time_us and model_lock_error_pct.
      - Model (us)
      - Error (%)
    * - typ
-     - 1.9
+     - 1.3
      - 1.1
-     - 42.1
+     - 15.4
    * - slow_hot
      - 1.9
      - 1.6
@@ -307,19 +306,20 @@ lock_time_us, model_lock_time_us and model_lock_error_pct.
      - 1.6
      - 0.0
    * - fast_cold
+     - 1.5
      - 1.7
-     - 1.7
-     - 0.0
+     - 13.3
 
-Row model_lock_time (at most 20 %) is met at slow_hot, slow_cold and
-fast_cold and missed at typ.
+Row model_lock_time (at most 20 %) is met at every corner.
 
-The spacing of the tank records (tanks.txt and model/tanks.txt of the same
-runs) was read in 200 ns windows, acq from the transistors' loop.txt and
-from the model's +loop output, and the last slip from the last step of aid
-(more than 15 mV in 20 ns). The following table gives these times after the
-release, the largest window error after acq falls (the bump) and the first
-window from which the spacing stays within 1 MHz.
+The spacing of the tank records (tanks.txt of the runs, and of the model
+rerun on each run's model.params with +loop) was read in 200 ns windows on a
+100 ns grid, acq from the transistors' loop.txt and from the model's +loop
+output, and the last slip as the start of the last 20 ns in which aid moved
+by more than 15 mV. The following table gives these times after the
+release, the largest window error from the fall of acq on (the bump) and
+the first window from which the spacing stays within 1 MHz (scratch script
+on the records, not part of the benches).
 
 .. list-table::
    :header-rows: 1
@@ -333,76 +333,76 @@ window from which the spacing stays within 1 MHz.
      - Within 1 MHz (us)
    * - typ
      - transistors
-     - 0.39
+     - 0.41
      - 1.57
-     - -24.5
+     - -12.9
      - 0.7
    * - typ
      - model
-     - 0.40
+     - 0.42
      - 1.61
      - -10.1
      - 0.7
    * - slow_hot
      - transistors
-     - 0.64
+     - 0.66
      - 2.04
-     - -6.4
+     - -7.7
      - 1.2
    * - slow_hot
      - model
-     - 0.49
+     - 0.51
      - 1.79
      - -4.0
      - 0.8
    * - slow_cold
      - transistors
-     - 0.62
+     - 0.64
      - 2.06
-     - -6.0
+     - -10.1
      - 0.8
    * - slow_cold
      - model
-     - 0.50
-     - 1.86
+     - 0.53
+     - 1.85
      - -11.3
      - 1.0
    * - fast_cold
      - transistors
-     - 0.30
-     - 1.25
-     - -37.0
+     - 0.33
+     - 1.24
+     - -30.1
      - 0.5
    * - fast_cold
      - model
-     - 0.32
+     - 0.33
      - 1.36
-     - -40.7
+     - -40.8
      - 0.6
 
 At typ the model follows the aided slew, the last slip and the fall of acq
-closely. The transistors' geared loop still swings by -73 kHz at 1.1 us
-against the model's -9 kHz, and their bump after gear-off is -24.5 kHz
-against -10.1 kHz. Only the transistors' bump passes the 20 kHz of
-lock_time, so the model locks in the gear at 1.1 us and the transistors
-after the bump at 1.9 us.
+closely, and the bumps after gear-off are -12.9 and -10.1 kHz, both inside
+the 20 kHz of lock_time. The transistors' geared loop still swings by
+-73 kHz at 1.1 us against the model's -9 kHz, so the transistors lock after
+it at 1.3 us and the model at 1.1 us. The bump follows from the static
+phase offset that the quiet gear carries once the pump drops from 71 to
+5 uA. The filter's switch carries no charge of its own onto vctrl as it
+opens, since its two gates ramp together (cells/loopfilter.sp,
+doc/failures.rst 1.25); the model has no such charge.
 
 At slow_hot and slow_cold the model still slews faster than the transistors
-after the release (spacing error +14.1 against +19.4 MHz in the window at
-0.4 us at slow_cold). At beats above about 60 MHz the PFD's one-shot cuts
+after the release. At beats above about 60 MHz the PFD's one-shot cuts
 short a flag that sets right after the previous one ended, which the model
 does not carry (doc/failures.rst 8.9). The transistors' last slip comes
-0.12 to 0.16 us later, and their hold (1.40 and 1.44 us) is about 0.1 us
-longer than the PFD deck's (1.29 and 1.34 us), so their acq falls 0.20 to
-0.26 us after the model's. The bumps are small at both corners, and the lock
-time follows the geared loop's settling, which rings more on transistors
-(-193 kHz at 1.4 us at slow_hot, against -55 kHz in the model).
+0.11 to 0.15 us later, and their acq falls 0.21 to 0.25 us after the
+model's. The bumps are small at both corners, and the lock time follows
+the geared loop's settling, which rings more on transistors (-193 kHz at
+1.4 us at slow_hot, against -55 kHz in the model).
 
-At fast_cold the lock times agree. The transistors' hold is 0.95 us against
-the PFD deck's 1.03 us, so their acq falls 0.11 us before the model's, and
-the bumps after gear-off are -37.0 and -40.7 kHz. The preset levels agree
-within 2.2 mV at every corner (vctrl 1.174 V on transistors and 1.176 V in
-the model at typ, 10 ns before the release).
+At fast_cold the transistors' acq falls 0.12 us before the model's, and
+their geared loop swings to -60 kHz at 1.1 us, the model's to -48 kHz at
+1.3 us; both then settle through about -20 kHz in the window at 1.5 us
+(transistors) and 1.6 us (model), so the transistors lock 0.2 us earlier.
 
 5. Make targets
 ===============
@@ -416,8 +416,8 @@ does unless MODEL_VTUNE1 is given, and writes build/sim/model-TARGET-CORNER.
 
 ``make model-phases CORNER=...`` releases the preset at 0.2 us plus 0 to
 90 ns in steps of 10 ns. The following table gives the model's lock time
-for each release at typ (run build/sim/model-phases-typ of the tree after
-the loop and ladder change, commit 0a653a0, vtune1 trimmed to 0.5816 V).
+for each release at typ (run build/sim/model-phases-typ of the tree of
+commit 8b945bf, vtune1 trimmed to 0.5816 V).
 
 .. list-table::
    :header-rows: 1

@@ -19,24 +19,24 @@ The tones come from an offset PLL. VCO1 runs open loop at the pin voltage vtune1
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll, combiner and combiner_cm simulate its extraction, the other blocks their transistor schematics, and the lock detector runs as its mapped netlist co-simulated in Icarus. model_lock_time compares the phase-domain model (model/) with the transistors, and phase_margin comes from the loop bench's small-signal model. Every figure is from the clean-clone CI run of section 6 (commit 3388904, records in build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated in benches pll and powerup. Aims that are not met stand in signoff/pending with their figures.
+The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll, combiner and combiner_cm simulate its extraction, the other blocks their transistor schematics, and the lock detector runs as its mapped netlist co-simulated in Icarus. model_lock_time compares the phase-domain model (model/) with the transistors, and phase_margin comes from the loop bench's small-signal model. Every figure is from the clean-clone CI run of section 6 (commit 8b945bf, records in build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated in benches pll and powerup. Aims that are not met stand in signoff/pending with their figures.
 
 | Row | Limit | Worst figure | Corner | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| stimulus_locks_typ | locked | 1 (spacing error 0.83 kHz) | typ | extracted combiner | bench pll | met |
+| stimulus_locks_typ | locked | 1 (spacing error 0.06 kHz) | typ | extracted combiner | bench pll | met |
 | stimulus_locks | locked at every corner | 1 | all four | extracted combiner | bench pll | met |
-| lock_time | at most 2.5 us | 1.9 us | typ, slow_hot | extracted combiner | bench pll | met; 2.7 us in one of five mismatch samples of the earlier loop (lock-time-mismatch) |
-| lock_time_powerup (the project's row) | at most 2.5 us | 2.3 us | typ, slow_hot, fast_cold | extracted combiner | bench powerup | met |
+| lock_time | at most 2.5 us | 1.9 us | slow_hot | extracted combiner | bench pll | met; 2.7 us in one of five mismatch samples of the earlier loop (lock-time-mismatch) |
+| lock_time_powerup (the project's row) | at most 2.5 us | 2.4 us | fast_cold | extracted combiner | bench powerup | met |
 | stimulus_locks_powerup (the project's row) | locked at every corner | 1 | all four | extracted combiner | bench powerup | met |
-| tone_spacing | at most 20 kHz | 2.79 kHz | fast_cold | extracted combiner | bench pll | met |
+| tone_spacing | at most 20 kHz | 1.37 kHz | fast_cold | extracted combiner | bench pll | met |
 | upper_side | 1 | 1 | all four | extracted combiner | bench pll | met |
-| spur_2f2_f1 | at most -50 dBc | -68.9 dBc | slow_cold | extracted combiner | bench pll | met |
-| spur_2f1_f2 | at most -50 dBc | -61.6 dBc | fast_cold | extracted combiner | bench pll | met |
+| spur_2f2_f1 | at most -50 dBc | -68.4 dBc | fast_cold | extracted combiner | bench pll | met |
+| spur_2f1_f2 | at most -50 dBc | -61.8 dBc | fast_cold | extracted combiner | bench pll | met |
 | tone1_power | -32 to -28 dBm | -31.11 dBm (low), -29.36 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
 | tone2_power | -32 to -28 dBm | -30.98 dBm (low), -29.23 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
 | supply_power | at most 30 mW at typ | 17.0 mW | typ | extracted combiner | bench pll | met |
-| spur_2f2_f1_stretch | at most -60 dBc | -68.9 dBc | slow_cold | extracted combiner | bench pll | stretch, met |
-| spur_2f1_f2_stretch | at most -60 dBc | -61.6 dBc | fast_cold | extracted combiner | bench pll | stretch, met |
+| spur_2f2_f1_stretch | at most -60 dBc | -68.4 dBc | fast_cold | extracted combiner | bench pll | stretch, met |
+| spur_2f1_f2_stretch | at most -60 dBc | -61.8 dBc | fast_cold | extracted combiner | bench pll | stretch, met |
 | combiner_im3 | at most -65 dBc | -75.6 dBc | slow_cold | extracted combiner | bench combiner | met |
 | combiner_im3_mismatch | at most -65 dBc, 10 samples | -74.9 dBc | slow_cold | extracted combiner | bench combiner | met |
 | combiner_cm (the project's row) | at most -64 dBc | -77.1 dBc | slow_hot | extracted combiner | bench combiner_cm | met |
@@ -45,7 +45,7 @@ The table gives every row of the specification with its worst figure over the fo
 | vco_startup | at most 200 ns | 43.9 ns | slow_cold | schematic | bench vco | met |
 | phase_margin | at least 45 degrees | 49.1 degrees | slow_cold | schematic, loop gain on the varactor node behind the pin resistor | bench loop | met |
 | combiner_im3_extracted (signoff/combiner.toml) | at most -65 dBc | -75.6 dBc | slow_cold | extracted combiner | bench combiner, signoff/combiner.toml | met; DRC clean and LVS matched |
-| model_lock_time | at most 20% | 42.1% | typ | model against transistors | bench pll | missed at typ, pending (doc/failures.rst 1.24); 15.8, 0.0 and 0.0% at the other corners |
+| model_lock_time | at most 20% | 15.8% | slow_hot | model against transistors | bench pll | met; 15.4, 0.0 and 13.3% at typ, slow_cold and fast_cold |
 | lockdet_bench | 0 failures | 0 | one corner | RTL around the model | bench lockdet | met |
 | lockdet_reset | 0 unknown outputs | 0 | one corner | RTL and mapped netlist | bench lockdet | met |
 | lockdet_route | 0 violations | 0 | slow and fast | routed lock detector | bench flow | met |
@@ -56,26 +56,26 @@ The pll figures per corner are given in the following table, with each line apar
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 |
-| lock_time_us | 1.9 | 1.9 | 1.6 | 1.7 |
+| lock_time_us | 1.3 | 1.9 | 1.6 | 1.5 |
 | valid_time_us | 1.70 | 2.00 | 1.90 | 1.60 |
-| lock_time_us from power-up (bench powerup) | 2.3 | 2.3 | 1.9 | 2.3 |
+| lock_time_us from power-up (bench powerup) | 1.6 | 2.3 | 1.9 | 2.4 |
 | valid_time_us from power-up (bench powerup) | 2.00 | 2.40 | 2.30 | 2.00 |
-| spacing_error_khz | 0.83 | 0.36 | 0.29 | 2.79 |
+| spacing_error_khz | 0.06 | 0.31 | 0.05 | 1.37 |
 | tone1_dbm | -30.29 | -31.11 | -30.58 | -29.36 |
 | tone2_dbm | -30.17 | -30.98 | -30.44 | -29.23 |
-| spur_2f2_f1_dbc | -70.6 | -72.2 | -68.9 | -69.8 |
-| spur_2f1_f2_dbc | -68.2 | -71.2 | -69.1 | -61.6 |
-| tank2 at f2 -10, +10 MHz | -71.0, -70.9 | -79.1, -79.3 | -72.9, -72.6 | -68.3, -68.0 |
-| tank1 at f1 -10, +10 MHz | -81.4, -81.4 | -79.2, -78.9 | -77.9, -77.9 | -74.2, -74.4 |
-| tank2 at f2 -20 (on 2f1-f2), +20 MHz | -76.0, -79.9 | -81.3, -81.2 | -80.7, -91.2 | -61.6, -65.5 |
-| tank1 at f1 -20, +20 MHz (on 2f2-f1) | -72.6, -80.5 | -84.5, -92.8 | -74.1, -83.4 | -61.2, -64.3 |
-| vctrl ripple at 10, 20 MHz (mV) | 0.076, 0.071 | 0.057, 0.053 | 0.088, 0.083 | 0.085, 0.075 |
+| spur_2f2_f1_dbc | -71.2 | -72.9 | -68.8 | -68.4 |
+| spur_2f1_f2_dbc | -68.3 | -71.0 | -69.1 | -61.8 |
+| tank2 at f2 -10, +10 MHz | -72.8, -72.7 | -80.5, -80.7 | -72.9, -72.5 | -69.8, -69.6 |
+| tank1 at f1 -10, +10 MHz | -80.2, -80.2 | -79.1, -78.8 | -77.8, -77.8 | -75.9, -76.2 |
+| tank2 at f2 -20 (on 2f1-f2), +20 MHz | -75.5, -80.0 | -81.5, -81.5 | -80.7, -91.2 | -61.5, -65.2 |
+| tank1 at f1 -20, +20 MHz (on 2f2-f1) | -72.7, -80.8 | -84.5, -92.9 | -74.1, -83.4 | -61.3, -64.4 |
+| vctrl ripple at 10, 20 MHz (mV) | 0.064, 0.060 | 0.052, 0.049 | 0.088, 0.083 | 0.069, 0.060 |
 | supply_mw | 17.01 | 13.57 | 12.97 | 21.12 |
-| sim_cpu_min, bench pll | 36.85 | 34.45 | 36.29 | 43.48 |
-| sim_cpu_min, bench powerup | 26.57 | 23.52 | 25.90 | 33.71 |
-| model lock time (us), model_lock_error_pct | 1.1, 42.11 | 1.6, 15.79 | 1.6, 0.00 | 1.7, 0.00 |
+| sim_cpu_min, bench pll | 34.00 | 31.04 | 33.02 | 42.00 |
+| sim_cpu_min, bench powerup | 27.44 | 25.31 | 27.03 | 35.65 |
+| model lock time (us), model_lock_error_pct | 1.1, 15.38 | 1.6, 15.79 | 1.6, 0.00 | 1.7, 13.33 |
 
-Lock time is read on a 100 ns grid of 200 ns windows. Since R, C1 and the bank ladder were resized (doc/failures.rst 1.22 to 1.24), the loop has settled well before the record, vctrl's ripple at 10 MHz is below 0.09 mV and tank2's sidebands at -+10 MHz are -68 dBc or lower. 2f1-f2 at fast_cold is set by the lines 20 MHz from each tone, which the integration step puts there (doc/failures.rst 1.13). The step and tolerance comparison of doc/corners.rst, section 4, and the mismatch runs of its section 5 were made on the earlier loop and have not been repeated. The model's lock time at typ misses its row: the transistors swing to -25 kHz after the gear's hand-over at 1.57 us and the model to -10 kHz (doc/failures.rst 1.24). The acquisition at typ is plotted in doc/lock_typ.png, the acquisition from power-up in doc/powerup_typ.png and the output spectrum in doc/spectrum_typ.png, all from that CI run (`python3 doc/plots.py --pll build/signoff/amatone/spec/pll/typ --powerup build/signoff/amatone/spec/powerup/typ lock powerup spectrum` in the clone).
+Lock time is read on a 100 ns grid of 200 ns windows. Since R, C1 and the bank ladder were resized (doc/failures.rst 1.22 to 1.24), the loop has settled well before the record, vctrl's ripple at 10 MHz is below 0.09 mV and tank2's sidebands at -+10 MHz are -69 dBc or lower. 2f1-f2 at fast_cold is set by the lines 20 MHz from each tone, which the integration step puts there (doc/failures.rst 1.13). The step and tolerance comparison of doc/corners.rst, section 4, and the mismatch runs of its section 5 were made on the earlier loop and have not been repeated. The filter's switch opens on two mirrored gate ramps, so the gear's hand-over moves the spacing by -13 kHz at most at typ, as in the model (doc/failures.rst 1.25); the model's lock time is within 15.8% at every corner. The acquisition at typ is plotted in doc/lock_typ.png, the acquisition from power-up in doc/powerup_typ.png and the output spectrum in doc/spectrum_typ.png, all from that CI run (`python3 doc/plots.py --pll build/signoff/amatone/spec/pll/typ --powerup build/signoff/amatone/spec/powerup/typ lock powerup spectrum` in the clone).
 
 ## 3. Commands
 
@@ -151,8 +151,6 @@ The datasheet's plots (doc/lock_typ.png, doc/spectrum_typ.png and the others tha
 
 ## 6. Run time
 
-In the clean-clone CI run with empty HOME on this machine of eight cores (`bash .ci/run` at commit 3388904, log not committed), `.ci/run` ended after 66.1 minutes (3968 s) with SIGNOFF OPEN on signoff/amatone.toml and SIGNOFF PASS on signoff/combiner.toml. Only the row model_lock_time at typ failed, and it stands in signoff/pending, so the stimulus is not signed off. The 90 unit tests took 101 s beside the sign-off, the rows of signoff/amatone.toml 3589 s (24 of 25 met) and its three faults 369 s (all caught: vco_fmax 0.9394 to 0.9833 GHz with the VCO fault, phase margin 2.5 to 23.4 degrees with the pump fault, 10 failures of lockdet_bench with the logic fault), and signoff/combiner.toml ran beside them (its rows 90 s). Other runs shared the machine for most of it: two whole-circuit runs at the crossing slow_hot_high for its first 40 minutes, the tuning sweep and the supply and noise benches in its first half hour, and bench pll at reltol 3e-5 for its first 22 minutes and again from its 40th. Benches pll and powerup set the length. Bench pll took 36.85, 34.45, 36.29 and 43.48 minutes of ngspice analysis time at typ, slow_hot, slow_cold and fast_cold (sim_cpu_min), and bench powerup 26.57, 23.52, 25.90 and 33.71; signoff started the powerup runs about 26 minutes after the pll runs, once the shorter benches had left cores free. At fast_cold a fifth of the time points are rejected, since VCO1 sits at 0.8 V where the tanks' truncation error holds the step below 10 ps. Bench pll stays over its 30 minute target as pll-run-time. The other benches a corner in the same run: bench loop 5.15, 4.13, 4.58 and 4.95 minutes of CPU (sim_cpu_min), bench vco 6.0, 5.2, 6.0 and 6.6 (ngspice's total analysis time, with its two start-up runs), bench combiner_cm 135, 210, 217 and 198 s of wall time. The clean-clone CI run at commit 9192571, alone on the machine and without bench powerup, had taken 56.6 minutes.
+In the clean-clone CI run with empty HOME on this machine of eight cores (`bash .ci/run` at commit 8b945bf, log not committed), `.ci/run` ended after 65.1 minutes (3903 s) with exit status 0, SIGNOFF PASS on signoff/amatone.toml and SIGNOFF PASS on signoff/combiner.toml. The 90 unit tests took 91 s beside the sign-off, the rows of signoff/amatone.toml 3481 s (25 of 25 met) and its three faults 414 s (all caught: vco_fmax 0.9394 to 0.9833 GHz with the VCO fault, phase margin 2.54 to 23.41 degrees with the pump fault, 10 failures of lockdet_bench with the logic fault), and signoff/combiner.toml ran beside them (its rows 77 s). Two development runs of the whole circuit shared the machine for its first 3.5 minutes. Benches pll and powerup set the length. Bench pll took 34.00, 31.04, 33.02 and 42.00 minutes of ngspice analysis time at typ, slow_hot, slow_cold and fast_cold (sim_cpu_min), and bench powerup 27.44, 25.31, 27.03 and 35.65; signoff starts the powerup runs only once the shorter benches have left cores free. At fast_cold a fifth of the time points are rejected, since VCO1 sits at 0.8 V where the tanks' truncation error holds the step below 10 ps. Bench pll stays over its 30 minute target as pll-run-time. The other benches a corner in the same run: bench loop 5.09, 4.25, 4.86 and 5.17 minutes of CPU (sim_cpu_min), bench vco 4.7, 4.0, 4.4 and 5.0 (ngspice's total analysis time), bench combiner_cm 173, 265, 266 and 234 s of wall time (sim_elapsed_s). The clean-clone CI run at commit 5eb2633, of the circuit before the gear switch's gates were made to ramp together, ran alone on the machine and ended after 51.9 minutes, with bench pll at 28.07 to 34.43 minutes of CPU.
 
-The clean-clone CI run at commit 5eb2633, which changed only documents, comments and the preset source's form in bench pll since commit 3388904, ran alone on the machine with empty HOME and ended after 51.9 minutes (3112 s) with exit status 0: SIGNOFF OPEN on signoff/amatone.toml on the same pending row, SIGNOFF PASS on signoff/combiner.toml, 90 unit tests in 69 s, the rows of signoff/amatone.toml 2812 s with every figure equal to the run at commit 3388904, and its three faults 290 s (all caught, with the same figures). Bench pll took 28.07, 26.05, 27.46 and 34.43 minutes of ngspice analysis time at typ, slow_hot, slow_cold and fast_cold, bench powerup 23.28, 21.32, 22.92 and 28.76, bench loop 4.05, 3.40, 3.84 and 4.22, bench vco 3.7, 3.1, 3.6 and 4.0, and bench combiner_cm 143, 182, 194 and 172 s of wall time.
-
-The run is at reltol 1e-4. At 3e-5 its spurs are not a better figure: with the 10 ps step the integration step then puts lines of about -61 dBc 20 MHz from each tone, on the intermodulation products. On the present circuit at typ, 3e-5 read lock_time 1.6 against 1.9 us, tank2's own sidebands 8 dB lower and the spurs 5 and 8 dB higher, in 39.6 minutes of CPU (doc/corners.rst, section 4.1); on the earlier loop it took 1.5 to 1.9 times the CPU of 1e-4 (section 4 there, doc/failures.rst 1.13). A 20 ps step changes the spurs by 4 dB or more against a 5 ps run and is not used (doc/corners.rst, section 3). The trim of vtune1 runs 150 ns of both tanks a step with vtune1 driven through 10 ohm, where it ran 450 ns before; the earlier trim took 6.7 minutes a step at slow_cold. Bench combiner_cm runs two or three 200 ns runs of the tank fixture in its trim, then the combiner alone for 130 and 430 ns.
+The run is at reltol 1e-4. At 3e-5 its spurs are not a better figure: with the 10 ps step the integration step then puts lines of about -61 dBc 20 MHz from each tone, on the intermodulation products. On the circuit of commit 3388904, before the gear switch's gates were made to ramp together, 3e-5 read lock_time 1.6 against 1.9 us, tank2's own sidebands 8 dB lower and the spurs 5 and 8 dB higher, in 39.6 minutes of CPU (doc/corners.rst, section 4.1); on the earlier loop it took 1.5 to 1.9 times the CPU of 1e-4 (section 4 there, doc/failures.rst 1.13). A 20 ps step changes the spurs by 4 dB or more against a 5 ps run and is not used (doc/corners.rst, section 3). The trim of vtune1 runs 150 ns of both tanks a step with vtune1 driven through 10 ohm, where it ran 450 ns before; the earlier trim took 6.7 minutes a step at slow_cold. Bench combiner_cm runs two or three 200 ns runs of the tank fixture in its trim, then the combiner alone for 130 and 430 ns.
