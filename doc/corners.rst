@@ -195,8 +195,8 @@ Slow devices at the high supply and 85 C, with wcs passives, lie inside the
 specification's ranges but on none of the four corners. Benches pll and
 powerup ran there
 with `make -j 2 crossings-pll` (runs build/sim/crossings/pll-slow_hot_high
-and powerup-slow_hot_high, one thread each, beside the clean-clone CI run
-at commit 3388904). The figures are given in the following table.
+and powerup-slow_hot_high of the tree of commit 14e1f8c, one thread each,
+alone on the machine). The figures are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -215,20 +215,20 @@ at commit 3388904). The figures are given in the following table.
      - 1.80
      - 2.30
    * - spacing_error_khz
-     - 0.40
-     - 6.16
+     - 1.34
+     - 2.42
    * - tone1_dbm, tone2_dbm
      - -29.96, -29.83
      - -29.96, -29.83
    * - spur_2f2_f1_dbc
-     - -69.1
-     - -71.9
+     - -72.2
+     - -72.2
    * - spur_2f1_f2_dbc
-     - -78.5
-     - -73.9
+     - -75.9
+     - -73.8
    * - tank2 at f2 -10, +10 MHz (dBc)
-     - -71.6, -71.6
-     - -73.7, -73.7
+     - -74.5, -74.5
+     - -73.3, -73.3
    * - supply_mw
      - 19.03
      - 19.03
@@ -236,11 +236,12 @@ at commit 3388904). The figures are given in the following table.
      - 1.5, 11.76
      - no model
    * - sim_cpu_min
-     - 37.27
-     - 37.34
+     - 22.30
+     - 22.41
 
-Every row of bench pll is met there, the model's lock time included, and
-the lock time from power-up is 2.1 us.
+Every row of bench pll is met there, the model's lock time included
+(1.5 us against 1.7 us, 11.76%), and the lock time from power-up is
+2.1 us.
 
 2. Mismatch
 ===========
