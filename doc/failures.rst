@@ -502,6 +502,9 @@ Fix: gear and gearb ramp together from one sharp edge, acqd, the output of
 a second inverter after acqb, and gearb rises through a pmos of 0.9/4 um,
 six times lf_rise's nmos, which matched the ramps best among 0.3, 0.45,
 0.6, 0.9, 1.2 and 1.6 um: 0.0004, -0.0012, -0.0003 and 0.0017 cycles.
+The same decks at typ and fast_cold at reltol 3e-5, and at a 5 ps step,
+gave the same kicks to four places, before and after the fix (0.0057 and
+0.0070 against 0.0004 and 0.0017 cycles).
 Devices 8 and 12 um long, slower ramps, did worse at typ. The channel
 charge that reaches C1 stays as it was, -2.3, -5.5, -6.0 and +7.6 fC. Bench
 pll then read lock_time 1.3, 1.9, 1.6 and 1.5 us and model_lock_time
