@@ -130,13 +130,16 @@ proc trim_pair {measure f1_target f2_target low high slope steps {df_min 1e5}} {
     return [list $v1 $v2 {*}$result]
 }
 
-# Bench pins of the top level, driven as the architecture gives them
+# Bench pins of the top level, driven as the architecture gives them.
+# The reference's first rising edge falls at ref_delay (0.3 ns unless a
+# bench sets it), and one every 100 ns after it.
 # With ramp above zero the supply and the bias current rise from zero over
 # ramp seconds, as at power-up, and each tank is kicked by 1 uA for 1 ns at
 # the end of the ramp in place of device noise; the preset source must then
 # follow the supply.
 proc top_pins {vtune1 preset_source {ramp 0}} {
     global vdd
+    set delay [expr {[info exists ::ref_delay] ? $::ref_delay : 0.3e-9}]
     if {$ramp > 0} {
         set supply "pwl(0 0 $ramp $vdd)"
         set bias   "pwl(0 0 $ramp 100u)"
@@ -146,7 +149,7 @@ proc top_pins {vtune1 preset_source {ramp 0}} {
         set bias   100u
         set kick   ""
     }
-    return [string map [list @VDD@ $vdd @VT@ $vtune1 @PRESET@ $preset_source @SUPPLY@ $supply @BIAS@ $bias @KICK@ $kick] {
+    return [string map [list @VDD@ $vdd @DELAY@ $delay @VT@ $vtune1 @PRESET@ $preset_source @SUPPLY@ $supply @BIAS@ $bias @KICK@ $kick] {
 * supply through the package
 vsup   vpin 0 @SUPPLY@
 lsup   vpin vl 1n
@@ -154,7 +157,7 @@ rsup   vl vdd 0.5
 vgnd   vss 0 0
 
 * reference, 10 MHz through 50 ohm
-vref   refs 0 pulse(0 @VDD@ 0.3n 1n 1n 49n 100n)
+vref   refs 0 pulse(0 @VDD@ @DELAY@ 1n 1n 49n 100n)
 rref   refs ref 50
 
 * bias current with its source impedance

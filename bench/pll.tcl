@@ -15,6 +15,13 @@ set ramp [expr {$start eq "powerup" ? 20e-9 : 0}]
 set f1_target   0.99e9
 set release     [expr {[info exists env(AMATONE_RELEASE)] ? $env(AMATONE_RELEASE) : 0.2e-6}]
 set stop        [expr {$release + 3.5e-6}]
+
+# With release_after set (bench powerup's argument) the reference's first
+# edge moves so that the release falls that long after a rising edge.
+if {[info exists release_after]} {
+    set ref_delay [expr {fmod($release - $release_after, 100e-9)}]
+    puts "release_after_edge_ns = [format %.1f [expr {$release_after * 1e9}]]"
+}
 set record_from [expr {$release + 2.5e-6}]
 set record_to   [expr {$release + 3.5e-6}]
 

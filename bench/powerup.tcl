@@ -6,6 +6,18 @@
 # as datasheet section 11 directs. Each tank is kicked by 1 uA for 1 ns at the
 # end of the ramp in place of device noise. Figures as bench pll, without
 # the loop model, which starts from the operating point.
+#
+# The user's logic releases the preset at any phase of the reference. With
+# no argument the release falls 0.3 ns before a rising edge of ref; with one,
+# AFTER ns after a rising edge (tclsh bench/powerup.tcl AFTER), by moving
+# the reference's first edge.
 
 set start powerup
+if {$argc > 0} {
+    set after [lindex $argv 0]
+    if {![string is double -strict $after] || $after <= 0 || $after >= 100} {
+        error "usage: powerup.tcl ?AFTER?, AFTER in ns between 0 and 100"
+    }
+    set release_after [expr {$after * 1e-9}]
+}
 source [file join [file dirname [info script]] pll.tcl]
