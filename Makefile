@@ -13,7 +13,7 @@ FLOW_HOME  ?= /opt/orfs/flow
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export FLOW_HOME
 
-.PHONY: deps plots crossings mismatch gds layout stimulus lockdet-cells pll5ps pll20ps pll3e5 pll-mismatch phases phase225 phase250 phase275 bench beatpath gear pulling ripple tuning unit signoff test clean
+.PHONY: deps plots crossings mismatch gds layout stimulus lockdet-cells pll5ps pll20ps pll3e5 pll-mismatch phases phase225 phase250 phase275 release-phases powerup_after25 powerup_after50 powerup_after75 bench beatpath gear pulling ripple tuning unit signoff test clean
 
 # tools and Python packages, the packages installed where missing
 PIP := -m pip install --quiet --disable-pip-version-check
@@ -72,6 +72,13 @@ pll-mismatch: layout
 phases: phase225 phase250 phase275
 phase225 phase250 phase275: phase%: layout
 	AMATONE_RELEASE=$*e-9 signoff sim $(CONFIG) pll --corner $(CORNER) -j 1 --out build/sim/phase$*-$(CORNER)
+
+# bench powerup with the preset released 25, 50 and 75 ns after a rising
+# edge of ref, on the rows of bench/release.toml, which CI does not run
+# (make -j 3 release-phases CORNER=fast_cold)
+release-phases: powerup_after25 powerup_after50 powerup_after75
+powerup_after25 powerup_after50 powerup_after75: layout
+	signoff sim bench/release.toml $@ --corner $(CORNER) -j 1 --out build/sim/$@-$(CORNER)
 
 # one bench at one corner
 bench: layout

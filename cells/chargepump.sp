@@ -103,12 +103,15 @@ xpaid pai   pag   vdd vdd sg13_lv_pmos w=246.4u l=1u ng=154
 xpaw  aid   slipupb pai vdd sg13_lv_pmos w=32u l=0.13u ng=8
 xisu  vdd vss slipup slipupb cp_inv
 
-* gear timer: any slip charges hold, 1 uA bleeds it, acq falls about
-* 1.3 us after the last slip
+* gear timer: any slip charges hold, 1 uA bleeds it, and acq falls 1.26
+* to 1.67 us after a lone slip flag (bench gear, fast_cold to slow_cold).
+* The hold is sized at fast_cold, where it is shortest: there the loop model
+* hands over after the geared loop has rung down at every release phase,
+* since the quiet loop removes what is left only through R C1.
 xslp  vdd vss slipup slipdn anyb cp_nor2
-xph   hold  anyb  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xph   hold  anyb  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1     ; a lone 17 ns flag fills xch to within 15 mV of vdd at slow_hot
 xnh   hold  nag   vss vss sg13_lv_nmos w=0.3u l=2u ng=1     ; about 1 uA
-xch   hold  vss   cap_cmim w=43u l=43u                       ; 2.8 pF
+xch   hold  vss   cap_cmim w=48u l=48u                       ; 3.5 pF
 xia   vdd vss hold  acqb0 cp_inv
 xib   vdd vss acqb0 acq   cp_inv
 

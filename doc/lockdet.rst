@@ -165,10 +165,10 @@ row of the planted fault is from the fault run of the clean-clone CI run.
      - 0
      - at most 0
    * - Model locked within 3 ns, first and second release
-     - 1.150, 7.150 us
+     - 1.250, 7.250 us
      -
    * - valid rises, first and second release
-     - 1.800, 7.900 us
+     - 1.900, 7.900 us
      - within 1 us of lock
    * - valid rises, fixed and dead beats
      - never
@@ -179,7 +179,7 @@ row of the planted fault is from the fault run of the clean-clone CI run.
 
 valid rises on the ninth rising reference edge after the period of the last
 miss, so the last miss of the first acquisition fell in the period that
-starts at 0.9 us. With the planted fault, which sees only misses that last
+starts at 1.0 us. With the planted fault, which sees only misses that last
 over a rising edge, valid rose at 1.300 and 7.300 us, five and six periods
 early, and the period-by-period check failed eleven times (faults run of the
 clean-clone CI run at commit 4ba69ea). Before model/typ.params was written

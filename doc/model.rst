@@ -217,7 +217,7 @@ to 0.5816 V) and the run and figure that give it.
      - 70.95, 71.63 uA
      - pump deck
    * - ripple_quiet, ripple_gear
-     - -0.23, 4.63 fC
+     - -0.23, 4.59 fC
      - PFD deck, charge gained per comparison at zero lag (2 quiet, 10 in the gear)
    * - r_quiet, r_gear
      - 2952, 613 ohm
@@ -226,8 +226,8 @@ to 0.5816 V) and the run and figure that give it.
      - 399.6, 0.522 pF
      - pump deck, the same
    * - aid_current, slip_width
-     - 873 uA, 17.01 ns
-     - PFD deck, aid charge of the slip (14.85 pC) over the width of its flag
+     - 873 uA, 17.00 ns
+     - PFD deck, aid charge of the slip (14.84 pC) over the width of its flag
    * - aid_up_ratio
      - 0.988
      - pump deck, aid source against aid sink
@@ -238,7 +238,7 @@ to 0.5816 V) and the run and figure that give it.
      - 5.35 ns
      - PFD deck, miss against up with a 10 ns lag
    * - hold, gear_delay
-     - 1.208 us, 6.5 ns
+     - 1.529 us, 6.5 ns
      - PFD deck, slip flag to the fall of acq, acq to the fall of gear
    * - vdd_chip, r_preset_ctrl, r_preset_aid
      - 1.1930 V, 204 ohm, 51 ohm
@@ -449,9 +449,9 @@ commit 8b945bf, vtune1 trimmed to 0.5816 V).
 The worst lock time is 1.3 us and the spread 0.2 us. In every run the
 spacing comes within 20 kHz while the gear is still on, and the lock time is
 set by the geared loop's last swing (-15 to -53 kHz in the windows at 1.1
-and 1.2 us). acq falls 1.61 us after the release at 0 ns (the model's +loop
-output on the run's parameters). The bump after gear-off is -10 to
--11 kHz in 200 ns windows from 1.6 us on, in every run.
+and 1.2 us). acq falls 1.89 to 2.00 us after the release (the model's +loop
+output on the run's parameters). The bump after gear-off is -9.6 to
+-10.2 kHz in the 200 ns windows that start after acq falls, in every run.
 
 5.2 Long spectrum
 -----------------
