@@ -29,8 +29,11 @@ proc write_deck {path title body} {
     close $file
 }
 
+# ngspice prints its notes on stderr, unbuffered, where they can land inside
+# a buffered line of stdout ("r_v0 = 3.21Note: Starting dynamic gmin
+# stepping" at slow_cold), so the two go to separate files: LOG and LOG.err.
 proc ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
+    if {[catch {exec ngspice -b $deck > $log 2> $log.err} message]} {
         if {![file exists $log]} { error "ngspice did not run: $message" }
     }
     return [ngspice_log $deck $log]
@@ -44,7 +47,13 @@ proc ngspice_log {deck log} {
     set file [open $log]
     set text [read $file]
     close $file
-    if {[regexp -line {^(Error|ERROR).*$|simulation\(s\) aborted|Timestep too small} $text found]} {
+    set errors ""
+    if {[file exists $log.err]} {
+        set file [open $log.err]
+        set errors [read $file]
+        close $file
+    }
+    if {[regexp -line {^(Error|ERROR).*$|simulation\(s\) aborted|Timestep too small} "$text\n$errors" found]} {
         error "ngspice failed in $deck: $found"
     }
     foreach {- seconds} [regexp -all -inline {Total analysis time \(seconds\) = (\S+)} $text] {
@@ -56,7 +65,7 @@ proc ngspice_log {deck log} {
 # A run in the background, so that short block runs can go beside a long
 # one. ngspice_wait blocks until it ends and reads its log as ngspice does.
 proc ngspice_start {deck log} {
-    return [open [list | ngspice -b $deck >& $log] w]
+    return [open [list | ngspice -b $deck > $log 2> $log.err] w]
 }
 
 proc ngspice_wait {channel deck log} {

@@ -243,6 +243,88 @@ Every row of bench pll is met there, the model's lock time included
 (1.5 us against 1.7 us, 11.76%), and the lock time from power-up is
 2.1 us.
 
+1.2 Release phases after power-up
+---------------------------------
+
+The user's logic releases the preset at any phase of the 10 MHz reference.
+Bench powerup releases it 0.3 ns before a rising edge of ref; the rows of
+bench/release.toml release it 25, 50 and 75 ns after one, by moving the
+reference's first edge (``make -j 3 release-phases CORNER=...``, bound
+2.5 us as lock_time_powerup). CI does not run them: three runs a corner
+take as long as bench powerup. The following table gives the lock time
+from power-up with the lock detector co-simulated, before the gear's hold
+was lengthened (runs build/sim/pre-afterNN-fast_cold of commit 2e1ec96,
+and bench powerup in the clean-clone CI run at commit 8b945bf) and after
+it (development runs build/sim/f2-powerup-CORNER and f2-after75-CORNER of
+commit 6efcf38, doc/failures.rst 1.26). The development runs shared the
+machine with ten others and their CPU times are not given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 20 20 20
+
+   * - Corner
+     - Release against a rising edge of ref
+     - Lock before (us)
+     - Lock after (us)
+     - valid after (us)
+   * - fast_cold
+     - 0.3 ns before
+     - 2.4
+     - 2.0
+     - 2.00
+   * - fast_cold
+     - 25 ns after
+     - 1.6
+     - not run
+     - -
+   * - fast_cold
+     - 50 ns after
+     - 1.5
+     - not run
+     - -
+   * - fast_cold
+     - 75 ns after
+     - 1.9
+     - 1.5
+     - 1.83
+   * - typ
+     - 75 ns after
+     - not run
+     - 1.6
+     - 2.03
+   * - slow_hot
+     - 0.3 ns before
+     - 2.3
+     - 2.4
+     - 2.40
+   * - slow_hot
+     - 75 ns after
+     - not run
+     - 2.1
+     - 2.43
+   * - slow_cold
+     - 75 ns after
+     - not run
+     - 2.2
+     - 2.33
+
+Every run met 2.5 us. Before the change the 75 ns release at fast_cold
+read 1.9 us with the detector co-simulated; the run that found the fault
+had the detector as the kit's transistor-level cells and read more than
+2.5 us. The same case with the cells view, before and after the change
+(``AMATONE_LOCKDET=cells`` with bench powerup_after75 at fast_cold), did
+not finish within signoff's 110 minutes on the loaded machine and gave no
+figure. At fast_cold the hand-over's own bump (-28 and -20 kHz) now sets
+the lock time; at slow_hot and slow_cold acq falls 2.7 to 2.8 us after the
+release and the geared loop's ringing sets it (+22.5 kHz in the window at
+2.3 us at slow_hot, +20.4 kHz at 2.1 us at slow_cold). The phases of 25
+and 50 ns were not run after the change. The loop model over ten release
+phases from the operating point (make model-phases) locked at 1.1 to 1.3,
+1.6 to 1.9, 1.2 to 1.7 and 1.8 to 1.9 us at typ, slow_hot, slow_cold and
+fast_cold with holds 1.2 to 1.3 times the earlier ones (scratch runs on
+each corner's model.params).
+
 2. Mismatch
 ===========
 

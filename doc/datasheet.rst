@@ -847,14 +847,20 @@ settling when preset falls. The taps settle within about 0.4 us behind the
 100 uA ladder, and VCO1's varactor node relaxes through the 10 kohm of
 vtune1's source with about 0.18 us, so tone1 falls by about 2.4 MHz over
 the first 0.7 us after the release at typ. The loop follows it in the
-gear, and the lock time after power-up reads 0.3 to 0.4 us longer than
-from the operating point of bench pll at typ, slow_hot and slow_cold
-(section 4). At fast_cold it reads 2.4 us against 1.5 us: the gear's
-timer, shortest there, hands over 1.43 us after the release while the
-geared loop is still settling, and the quiet loop then
-holds the spacing near -21 kHz from 1.8 to 2.3 us as it recovers with
-R C1 (about 1.2 us). A longer hold of preset is not needed to meet 2.5 us,
-but at fast_cold the margin is 0.1 us.
+gear. The gear's timer holds acq 1.26 to 1.67 us after a lone slip flag
+(bench gear, fast_cold to slow_cold). At fast_cold, where it is shortest,
+acq falls about 1.7 us after the release, once the geared loop has
+settled, and the hand-over's own bump (-28 kHz) sets the lock time after
+power-up, 2.0 us. At slow_hot the acquisition from power-up lasts until
+about 1.1 us after the release, the geared loop's ringing sets the lock
+time, 2.4 us (+22.5 kHz in the window at 2.3 us), and acq falls 2.8 us
+after the release, inside the record; the margin there is 0.1 us. These
+figures are from development runs of the present circuit (doc/failures.rst
+1.26); the table of section 4 is from the CI run of the earlier hold of
+2.8 pF. The release's phase against ref moves the lock time: with the
+preset released 75 ns after a rising edge of ref it read 1.6, 2.1, 2.2
+and 1.5 us at typ, slow_hot, slow_cold and fast_cold (doc/corners.rst,
+section 1.2). A longer hold of preset is not needed to meet 2.5 us.
 
 valid comes from the lock detector (rtl/lockdet.sv, logic in sg13g2_stdcell).
 It is asserted after eight consecutive reference comparisons without a miss

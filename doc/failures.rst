@@ -517,6 +517,45 @@ above its final value between the windows at 1.0 and 1.3 us), the quiet
 loop carried that fall on to about -15 kHz, and the spacing stayed near
 -21 kHz from 1.8 to 2.3 us while it recovered with R C1, about 1.2 us.
 
+1.26 Lock after power-up at one phase of the release
+----------------------------------------------------
+Symptom: from power-up at fast_cold with the preset released 75 ns after a
+rising edge of ref and the lock detector as the kit's transistor-level
+cells, the spacing sat 22 to 28 kHz off from 1.9 to 2.5 us after the
+release, so lock came after 2.5 us (a run of the same circuit reported
+with the fault, not kept here). With the detector co-simulated, bench
+powerup at fast_cold locked at 1.6, 1.5 and 1.9 us with the release 25, 50
+and 75 ns after an edge (runs build/sim/pre-afterNN-fast_cold, commit
+2e1ec96), and at 2.4 us 0.3 ns before one (clean-clone CI run at commit
+8b945bf). In the 75 ns run the spacing was still -28 to -31 kHz from 1.5
+to 1.7 us, after acq fell at 1.50 us, and -21 kHz at 1.8 us.
+Cause: the gear's hold is shortest at fast_cold: a lone slip flag held
+acq for 1.01 us, against 1.07 to 1.18 us at the other corners (bench gear),
+and acq fell about 1.45 us after the release while the geared loop still
+rang by tens of kHz. The quiet loop takes that error over and removes it
+only through R C1 (about 1.2 us), and where the last slip falls in the
+reference period sets how large it is. The loop model at fast_cold (make
+model-phases CORNER=fast_cold) locked at 1.4 to 2.7 us over ten release
+phases from the operating point; with its hold set to 1.2, 1.3, 1.4 or
+1.5 us it locked at 1.8 to 2.0 us at every phase, and at typ, slow_hot and
+slow_cold a hold 1.2 to 1.3 times longer left its worst lock time at 1.3,
+1.9 and 1.7 us (scratch runs on each corner's model.params).
+Fix: the hold capacitor xch from 2.8 to 3.5 pF. With it the 2 um pmos xph
+filled hold to only 0.86 V in a lone 17 ns flag at slow_hot, which made the
+hold there 0.99 us, shorter than before; xph is now 4 um and fills it to
+within 15 mV of vdd. Bench gear gives holds of 1.26, 1.49, 1.64 and
+1.67 us at fast_cold, typ, slow_hot and slow_cold. The model's PFD deck
+now runs to 2.6 us: bench pll at slow_hot failed in model_parameters with
+the 2 us deck, since acq fell after its end. From power-up at fast_cold
+the lock time is now 2.0 us at the bench's phase and 1.5 us at 75 ns after
+an edge; there acq falls at 1.66 and 1.72 us, after the geared loop has
+settled, and the hand-over's own bump, -28 and -20 kHz, sets the lock
+time (development runs build/sim/f2-powerup-fast_cold and
+f2-after75-fast_cold of commit 6efcf38). At 75 ns after an edge the lock
+time was 1.6, 2.1 and 2.2 us at typ, slow_hot and slow_cold, and from the
+bench's phase 2.4 us at slow_hot, where the geared loop's own ringing, not
+the hold, sets it (doc/corners.rst, section 1.2).
+
 2. Whole-circuit run time
 =========================
 
@@ -744,6 +783,21 @@ is overwritten only when both tanks reach their level, and the counts and
 Kvco are measured only for a tank that swings. The cut then failed the row
 with 1e6 ns (doc/corners.rst, section 6).
 
+
+3.17 A note of ngspice inside a printed figure
+----------------------------------------------
+Symptom: bench pll at slow_cold failed in model_parameters with "can't use
+non-numeric string as operand of +" (clean-clone CI run at commit
+6efcf38). The pump deck's log read "r_v0 = 3.21Note: Starting dynamic gmin
+stepping".
+Cause: lib.tcl sent ngspice's stdout and stderr to one file. The notes of
+gmin stepping come on stderr, unbuffered, and landed inside a buffered
+line of stdout. With the gear timer of failure 1.26 the pump deck's later
+operating points at slow_cold needed gmin stepping; the same deck's stderr
+alone held 22 such lines.
+Fix: ngspice and ngspice_start write stderr to LOG.err beside LOG; errors
+are sought in both and figures only in stdout. Bench pll at slow_cold then
+ran through (run build/sim/f4-pll-slow_cold).
 
 4. VCO
 ======

@@ -132,7 +132,7 @@ The model reads the following plusargs.
 model/lock_tb.sv releases the preset at +release (default 0.2 us) and stops
 at +stop (default release + 3.5 us), as bench pll does. model/typ.params is
 the parameter file of run build/sim/model-phases-typ of the tree of
-commit 8b945bf, for benches that run without ngspice. The lock detector's
+commit 6efcf38, for benches that run without ngspice. The lock detector's
 bench reads it.
 
 3. Parameters
@@ -160,14 +160,15 @@ all from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the extracted combiner:
   measured varactor capacitance on vctrl and aid held through 10 Mohm. fb
   follows ref with no lag, except a 10 ns lag in the third period and two
   fb edges in the fourth, which give one slip. The operating point is pinned
-  with the PFD's latches clear and the timer discharged. 2 us, about 30 s.
+  with the PFD's latches clear and the timer discharged. 2.6 us, so that
+  acq falls inside it at every corner; 80 s at slow_hot on a loaded machine.
 - model/fit.py reads the records of the tank run (tuning table, lags, VCO1,
   pin current, beat and limiter, combiner coefficients). tests/test_model.py
   checks it, and model/records.py, on synthetic records written from the
   figures of tests/cases/model_fit.json.
 
 The table gives each parameter with its value at typ (run
-build/sim/model-phases-typ of the tree of commit 8b945bf, vtune1 trimmed
+build/sim/model-phases-typ of the tree of commit 6efcf38, vtune1 trimmed
 to 0.5816 V) and the run and figure that give it.
 
 .. list-table::
@@ -417,7 +418,7 @@ does unless MODEL_VTUNE1 is given, and writes build/sim/model-TARGET-CORNER.
 ``make model-phases CORNER=...`` releases the preset at 0.2 us plus 0 to
 90 ns in steps of 10 ns. The following table gives the model's lock time
 for each release at typ (run build/sim/model-phases-typ of the tree of
-commit 8b945bf, vtune1 trimmed to 0.5816 V).
+commit 6efcf38, vtune1 trimmed to 0.5816 V).
 
 .. list-table::
    :header-rows: 1

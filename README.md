@@ -101,6 +101,7 @@ Other targets, each writing its runs under build/sim/:
 | `make pll3e5` | the whole circuit at reltol 3e-5 against CI's 1e-4, at `CORNER` |
 | `make pll-mismatch` | the whole circuit at slow_cold with five fixed-seed mismatch samples (bench/pll_mismatch.toml) |
 | `make -j 3 phases CORNER=slow_cold` | the whole circuit with the preset released 25, 50 and 75 ns later in the reference period |
+| `make -j 3 release-phases CORNER=fast_cold` | bench powerup with the preset released 25, 50 and 75 ns after a rising edge of ref, on the rows of bench/release.toml (doc/corners.rst, section 1.2) |
 | `make -j 2 crossings` | each block's shortest bench at the four crossings of bench/crossings.toml |
 | `make model-lock`, `make model-phases`, `make model-spectrum`, `make model-step`, `make model-fault` | the loop model at `CORNER` on its block runs: lock time, ten release phases, a 20 us spectrum, a 10 mV step of vtune1, and the pump fault (doc/model.rst) |
 | `make lockdet`, `make flow` | the lock detector's bench and reset test, and its ORFS flow |
@@ -136,7 +137,7 @@ The benches of the locked rows are listed in the following table. Each is run by
 | Bench | Form | What it does |
 |---|---|---|
 | pll | bench/pll.tcl | trims vtune1 to 0.99 GHz within 1 MHz, runs the whole circuit for 3.7 us at a 10 ps maximum step and reltol 1e-4 with the preset released at 0.2 us and the lock detector co-simulated (d_cosim), and measures lock (which also requires valid high over the record), spacing, tones, spurs and supply power, and each line apart: both tanks' sidebands 10 and 20 MHz from their tones and vctrl's ripple at 10 and 20 MHz (meas/lines.py); beside it, the model's parameters from block runs of the corner, and the model's lock time against the transistors' |
-| powerup | bench/powerup.tcl | bench pll from power-up: vdd and ibias ramp from zero in 20 ns, the preset follows the supply and is released at 0.2 us, and each tank is kicked by 1 uA for 1 ns at the end of the ramp; the same figures, without the loop model (rows lock_time_powerup and stimulus_locks_powerup, the project's own) |
+| powerup | bench/powerup.tcl | bench pll from power-up: vdd and ibias ramp from zero in 20 ns, the preset follows the supply and is released at 0.2 us, and each tank is kicked by 1 uA for 1 ns at the end of the ramp; the same figures, without the loop model (rows lock_time_powerup and stimulus_locks_powerup, the project's own); `tclsh bench/powerup.tcl AFTER VIEW` releases the preset AFTER ns after a rising edge of ref, with the lock detector's view cells or cosim (bench/release.toml) |
 | vco | bench/vco.sp | both VCOs with both loadings (real mixer, limiter and combiner) at the ends and the middle of the window 0.25 V to vdd - 0.25 V and at vdd; at the lock point placed on those points, Kvco, swing, vtune load, supply current and the largest gate-oxide voltage in each VCO; start-up from a 10 ns supply ramp against 90% of each tank's lock-point amplitude (1e6 ns when a tank misses it), and from a 10 us ramp of the supplies and the bias current |
 | combiner | bench/combiner.sp | drives both inputs through 50 ohm, trims to -30 dBm a tone, IM3 from meas/spectrum.py, ten mismatch samples a corner |
 | lockdet | bench/lockdet.tcl | the lock detector around the loop model (normal acquisition, a beat stuck at 9 MHz, a dead beat, the preset again after lock) and its reset test on the RTL and the mapped netlist, in Icarus, at one corner |
