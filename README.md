@@ -19,7 +19,7 @@ The tones come from an offset PLL. VCO1 runs open loop at the pin voltage vtune1
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll, combiner and combiner_cm simulate its extraction, the other blocks their transistor schematics, and the lock detector runs as its mapped netlist co-simulated in Icarus. model_lock_time compares the phase-domain model (model/) with the transistors, and phase_margin comes from the loop bench's small-signal model. Every figure is from the clean-clone CI run of section 6 (commit 8b945bf, records in build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated in benches pll and powerup. Aims that are not met stand in signoff/pending with their figures.
+The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll, combiner and combiner_cm simulate its extraction, the other blocks their transistor schematics, and the lock detector runs as its mapped netlist co-simulated in Icarus. model_lock_time compares the phase-domain model (model/) with the transistors, and phase_margin comes from the loop bench's small-signal model. Every figure is from the clean-clone CI run of section 6 (commit 8b945bf, records in build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated in benches pll and powerup. Aims that are not met stand in signoff/pending with their figures. Since that run the gear timer's hold has grown from 2.8 to 3.5 pF (commit 6efcf38, doc/failures.rst 1.26); development runs of the present circuit are given in doc/corners.rst, section 1.2.
 
 | Row | Limit | Worst figure | Corner | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
