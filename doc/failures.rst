@@ -797,7 +797,9 @@ operating points at slow_cold needed gmin stepping; the same deck's stderr
 alone held 22 such lines.
 Fix: ngspice and ngspice_start write stderr to LOG.err beside LOG; errors
 are sought in both and figures only in stdout. Bench pll at slow_cold then
-ran through (run build/sim/f4-pll-slow_cold).
+wrote its model parameters (hold 1.72 us) and went on to the whole circuit
+(run build/sim/f4-pll-slow_cold); its figures were not read, the run
+having not ended when this was written.
 
 4. VCO
 ======
