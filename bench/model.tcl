@@ -198,7 +198,7 @@ print r_a@G@ c1_@G@
 
 proc model_pfd_run {v_lock c_var} {
     global dir vdd
-    # the slip at 0.33 us and the longest hold, 1.67 us at slow_cold
+    # the slip at 0.33 us and the longest hold, 1.72 us at slow_cold in this deck
     set stop 2.6e-6
     set edges {}
     for {set k 0} {$k * 100e-9 + 50.3e-9 < $stop} {incr k} {

@@ -28,8 +28,8 @@ set record_to   [expr {$release + 3.5e-6}]
 # 10 ps in CI; make targets rerun other steps and release phases
 set step [expr {[info exists env(AMATONE_STEP)] ? $env(AMATONE_STEP) : "10p"}]
 
-# lock detector co-simulated in CI; the make target lockdet-cells and the
-# rows of bench/release.toml put the kit's transistor-level cells in its place
+# lock detector co-simulated in CI; the make target lockdet-cells and bench
+# powerup's second argument put the kit's transistor-level cells in its place
 if {![info exists lockdet_view]} {
     set lockdet_view [expr {[info exists env(AMATONE_LOCKDET)] ? $env(AMATONE_LOCKDET) : "cosim"}]
 }
