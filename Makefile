@@ -164,12 +164,20 @@ unit: deps
 # printed whole: the combiner's and the unit tests' few minutes go beside the
 # whole-circuit runs, which leave cores free once the short benches end.
 # signoff and what it starts get no MAKEFLAGS from make test's -j 2.
+# Every ten minutes one line names the ngspice runs under way and their
+# minutes, so that a run stopped by CI's time limit shows where it stood.
 signoff: layout
-	@mkdir -p build/logs; pids=""; \
+	@mkdir -p build/logs; pids=""; start=$$(date +%s); \
 	for config in $(CONFIGS); do \
 	    env -u MAKEFLAGS -u MFLAGS signoff run $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	( while sleep 600 </dev/null >/dev/null 2>&1; do \
+	    echo "signoff at $$(( ($$(date +%s) - start) / 60 )) min, ngspice runs:" \
+	        $$(ps -eo etimes=,args= | sed -n 's,^ *\([0-9]*\) ngspice .*/spec/\([^/]*/[^/]*/[^/]*\)\.sp$$,\2:\1,p' \
+	           | awk -F: '{printf "%s(%d) ", $$1, $$2 / 60}'); \
+	  done ) & ticker=$$!; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	kill $$ticker 2>/dev/null; wait $$ticker 2>/dev/null; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 
