@@ -252,78 +252,76 @@ bench/release.toml release it 25, 50 and 75 ns after one, by moving the
 reference's first edge (``make -j 3 release-phases CORNER=...``, bound
 2.5 us as lock_time_powerup). CI does not run them: three runs a corner
 take as long as bench powerup. The following table gives the lock time
-from power-up with the lock detector co-simulated, before the gear's hold
-was lengthened (runs build/sim/pre-afterNN-fast_cold of commit 2e1ec96,
-and bench powerup in the clean-clone CI run at commit 8b945bf) and after
-it (development runs build/sim/f2-powerup-CORNER and f2-after75-CORNER of
-commit 6efcf38, doc/failures.rst 1.26). The development runs shared the
-machine with ten others and their CPU times are not given.
+and the rise of valid from the release after power-up, with the lock
+detector co-simulated, on the present circuit: the 0.3 ns release from
+bench powerup in the clean-clone run of .ci/run at commit 859bbfc, the
+75 ns release from development runs build/sim/f2-after75-CORNER of commit
+6efcf38, and
+the 25 and 50 ns releases from development runs
+build/sim/g1-afterNN-CORNER of commit 1c7d9c0 (the same circuit). The
+development runs shared the machine with ten to twelve others and their
+CPU times (79 to 100 minutes) are not design figures.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 22 20 20 20
+   :widths: 16 21 21 21 21
 
    * - Corner
-     - Release against a rising edge of ref
-     - Lock before (us)
-     - Lock after (us)
-     - valid after (us)
-   * - fast_cold
-     - 0.3 ns before
-     - 2.4
-     - 2.0
-     - 2.00
-   * - fast_cold
+     - 0.3 ns before: lock, valid (us)
      - 25 ns after
-     - 1.6
-     - not run
-     - -
-   * - fast_cold
      - 50 ns after
-     - 1.5
-     - not run
-     - -
-   * - fast_cold
      - 75 ns after
-     - 1.9
-     - 1.5
-     - 1.83
    * - typ
-     - 75 ns after
-     - not run
-     - 1.6
-     - 2.03
+     - 1.6, 2.00
+     - 1.5, 1.98
+     - 1.8, 2.05
+     - 1.6, 2.03
    * - slow_hot
-     - 0.3 ns before
-     - 2.3
-     - 2.4
-     - 2.40
-   * - slow_hot
-     - 75 ns after
-     - not run
-     - 2.1
-     - 2.43
+     - 2.4, 2.40
+     - 2.1, 2.48
+     - 2.1, 2.45
+     - 2.1, 2.43
    * - slow_cold
-     - 75 ns after
-     - not run
-     - 2.2
-     - 2.33
+     - 1.9, 2.30
+     - 1.9, 2.38
+     - 2.1, 2.25
+     - 2.2, 2.33
+   * - fast_cold
+     - 2.0, 2.00
+     - 2.0, 1.98
+     - 2.0, 1.95
+     - 1.5, 1.83
 
-Every run met 2.5 us. Before the change the 75 ns release at fast_cold
-read 1.9 us with the detector co-simulated; the run that found the fault
-had the detector as the kit's transistor-level cells and read more than
-2.5 us. The same case with the cells view, before and after the change
-(``AMATONE_LOCKDET=cells`` with bench powerup_after75 at fast_cold), did
-not finish within signoff's 110 minutes on the loaded machine and gave no
-figure. At fast_cold the hand-over's own bump (-28 and -20 kHz) now sets
-the lock time; at slow_hot and slow_cold acq falls 2.7 to 2.8 us after the
-release and the geared loop's ringing sets it (+22.5 kHz in the window at
-2.3 us at slow_hot, +20.4 kHz at 2.1 us at slow_cold). The phases of 25
-and 50 ns were not run after the change. The loop model over ten release
-phases from the operating point (make model-phases) locked at 1.1 to 1.3,
-1.6 to 1.9, 1.2 to 1.7 and 1.8 to 1.9 us at typ, slow_hot, slow_cold and
-fast_cold with holds 1.2 to 1.3 times the earlier ones (scratch runs on
-each corner's model.params).
+Every run met 2.5 us. The lock time is the start of the first 200 ns
+window after the last one outside 20 kHz. At fast_cold acq falls 1.65 to
+1.72 us after the release, once the geared loop has settled, and the
+hand-over's own bump sets the lock time: its last window outside 20 kHz
+reads -20.3 and -21.4 kHz at 1.9 us with the 25 and 50 ns releases. At
+the 75 ns release the last window outside is -34.6 kHz at 1.4 us, but the
+bump's own window at 1.9 us read -19.9 kHz, within 20 kHz by 0.1 kHz; had
+it crossed, the lock time there would have read 2.0 us.
+At slow_hot and slow_cold the geared loop's ringing sets it (last windows
+outside: -43.9 and -60.8 kHz at 2.0 us at slow_hot, -45.4 kHz at 1.8 us
+and -31.3 kHz at 2.0 us at slow_cold, with the 25 and 50 ns releases), and
+acq falls 2.7 to 2.9 us after the release. At typ acq falls 2.16 to
+2.24 us after the release and the geared loop is within 20 kHz from 1.5
+and 1.8 us.
+
+Before the hold was lengthened (doc/failures.rst 1.26), bench powerup at
+fast_cold read 2.4 us at the 0.3 ns release (clean-clone CI run at commit
+8b945bf) and 1.6, 1.5 and 1.9 us at 25, 50 and 75 ns (runs
+build/sim/pre-afterNN-fast_cold of commit 2e1ec96); the run that found the
+fault had the lock detector as the kit's transistor-level cells and read
+more than 2.5 us at 75 ns. The same case with the cells view
+(``AMATONE_LOCKDET=cells`` with bench powerup_after75 at fast_cold) did not
+finish within signoff's 110 minutes before the change, and after it was
+stopped unfinished after 178 minutes (162 minutes of CPU, run
+build/sim/g1-cells-after75-fast_cold, limit raised to 280 minutes in a
+copy of bench/release.toml), so it has no figure. The loop model over
+ten release phases from the operating point (make model-phases) locked at
+1.1 to 1.3, 1.6 to 1.9, 1.2 to 1.7 and 1.8 to 1.9 us at typ, slow_hot,
+slow_cold and fast_cold with holds 1.2 to 1.3 times the earlier ones
+(scratch runs on each corner's model.params).
 
 2. Mismatch
 ===========

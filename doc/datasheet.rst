@@ -139,9 +139,10 @@ says what was simulated: "extracted" is the transistor circuit with the
 combiner's extraction (layout/combiner.tcl, make layout) and every other block
 from its schematic, and "schematic" is the transistor schematics alone. The
 model's lock time is given in section 4.1. Every figure of the table is from
-the clean-clone CI run of signoff/amatone.toml at commit 8b945bf (records in
-build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated
-in benches pll and powerup. Bench pll starts the circuit from its operating
+the clean-clone run of .ci/run at commit 859bbfc (records in
+build/signoff/amatone/spec/BENCH/CORNER of that clone), with the lock
+detector co-simulated in benches pll and powerup; that run took longer than
+CI's 120 minute limit (README, section 6). Bench pll starts the circuit from its operating
 point, and bench powerup from zero (section 11). The limits of -64 dBc on
 bench combiner_cm and of 2.5 us on the lock time after power-up are the
 project's own rows. The PFD's miss window is now printed by the design bench ripple, which
@@ -172,15 +173,15 @@ CI does not run.
      - 1.3
      - 1.9
      - 1.6
-     - 1.5
+     - 1.7
      - extracted
      - pll
    * - lock time after power-up, preset released 0.2 us after the start (us)
      - at most 2.5
      - 1.6
-     - 2.3
-     - 1.9
      - 2.4
+     - 1.9
+     - 2.0
      - extracted
      - powerup
    * - loop locked after power-up
@@ -209,10 +210,10 @@ CI does not run.
      - pll
    * - tone spacing error (kHz)
      - at most 20
-     - 0.06
-     - 0.31
-     - 0.05
-     - 1.37
+     - 0.21
+     - 0.51
+     - 2.62
+     - 0.51
      - extracted
      - pll
    * - tone1 power (dBm)
@@ -228,21 +229,21 @@ CI does not run.
      - -30.17
      - -30.98
      - -30.44
-     - -29.23
+     - -29.22
      - extracted
      - pll
    * - spur at 2f2-f1 (dBc)
      - at most -50
-     - -71.2
-     - -72.9
-     - -68.8
-     - -68.4
+     - -70.9
+     - -71.0
+     - -68.6
+     - -68.2
      - extracted
      - pll
    * - spur at 2f1-f2 (dBc)
      - at most -50
-     - -68.3
-     - -71.0
+     - -68.4
+     - -71.4
      - -69.1
      - -61.8
      - extracted
@@ -401,30 +402,30 @@ ripple in mV).
      - slow_cold
      - fast_cold
    * - tank2 at f2 - 10 MHz, f2 + 10 MHz
-     - -72.8, -72.7
-     - -80.5, -80.7
-     - -72.9, -72.5
-     - -69.8, -69.6
+     - -71.3, -71.2
+     - -76.5, -76.5
+     - -72.5, -72.1
+     - -69.7, -69.4
    * - tank1 at f1 - 10 MHz, f1 + 10 MHz
-     - -80.2, -80.2
-     - -79.1, -78.8
-     - -77.8, -77.8
-     - -75.9, -76.2
+     - -82.5, -82.6
+     - -79.1, -78.9
+     - -77.9, -77.9
+     - -75.6, -75.9
    * - tank2 at f2 - 20 MHz (on 2f1-f2), f2 + 20 MHz
-     - -75.5, -80.0
-     - -81.5, -81.5
-     - -80.7, -91.2
-     - -61.5, -65.2
+     - -75.7, -79.6
+     - -81.0, -80.7
+     - -80.6, -91.7
+     - -61.4, -65.1
    * - tank1 at f1 - 20 MHz, f1 + 20 MHz (on 2f2-f1)
-     - -72.7, -80.8
-     - -84.5, -92.9
-     - -74.1, -83.4
-     - -61.3, -64.4
+     - -72.6, -80.6
+     - -84.5, -92.7
+     - -74.0, -83.4
+     - -61.1, -64.2
    * - vctrl ripple at 10 MHz, at 20 MHz
-     - 0.064, 0.060
-     - 0.052, 0.049
-     - 0.088, 0.083
-     - 0.069, 0.060
+     - 0.072, 0.067
+     - 0.068, 0.064
+     - 0.092, 0.086
+     - 0.070, 0.061
 
 These are the figures of CI's reltol 1e-4 and 10 ps step. The comparison
 with a 5 ps step and with reltol 3e-5 (doc/corners.rst, section 4) was made
@@ -435,7 +436,8 @@ signoff/pending with their reasons.
 - Lock time under mismatch at slow_cold, run on the earlier loop only
   (lock-time-mismatch).
 - The spurs at reltol 1e-4 and 3e-5 within 2 dB (tolerance-aim).
-- Bench pll's CPU time, over the 30 minute target at fast_cold
+- Bench pll's CPU time, over the 30 minute target at every corner, and
+  the whole run of CI, about two hours on the machine as it now runs
   (pll-run-time).
 - The drawn VCO (vco-layout).
 
@@ -444,8 +446,8 @@ signoff/pending with their reasons.
 
 The phase-domain model (doc/model.rst) takes its parameters from block runs
 at the same corner and is compared with the transistors on lock time, as
-given in the following table (bench pll in the clean-clone CI run at commit
-8b945bf).
+given in the following table (bench pll in the clean-clone run of .ci/run
+at commit 859bbfc).
 
 .. list-table::
    :header-rows: 1
@@ -460,22 +462,23 @@ given in the following table (bench pll in the clean-clone CI run at commit
      - 1.1
      - 1.6
      - 1.6
-     - 1.7
+     - 1.9
    * - transistor lock time, us
      - 1.3
      - 1.9
      - 1.6
-     - 1.5
+     - 1.7
    * - model_lock_error_pct
      - 15.4
      - 15.8
      - 0.0
-     - 13.3
+     - 11.8
 
 The row is met at every corner. At typ the transistors' geared loop swings
 by -73 kHz in the window at 1.1 us where the model's swings by -9 kHz, so
-the model locks 0.2 us earlier; after the gear's hand-over both move by
--10 to -13 kHz, inside the 20 kHz window (doc/model.rst, section 4).
+the model locks 0.2 us earlier; after the gear's hand-over, 1.86 and
+1.93 us after the release, they move by -14 and -10 kHz, inside the
+20 kHz window (doc/model.rst, section 4).
 
 The lock detector's rows are met at one corner, as the following table shows
 (bench lockdet and bench flow, run build/sim/lockdet-rows-report).
@@ -510,12 +513,12 @@ The loop is preset with vctrl at vdd, which starts VCO2 above VCO1 with a beat
 faster than the reference. After the release the slips drive the aid pump and
 the acquisition gear until the beat is captured, and the quiet loop then
 settles the spacing. The acquisition at typ is shown in the following figure
-(bench pll at typ in the clean-clone CI run at commit 8b945bf). The lock
+(bench pll at typ in the clean-clone run of .ci/run at commit 859bbfc). The lock
 time is the start of the first 200 ns window, on a 100 ns grid, from which
 every window to the end of the record holds the spacing within 20 kHz
 (meas/spacing.py). At typ the geared loop swings by -73 kHz in the window at
 1.1 us, and the spacing holds within 20 kHz from 1.3 us on; the gear's
-hand-over at 1.57 us moves it by -13 kHz at most, so the lock time reads
+hand-over at 1.86 us moves it by -14 kHz at most, so the lock time reads
 1.3 us.
 
 .. image:: lock_typ.png
@@ -849,18 +852,19 @@ vtune1's source with about 0.18 us, so tone1 falls by about 2.4 MHz over
 the first 0.7 us after the release at typ. The loop follows it in the
 gear. The gear's timer holds acq 1.26 to 1.67 us after a lone slip flag
 (bench gear, fast_cold to slow_cold). At fast_cold, where it is shortest,
-acq falls about 1.7 us after the release, once the geared loop has
-settled, and the hand-over's own bump (-28 kHz) sets the lock time after
-power-up, 2.0 us. At slow_hot the acquisition from power-up lasts until
-about 1.1 us after the release, the geared loop's ringing sets the lock
-time, 2.4 us (+22.5 kHz in the window at 2.3 us), and acq falls 2.8 us
-after the release, inside the record; the margin there is 0.1 us. These
-figures are from development runs of the present circuit (doc/failures.rst
-1.26); the table of section 4 is from the CI run of the earlier hold of
-2.8 pF. The release's phase against ref moves the lock time: with the
-preset released 75 ns after a rising edge of ref it read 1.6, 2.1, 2.2
-and 1.5 us at typ, slow_hot, slow_cold and fast_cold (doc/corners.rst,
-section 1.2). A longer hold of preset is not needed to meet 2.5 us.
+acq falls 1.66 us after the release, once the geared loop has settled,
+and the hand-over's own bump (-28.8 kHz in the window at 1.7 us) sets the
+lock time after power-up, 2.0 us. At slow_hot the acquisition from power-up lasts until about
+1.1 us after the release, the geared loop's ringing sets the lock time,
+2.4 us (+22.5 kHz in the window at 2.3 us), and acq falls 2.8 us after the
+release, inside the record; the margin there is 0.1 us. From power-up the
+lock time reads 1.6, 2.4, 1.9 and 2.0 us at typ, slow_hot, slow_cold and
+fast_cold (bench powerup in the clean-clone run of .ci/run at commit
+859bbfc). The release's phase against ref moves the lock time: with the
+preset released 25, 50 and 75 ns after a rising edge of ref it read 1.5
+to 1.8, 2.1, 1.9 to 2.2 and 1.5 to 2.0 us at typ, slow_hot, slow_cold and
+fast_cold (development runs, doc/corners.rst, section 1.2). A longer hold
+of preset is not needed to meet 2.5 us.
 
 valid comes from the lock detector (rtl/lockdet.sv, logic in sg13g2_stdcell).
 It is asserted after eight consecutive reference comparisons without a miss
@@ -870,10 +874,12 @@ a phase error beyond the window therefore clears valid within one reference
 period. In the whole circuit valid rose 1.70, 2.00, 1.90 and 1.60 us after
 the release at typ, slow_hot, slow_cold and fast_cold from the operating
 point, and 2.00, 2.40, 2.30 and 2.00 us from power-up, and stayed high to
-the end of the run (benches pll and powerup in the clean-clone CI run at
-commit 8b945bf). pll.locked and powerup.locked require it high over the
-record. valid can rise before the lock time: from power-up at fast_cold it
-rose 0.4 us before it, while the spacing sat near -21 kHz.
+the end of the run (benches pll and powerup in the clean-clone run of
+.ci/run at commit 859bbfc). pll.locked and powerup.locked require it high
+over the record. valid can rise before the lock time: from power-up at
+fast_cold it rose with it, 2.00 us after the release, while the spacing in
+the window at 1.9 us still sat at -22.7 kHz, and with the preset released
+25 ns after an edge of ref it rose 1.98 us after the release.
 With the detector as the kit's transistor-level cells in place of the
 co-simulated netlist, valid rose 1.501 us after the release and every row
 of bench pll was met at typ on the earlier loop (make lockdet-cells, run

@@ -436,12 +436,11 @@ architecture (sections 1, 4 and 6), which are not built yet.
        gates ramp together.
      - Row lock_time_powerup, 1.6 to 2.4 us.
    * - G15
-     - From power-up at fast_cold, released 75 ns after a ref edge, lock
-       came after 2.5 us: the shortest hold handed over while the geared
-       loop rang.
+     - Power-up at fast_cold, release 75 ns after a ref edge: lock after
+       2.5 us; the shortest hold handed over mid-ringing.
      - moderate
      - Hold 3.5 pF, filled within one slip flag.
-     - Rows of bench/release.toml.
+     - bench/release.toml rows, four corners; cells view pending.
 
 5. Review of the plan's changes
 ===============================

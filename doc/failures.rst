@@ -554,7 +554,14 @@ time (development runs build/sim/f2-powerup-fast_cold and
 f2-after75-fast_cold of commit 6efcf38). At 75 ns after an edge the lock
 time was 1.6, 2.1 and 2.2 us at typ, slow_hot and slow_cold, and from the
 bench's phase 2.4 us at slow_hot, where the geared loop's own ringing, not
-the hold, sets it (doc/corners.rst, section 1.2).
+the hold, sets it. With the release 25 and 50 ns after an edge it was 1.5
+and 1.8, 2.1 and 2.1, 1.9 and 2.1, and 2.0 and 2.0 us at typ, slow_hot,
+slow_cold and fast_cold (development runs build/sim/g1-afterNN-CORNER of
+commit 1c7d9c0, doc/corners.rst, section 1.2). The fault's own case, with
+the lock detector as the kit's transistor-level cells at fast_cold and the
+release 75 ns after an edge, was run after the change with a limit of 280
+minutes and stopped unfinished after 178 minutes (162 minutes of CPU)
+beside the clean-clone CI run, so it has no figure.
 
 2. Whole-circuit run time
 =========================
@@ -605,6 +612,24 @@ of commit 6e27566 before the bias block's change), and bench loop 4.32
 minutes at fast_cold against 7.14. The clean-clone CI run at commit
 9192571 took 56.6 minutes in all, bench pll 32.8 to 45.0 minutes of CPU
 beside the other benches, and the faults 503 s.
+
+A fourth time, the clean-clone CI run at commit 1c7d9c0 was stopped by
+the 120 minute limit before signoff printed anything, since make test
+printed each configuration's log only once both had ended. The run of the
+same circuit at commit 859bbfc showed why: bench pll took 69.83, 62.07 and
+68.45 minutes of CPU at typ, slow_hot and slow_cold, against 34.00, 31.04
+and 33.02 at commit 8b945bf, with the same work: bench powerup at
+fast_cold made 1,688,899 Newton iterations in 534,640 time points before
+the hold of failure 1.26 and 1,689,689 in 534,633 after it. A run alone
+was within 12% of its earlier time (bench loop at typ, 5.7 against 5.09
+minutes of CPU), so it is the machine's throughput with eight runs at once
+that had halved.
+Fix, in part: make signoff prints a line every ten minutes that names the
+ngspice runs under way and their minutes, so that a run stopped by the
+limit shows where it stood. The work of CI is not cut yet: the run at
+commit 859bbfc took 126.2 minutes with SIGNOFF PASS on both
+configurations, a development run beside it for its first 68 minutes
+(pending row pll-run-time).
 
 3. Benches
 ==========
@@ -797,9 +822,9 @@ operating points at slow_cold needed gmin stepping; the same deck's stderr
 alone held 22 such lines.
 Fix: ngspice and ngspice_start write stderr to LOG.err beside LOG; errors
 are sought in both and figures only in stdout. Bench pll at slow_cold then
-wrote its model parameters (hold 1.72 us) and went on to the whole circuit
-(run build/sim/f4-pll-slow_cold); its figures were not read, the run
-having not ended when this was written.
+wrote its model parameters (hold 1.72 us) and ran through, lock_time 1.6 us
+and model_lock_error_pct 0.00 (clean-clone run of .ci/run at commit
+859bbfc).
 
 4. VCO
 ======

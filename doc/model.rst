@@ -279,8 +279,9 @@ bench pll:
 4. Agreement with the transistors
 =================================
 
-Lock time from a release at 0.2 us is compared with bench pll in runs
-build/sim/r3-pll-CORNER of the tree of commit 8b945bf. Each corner's model
+Lock time from a release at 0.2 us is compared with bench pll in the
+clean-clone run of .ci/run at commit 859bbfc (records in
+build/signoff/amatone/spec/pll/CORNER of that clone). Each corner's model
 ran on the parameters fitted from that run's own block runs, with the drift
 lags fitted from 100 ns into the tank run's hold (doc/failures.rst 8.10).
 The table gives the bench's lock_time_us, model_lock_time_us and
@@ -307,9 +308,9 @@ model_lock_error_pct.
      - 1.6
      - 0.0
    * - fast_cold
-     - 1.5
      - 1.7
-     - 13.3
+     - 1.9
+     - 11.8
 
 Row model_lock_time (at most 20 %) is met at every corner.
 
@@ -335,54 +336,54 @@ on the records, not part of the benches).
    * - typ
      - transistors
      - 0.41
-     - 1.57
-     - -12.9
+     - 1.86
+     - -13.7
      - 0.7
    * - typ
      - model
      - 0.42
-     - 1.61
+     - 1.93
      - -10.1
      - 0.7
    * - slow_hot
      - transistors
      - 0.66
-     - 2.04
-     - -7.7
+     - 2.38
+     - -10.7
      - 1.2
    * - slow_hot
      - model
      - 0.51
-     - 1.79
-     - -4.0
+     - 2.21
+     - -3.9
      - 0.8
    * - slow_cold
      - transistors
      - 0.64
-     - 2.06
-     - -10.1
+     - 2.40
+     - -11.2
      - 0.8
    * - slow_cold
      - model
      - 0.53
-     - 1.85
-     - -11.3
-     - 1.0
+     - 2.23
+     - -9.1
+     - 0.8
    * - fast_cold
      - transistors
      - 0.33
-     - 1.24
-     - -30.1
+     - 1.47
+     - -21.0
      - 0.5
    * - fast_cold
      - model
-     - 0.33
-     - 1.36
-     - -40.8
+     - 0.34
+     - 1.61
+     - -24.3
      - 0.6
 
 At typ the model follows the aided slew, the last slip and the fall of acq
-closely, and the bumps after gear-off are -12.9 and -10.1 kHz, both inside
+closely, and the bumps after gear-off are -13.7 and -10.1 kHz, both inside
 the 20 kHz of lock_time. The transistors' geared loop still swings by
 -73 kHz at 1.1 us against the model's -9 kHz, so the transistors lock after
 it at 1.3 us and the model at 1.1 us. The bump follows from the static
@@ -395,15 +396,15 @@ At slow_hot and slow_cold the model still slews faster than the transistors
 after the release. At beats above about 60 MHz the PFD's one-shot cuts
 short a flag that sets right after the previous one ended, which the model
 does not carry (doc/failures.rst 8.9). The transistors' last slip comes
-0.11 to 0.15 us later, and their acq falls 0.21 to 0.25 us after the
-model's. The bumps are small at both corners, and the lock time follows
+0.11 to 0.15 us later, and their acq falls 0.17 us after the model's. The bumps are small at both corners, and the lock time follows
 the geared loop's settling, which rings more on transistors (-193 kHz at
-1.4 us at slow_hot, against -55 kHz in the model).
+1.4 us at slow_hot, against -54 kHz in the model).
 
-At fast_cold the transistors' acq falls 0.12 us before the model's, and
-their geared loop swings to -60 kHz at 1.1 us, the model's to -48 kHz at
-1.3 us; both then settle through about -20 kHz in the window at 1.5 us
-(transistors) and 1.6 us (model), so the transistors lock 0.2 us earlier.
+At fast_cold the transistors' acq falls 0.14 us before the model's, and
+their geared loop swings to -68 kHz at 1.1 us, the model's to -39 kHz at
+1.2 us; after the hand-over the bump reaches -21.0 kHz in the window at
+1.6 us on transistors and -24.3 kHz at 1.7 us in the model, so the
+transistors lock at 1.7 us and the model at 1.9 us.
 
 5. Make targets
 ===============

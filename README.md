@@ -19,23 +19,23 @@ The tones come from an offset PLL. VCO1 runs open loop at the pin voltage vtune1
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll, combiner and combiner_cm simulate its extraction, the other blocks their transistor schematics, and the lock detector runs as its mapped netlist co-simulated in Icarus. model_lock_time compares the phase-domain model (model/) with the transistors, and phase_margin comes from the loop bench's small-signal model. Every figure is from the clean-clone CI run of section 6 (commit 8b945bf, records in build/signoff/amatone/spec/BENCH/CORNER), with the lock detector co-simulated in benches pll and powerup. Aims that are not met stand in signoff/pending with their figures. Since that run the gear timer's hold has grown from 2.8 to 3.5 pF (commit 6efcf38, doc/failures.rst 1.26); development runs of the present circuit are given in doc/corners.rst, section 1.2.
+The table gives every row of the specification with its worst figure over the four corners, the corner where it is worst, the netlist it comes from and the run that made it. The combiner is drawn (layout/combiner.tcl) and extracted; benches pll, combiner and combiner_cm simulate its extraction, the other blocks their transistor schematics, and the lock detector runs as its mapped netlist co-simulated in Icarus. model_lock_time compares the phase-domain model (model/) with the transistors, and phase_margin comes from the loop bench's small-signal model. Every figure is from the clean-clone run of `.ci/run` of section 6 (commit 859bbfc, records in build/signoff/amatone/spec/BENCH/CORNER of that clone), with the lock detector co-simulated in benches pll and powerup; that run took longer than CI's 120 minute limit. Aims that are not met stand in signoff/pending with their figures. Lock after power-up with the preset released at other phases of the reference is given in doc/corners.rst, section 1.2.
 
 | Row | Limit | Worst figure | Corner | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| stimulus_locks_typ | locked | 1 (spacing error 0.06 kHz) | typ | extracted combiner | bench pll | met |
+| stimulus_locks_typ | locked | 1 (spacing error 0.21 kHz) | typ | extracted combiner | bench pll | met |
 | stimulus_locks | locked at every corner | 1 | all four | extracted combiner | bench pll | met |
 | lock_time | at most 2.5 us | 1.9 us | slow_hot | extracted combiner | bench pll | met; 2.7 us in one of five mismatch samples of the earlier loop (lock-time-mismatch) |
-| lock_time_powerup (the project's row) | at most 2.5 us | 2.4 us | fast_cold | extracted combiner | bench powerup | met |
+| lock_time_powerup (the project's row) | at most 2.5 us | 2.4 us | slow_hot | extracted combiner | bench powerup | met |
 | stimulus_locks_powerup (the project's row) | locked at every corner | 1 | all four | extracted combiner | bench powerup | met |
-| tone_spacing | at most 20 kHz | 1.37 kHz | fast_cold | extracted combiner | bench pll | met |
+| tone_spacing | at most 20 kHz | 2.62 kHz | slow_cold | extracted combiner | bench pll | met |
 | upper_side | 1 | 1 | all four | extracted combiner | bench pll | met |
-| spur_2f2_f1 | at most -50 dBc | -68.4 dBc | fast_cold | extracted combiner | bench pll | met |
+| spur_2f2_f1 | at most -50 dBc | -68.2 dBc | fast_cold | extracted combiner | bench pll | met |
 | spur_2f1_f2 | at most -50 dBc | -61.8 dBc | fast_cold | extracted combiner | bench pll | met |
 | tone1_power | -32 to -28 dBm | -31.11 dBm (low), -29.36 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
-| tone2_power | -32 to -28 dBm | -30.98 dBm (low), -29.23 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
+| tone2_power | -32 to -28 dBm | -30.98 dBm (low), -29.22 dBm (high) | slow_hot, fast_cold | extracted combiner | bench pll | met |
 | supply_power | at most 30 mW at typ | 17.0 mW | typ | extracted combiner | bench pll | met |
-| spur_2f2_f1_stretch | at most -60 dBc | -68.4 dBc | fast_cold | extracted combiner | bench pll | stretch, met |
+| spur_2f2_f1_stretch | at most -60 dBc | -68.2 dBc | fast_cold | extracted combiner | bench pll | stretch, met |
 | spur_2f1_f2_stretch | at most -60 dBc | -61.8 dBc | fast_cold | extracted combiner | bench pll | stretch, met |
 | combiner_im3 | at most -65 dBc | -75.6 dBc | slow_cold | extracted combiner | bench combiner | met |
 | combiner_im3_mismatch | at most -65 dBc, 10 samples | -74.9 dBc | slow_cold | extracted combiner | bench combiner | met |
@@ -45,7 +45,7 @@ The table gives every row of the specification with its worst figure over the fo
 | vco_startup | at most 200 ns | 43.9 ns | slow_cold | schematic | bench vco | met |
 | phase_margin | at least 45 degrees | 49.1 degrees | slow_cold | schematic, loop gain on the varactor node behind the pin resistor | bench loop | met |
 | combiner_im3_extracted (signoff/combiner.toml) | at most -65 dBc | -75.6 dBc | slow_cold | extracted combiner | bench combiner, signoff/combiner.toml | met; DRC clean and LVS matched |
-| model_lock_time | at most 20% | 15.8% | slow_hot | model against transistors | bench pll | met; 15.4, 0.0 and 13.3% at typ, slow_cold and fast_cold |
+| model_lock_time | at most 20% | 15.8% | slow_hot | model against transistors | bench pll | met; 15.4, 0.0 and 11.8% at typ, slow_cold and fast_cold |
 | lockdet_bench | 0 failures | 0 | one corner | RTL around the model | bench lockdet | met |
 | lockdet_reset | 0 unknown outputs | 0 | one corner | RTL and mapped netlist | bench lockdet | met |
 | lockdet_route | 0 violations | 0 | slow and fast | routed lock detector | bench flow | met |
@@ -56,26 +56,26 @@ The pll figures per corner are given in the following table, with each line apar
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 |
-| lock_time_us | 1.3 | 1.9 | 1.6 | 1.5 |
+| lock_time_us | 1.3 | 1.9 | 1.6 | 1.7 |
 | valid_time_us | 1.70 | 2.00 | 1.90 | 1.60 |
-| lock_time_us from power-up (bench powerup) | 1.6 | 2.3 | 1.9 | 2.4 |
+| lock_time_us from power-up (bench powerup) | 1.6 | 2.4 | 1.9 | 2.0 |
 | valid_time_us from power-up (bench powerup) | 2.00 | 2.40 | 2.30 | 2.00 |
-| spacing_error_khz | 0.06 | 0.31 | 0.05 | 1.37 |
+| spacing_error_khz | 0.21 | 0.51 | 2.62 | 0.51 |
 | tone1_dbm | -30.29 | -31.11 | -30.58 | -29.36 |
-| tone2_dbm | -30.17 | -30.98 | -30.44 | -29.23 |
-| spur_2f2_f1_dbc | -71.2 | -72.9 | -68.8 | -68.4 |
-| spur_2f1_f2_dbc | -68.3 | -71.0 | -69.1 | -61.8 |
-| tank2 at f2 -10, +10 MHz | -72.8, -72.7 | -80.5, -80.7 | -72.9, -72.5 | -69.8, -69.6 |
-| tank1 at f1 -10, +10 MHz | -80.2, -80.2 | -79.1, -78.8 | -77.8, -77.8 | -75.9, -76.2 |
-| tank2 at f2 -20 (on 2f1-f2), +20 MHz | -75.5, -80.0 | -81.5, -81.5 | -80.7, -91.2 | -61.5, -65.2 |
-| tank1 at f1 -20, +20 MHz (on 2f2-f1) | -72.7, -80.8 | -84.5, -92.9 | -74.1, -83.4 | -61.3, -64.4 |
-| vctrl ripple at 10, 20 MHz (mV) | 0.064, 0.060 | 0.052, 0.049 | 0.088, 0.083 | 0.069, 0.060 |
+| tone2_dbm | -30.17 | -30.98 | -30.44 | -29.22 |
+| spur_2f2_f1_dbc | -70.9 | -71.0 | -68.6 | -68.2 |
+| spur_2f1_f2_dbc | -68.4 | -71.4 | -69.1 | -61.8 |
+| tank2 at f2 -10, +10 MHz | -71.3, -71.2 | -76.5, -76.5 | -72.5, -72.1 | -69.7, -69.4 |
+| tank1 at f1 -10, +10 MHz | -82.5, -82.6 | -79.1, -78.9 | -77.9, -77.9 | -75.6, -75.9 |
+| tank2 at f2 -20 (on 2f1-f2), +20 MHz | -75.7, -79.6 | -81.0, -80.7 | -80.6, -91.7 | -61.4, -65.1 |
+| tank1 at f1 -20, +20 MHz (on 2f2-f1) | -72.6, -80.6 | -84.5, -92.7 | -74.0, -83.4 | -61.1, -64.2 |
+| vctrl ripple at 10, 20 MHz (mV) | 0.072, 0.067 | 0.068, 0.064 | 0.092, 0.086 | 0.070, 0.061 |
 | supply_mw | 17.01 | 13.57 | 12.97 | 21.12 |
-| sim_cpu_min, bench pll | 34.00 | 31.04 | 33.02 | 42.00 |
-| sim_cpu_min, bench powerup | 27.44 | 25.31 | 27.03 | 35.65 |
-| model lock time (us), model_lock_error_pct | 1.1, 15.38 | 1.6, 15.79 | 1.6, 0.00 | 1.7, 13.33 |
+| sim_cpu_min, bench pll | 69.83 | 62.07 | 68.45 | 84.92 |
+| sim_cpu_min, bench powerup | 56.38 | 50.34 | 55.96 | 75.79 |
+| model lock time (us), model_lock_error_pct | 1.1, 15.38 | 1.6, 15.79 | 1.6, 0.00 | 1.9, 11.76 |
 
-Lock time is read on a 100 ns grid of 200 ns windows. Since R, C1 and the bank ladder were resized (doc/failures.rst 1.22 to 1.24), the loop has settled well before the record, vctrl's ripple at 10 MHz is below 0.09 mV and tank2's sidebands at -+10 MHz are -69 dBc or lower. 2f1-f2 at fast_cold is set by the lines 20 MHz from each tone, which the integration step puts there (doc/failures.rst 1.13). The step and tolerance comparison of doc/corners.rst, section 4, and the mismatch runs of its section 5 were made on the earlier loop and have not been repeated. The filter's switch opens on two mirrored gate ramps, so the gear's hand-over moves the spacing by -13 kHz at most at typ, as in the model (doc/failures.rst 1.25); the model's lock time is within 15.8% at every corner. The acquisition at typ is plotted in doc/lock_typ.png, the acquisition from power-up in doc/powerup_typ.png and the output spectrum in doc/spectrum_typ.png, all from that CI run (`python3 doc/plots.py --pll build/signoff/amatone/spec/pll/typ --powerup build/signoff/amatone/spec/powerup/typ lock powerup spectrum` in the clone).
+Lock time is read on a 100 ns grid of 200 ns windows. Since R, C1 and the bank ladder were resized (doc/failures.rst 1.22 to 1.24), the loop has settled well before the record, vctrl's ripple at 10 MHz is below 0.1 mV and tank2's sidebands at -+10 MHz are -69 dBc or lower. 2f1-f2 at fast_cold is set by the lines 20 MHz from each tone, which the integration step puts there (doc/failures.rst 1.13). The step and tolerance comparison of doc/corners.rst, section 4, and the mismatch runs of its section 5 were made on the earlier loop and have not been repeated. The filter's switch opens on two mirrored gate ramps, so the gear's hand-over moves the spacing by -14 kHz at most at typ, as in the model (doc/failures.rst 1.25); the model's lock time is within 15.8% at every corner. The acquisition at typ is plotted in doc/lock_typ.png, the acquisition from power-up in doc/powerup_typ.png and the output spectrum in doc/spectrum_typ.png, all from the run of section 6 (`python3 doc/plots.py --pll build/signoff/amatone/spec/pll/typ --powerup build/signoff/amatone/spec/powerup/typ lock powerup spectrum` in the clone).
 
 ## 3. Commands
 
@@ -152,6 +152,6 @@ The datasheet's plots (doc/lock_typ.png, doc/spectrum_typ.png and the others tha
 
 ## 6. Run time
 
-In the clean-clone CI run with empty HOME on this machine of eight cores (`bash .ci/run` at commit 8b945bf, log not committed), `.ci/run` ended after 65.1 minutes (3903 s) with exit status 0, SIGNOFF PASS on signoff/amatone.toml and SIGNOFF PASS on signoff/combiner.toml. The 90 unit tests took 91 s beside the sign-off, the rows of signoff/amatone.toml 3481 s (25 of 25 met) and its three faults 414 s (all caught: vco_fmax 0.9394 to 0.9833 GHz with the VCO fault, phase margin 2.54 to 23.41 degrees with the pump fault, 10 failures of lockdet_bench with the logic fault), and signoff/combiner.toml ran beside them (its rows 77 s). Two development runs of the whole circuit shared the machine for its first 3.5 minutes. Benches pll and powerup set the length. Bench pll took 34.00, 31.04, 33.02 and 42.00 minutes of ngspice analysis time at typ, slow_hot, slow_cold and fast_cold (sim_cpu_min), and bench powerup 27.44, 25.31, 27.03 and 35.65; signoff starts the powerup runs only once the shorter benches have left cores free. At fast_cold a fifth of the time points are rejected, since VCO1 sits at 0.8 V where the tanks' truncation error holds the step below 10 ps. Bench pll stays over its 30 minute target as pll-run-time. The other benches a corner in the same run: bench loop 5.09, 4.25, 4.86 and 5.17 minutes of CPU (sim_cpu_min), bench vco 4.7, 4.0, 4.4 and 5.0 (ngspice's total analysis time), bench combiner_cm 173, 265, 266 and 234 s of wall time (sim_elapsed_s). The clean-clone CI run at commit 5eb2633, of the circuit before the gear switch's gates were made to ramp together, ran alone on the machine and ended after 51.9 minutes, with bench pll at 28.07 to 34.43 minutes of CPU.
+The clean-clone run of `.ci/run` with empty HOME on this machine of eight cores at commit 859bbfc (log not committed) ended after 126.2 minutes (7570 s), over CI's 120 minute limit, with exit status 0, SIGNOFF PASS on signoff/amatone.toml and SIGNOFF PASS on signoff/combiner.toml: the rows of signoff/amatone.toml took 6861 s (25 of 25 met) and its three faults 694 s (all caught: vco_fmax 0.9394 to 0.9833 GHz with the VCO fault, phase margin 2.54 to 23.41 degrees with the pump fault, 10 failures of lockdet_bench with the logic fault), and signoff/combiner.toml ran beside them (its rows 133 s). The unit tests (90 passed) took 140 s beside the sign-off. For its first 68 minutes a development run of the whole circuit (the lock detector as transistor-level cells) shared the machine with it. Benches pll and powerup set the length. Bench pll took 69.83, 62.07, 68.45 and 84.92 minutes of ngspice analysis time at typ, slow_hot, slow_cold and fast_cold (sim_cpu_min), and bench powerup 56.38, 50.34, 55.96 and 75.79; signoff starts the powerup runs only once the shorter benches have left cores free, 37 to 39 minutes into the run here, and bench powerup at fast_cold ended about 115 minutes in, before the three faults. These are twice the CPU times of the clean-clone CI run at commit 8b945bf (34.00, 31.04, 33.02 and 42.00, and 27.44, 25.31, 27.03 and 35.65), which ended after 65.1 minutes with SIGNOFF PASS on both configurations, for the same work: bench powerup at fast_cold made 1,688,899 Newton iterations before the gear's hold was lengthened and 1,689,689 after it. Alone, a bench is within 12% of its earlier time (bench loop at typ, 5.7 against 5.09 minutes of CPU), so it is the machine's throughput with eight runs at once that has halved (doc/failures.rst, section 2). The submitted CI run of commit 1c7d9c0, the same work, was stopped by the limit. At fast_cold a fifth of the time points are rejected, since VCO1 sits at 0.8 V where the tanks' truncation error holds the step below 10 ps. Bench pll and the whole run stay over their targets as pll-run-time. The other benches a corner in the same run: bench loop 7.35, 6.29, 6.97 and 7.40 minutes of CPU (sim_cpu_min), bench combiner_cm 309, 396, 420 and 355 s of wall time (sim_elapsed_s). The clean-clone CI run at commit 5eb2633, of the circuit before the gear switch's gates were made to ramp together, ran alone on the machine and ended after 51.9 minutes, with bench pll at 28.07 to 34.43 minutes of CPU. make signoff prints a line every ten minutes naming the ngspice runs under way and their minutes.
 
 The run is at reltol 1e-4. At 3e-5 its spurs are not a better figure: with the 10 ps step the integration step then puts lines of about -61 dBc 20 MHz from each tone, on the intermodulation products. On the circuit of commit 3388904, before the gear switch's gates were made to ramp together, 3e-5 read lock_time 1.6 against 1.9 us, tank2's own sidebands 8 dB lower and the spurs 5 and 8 dB higher, in 39.6 minutes of CPU (doc/corners.rst, section 4.1); on the earlier loop it took 1.5 to 1.9 times the CPU of 1e-4 (section 4 there, doc/failures.rst 1.13). A 20 ps step changes the spurs by 4 dB or more against a 5 ps run and is not used (doc/corners.rst, section 3). The trim of vtune1 runs 150 ns of both tanks a step with vtune1 driven through 10 ohm, where it ran 450 ns before; the earlier trim took 6.7 minutes a step at slow_cold. Bench combiner_cm runs two or three 200 ns runs of the tank fixture in its trim, then the combiner alone for 130 and 430 ns.
