@@ -142,11 +142,11 @@ model's lock time is given in section 4.1. Every figure of the table is from
 the clean-clone run of .ci/run at commit 859bbfc (records in
 build/signoff/amatone/spec/BENCH/CORNER of that clone), with the lock
 detector co-simulated in benches pll and powerup; that run took longer than
-CI's 120 minute limit (README, section 6). Bench pll starts the circuit from its operating
-point, and bench powerup from zero (section 11). The limits of -64 dBc on
-bench combiner_cm and of 2.5 us on the lock time after power-up are the
-project's own rows. The PFD's miss window is now printed by the design bench ripple, which
-CI does not run.
+CI's 120 minute limit (README, section 6). Bench pll starts the circuit
+from its operating point, and bench powerup from zero (section 11). The
+limits of -64 dBc on bench combiner_cm and of 2.5 us on the lock time
+after power-up are the project's own rows. The PFD's miss window is now
+printed by the design bench ripple, which CI does not run.
 
 .. list-table::
    :header-rows: 1
@@ -437,7 +437,7 @@ signoff/pending with their reasons.
   (lock-time-mismatch).
 - The spurs at reltol 1e-4 and 3e-5 within 2 dB (tolerance-aim).
 - Bench pll's CPU time, over the 30 minute target at every corner, and
-  the whole run of CI, about two hours on the machine as it now runs
+  the whole run of .ci/run, 126.2 minutes on the machine as it now runs
   (pll-run-time).
 - The drawn VCO (vco-layout).
 
@@ -513,8 +513,8 @@ The loop is preset with vctrl at vdd, which starts VCO2 above VCO1 with a beat
 faster than the reference. After the release the slips drive the aid pump and
 the acquisition gear until the beat is captured, and the quiet loop then
 settles the spacing. The acquisition at typ is shown in the following figure
-(bench pll at typ in the clean-clone run of .ci/run at commit 859bbfc). The lock
-time is the start of the first 200 ns window, on a 100 ns grid, from which
+(bench pll at typ in the clean-clone run of .ci/run at commit 859bbfc). The
+lock time is the start of the first 200 ns window, on a 100 ns grid, from which
 every window to the end of the record holds the spacing within 20 kHz
 (meas/spacing.py). At typ the geared loop swings by -73 kHz in the window at
 1.1 us, and the spacing holds within 20 kHz from 1.3 us on; the gear's
@@ -848,23 +848,23 @@ to vdd and clears valid. No bench runs a second release.
 After power-up the banks' bias taps and VCO1's varactor node are still
 settling when preset falls. The taps settle within about 0.4 us behind the
 100 uA ladder, and VCO1's varactor node relaxes through the 10 kohm of
-vtune1's source with about 0.18 us, so tone1 falls by about 2.4 MHz over
-the first 0.7 us after the release at typ. The loop follows it in the
-gear. The gear's timer holds acq 1.26 to 1.67 us after a lone slip flag
-(bench gear, fast_cold to slow_cold). At fast_cold, where it is shortest,
-acq falls 1.66 us after the release, once the geared loop has settled,
-and the hand-over's own bump (-28.8 kHz in the window at 1.7 us) sets the
-lock time after power-up, 2.0 us. At slow_hot the acquisition from power-up lasts until about
-1.1 us after the release, the geared loop's ringing sets the lock time,
-2.4 us (+22.5 kHz in the window at 2.3 us), and acq falls 2.8 us after the
-release, inside the record; the margin there is 0.1 us. From power-up the
-lock time reads 1.6, 2.4, 1.9 and 2.0 us at typ, slow_hot, slow_cold and
+vtune1's source with about 0.18 us, so tone1 falls by about 2.4 MHz over the
+first 0.7 us after the release at typ. The loop follows it in the gear. The
+gear's timer holds acq 1.26 to 1.67 us after a lone slip flag (bench gear,
+fast_cold to slow_cold). At fast_cold, where it is shortest, acq falls 1.66
+us after the release, once the geared loop has settled, and the hand-over's
+own bump (-28.8 kHz in the window at 1.7 us) sets the lock time after
+power-up, 2.0 us. At slow_hot the acquisition from power-up lasts until
+about 1.1 us after the release, the geared loop's ringing sets the lock
+time, 2.4 us (+22.5 kHz in the window at 2.3 us), and acq falls 2.8 us after
+the release, inside the record; the margin there is 0.1 us. From power-up
+the lock time reads 1.6, 2.4, 1.9 and 2.0 us at typ, slow_hot, slow_cold and
 fast_cold (bench powerup in the clean-clone run of .ci/run at commit
 859bbfc). The release's phase against ref moves the lock time: with the
-preset released 25, 50 and 75 ns after a rising edge of ref it read 1.5
-to 1.8, 2.1, 1.9 to 2.2 and 1.5 to 2.0 us at typ, slow_hot, slow_cold and
-fast_cold (development runs, doc/corners.rst, section 1.2). A longer hold
-of preset is not needed to meet 2.5 us.
+preset released 25, 50 and 75 ns after a rising edge of ref it read 1.5 to
+1.8, 2.1, 1.9 to 2.2 and 1.5 to 2.0 us at typ, slow_hot, slow_cold and
+fast_cold (development runs, doc/corners.rst, section 1.2). A longer hold of
+preset is not needed to meet 2.5 us.
 
 valid comes from the lock detector (rtl/lockdet.sv, logic in sg13g2_stdcell).
 It is asserted after eight consecutive reference comparisons without a miss
@@ -876,10 +876,9 @@ the release at typ, slow_hot, slow_cold and fast_cold from the operating
 point, and 2.00, 2.40, 2.30 and 2.00 us from power-up, and stayed high to
 the end of the run (benches pll and powerup in the clean-clone run of
 .ci/run at commit 859bbfc). pll.locked and powerup.locked require it high
-over the record. valid can rise before the lock time: from power-up at
-fast_cold it rose with it, 2.00 us after the release, while the spacing in
-the window at 1.9 us still sat at -22.7 kHz, and with the preset released
-25 ns after an edge of ref it rose 1.98 us after the release.
+over the record. valid can rise while the spacing is still outside 20 kHz:
+from power-up at fast_cold it rose 2.00 us after the release, when the
+window from 1.9 us still read -22.7 kHz.
 With the detector as the kit's transistor-level cells in place of the
 co-simulated netlist, valid rose 1.501 us after the release and every row
 of bench pll was met at typ on the earlier loop (make lockdet-cells, run

@@ -616,9 +616,10 @@ beside the other benches, and the faults 503 s.
 A fourth time, the clean-clone CI run at commit 1c7d9c0 was stopped by
 the 120 minute limit before signoff printed anything, since make test
 printed each configuration's log only once both had ended. The run of the
-same circuit at commit 859bbfc showed why: bench pll took 69.83, 62.07 and
-68.45 minutes of CPU at typ, slow_hot and slow_cold, against 34.00, 31.04
-and 33.02 at commit 8b945bf, with the same work: bench powerup at
+same circuit at commit 859bbfc showed why: bench pll took 69.83, 62.07,
+68.45 and 84.92 minutes of CPU at typ, slow_hot, slow_cold and fast_cold,
+against 34.00, 31.04, 33.02 and 42.00 at commit 8b945bf, with the same
+work: bench powerup at
 fast_cold made 1,688,899 Newton iterations in 534,640 time points before
 the hold of failure 1.26 and 1,689,689 in 534,633 after it. A run alone
 was within 12% of its earlier time (bench loop at typ, 5.7 against 5.09

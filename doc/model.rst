@@ -396,7 +396,8 @@ At slow_hot and slow_cold the model still slews faster than the transistors
 after the release. At beats above about 60 MHz the PFD's one-shot cuts
 short a flag that sets right after the previous one ended, which the model
 does not carry (doc/failures.rst 8.9). The transistors' last slip comes
-0.11 to 0.15 us later, and their acq falls 0.17 us after the model's. The bumps are small at both corners, and the lock time follows
+0.11 to 0.15 us later, and their acq falls 0.17 us after the model's.
+The bumps are small at both corners, and the lock time follows
 the geared loop's settling, which rings more on transistors (-193 kHz at
 1.4 us at slow_hot, against -54 kHz in the model).
 
